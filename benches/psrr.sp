@@ -1,0 +1,35 @@
+* Redbiq psrr bench: supply to differential output at 100 kHz, nominal code
+* 1 V AC on the supply source. Two runs of the same sample:
+*   track  the source CM is the vcm pin, so the inputs move with vcm's ripple;
+*   held   the source CM is vcm's DC value without ripple (an AC-coupled source biased from
+*          vcm through 1 Gohm against 1 F), so OTA1's pairs see the CM ripple that vcm and
+*          the outputs carry and their gm mismatch converts it.
+* psrr_100k_db is the worse of the two.
+.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k
+.param rcm=1m ccm=1f
+.include spice/redbiq.spice
+.include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+rcm vcm cms {rcm}
+ccm cms 0 {ccm}
+.control
+op
+let idd_op_ua = -i(vsup)*1e6
+print idd_op_ua
+ac lin 1 100k 100k
+let psrr_track_db = -db(v(outp)-v(outn))
+print psrr_track_db
+alterparam rcm=1G
+alterparam ccm=1
+reset
+ac lin 1 100k 100k
+let psrr_held_db = -db(v(outp)-v(outn))
+print psrr_held_db
+if psrr_held_db[0] < psrr_track_db[0]
+  let psrr_100k_db = psrr_held_db
+else
+  let psrr_100k_db = psrr_track_db
+end
+print psrr_100k_db
+.endc
+.end

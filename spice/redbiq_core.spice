@@ -1,0 +1,35 @@
+* redbiq_core: the Redbiq filter with its bias chain, hand-written SPICE level above the
+* xschem leaf cells (ota, cmfb, bias_core, trim_array, mirror_tree).
+*
+* Four probe port pairs are left open here and joined by the product top `redbiq`:
+*   cm1_drv/cm1_ctl  first integrator's CMFB output / the OTA sink gates it steers
+*   cm2_drv/cm2_ctl  second integrator's CMFB output / the OTA sink gates it steers
+*   ib_out/ib_in     trimmed bias current: trim_array output / mirror_tree input
+*   su_out/su_in     start-up leg current: the leg's end / the bias-core node it feeds
+* so that the cmfb bench can break one CM loop (Tian's probe) and the startup bench can put
+* ammeters in the bias current and the start-up leg, with no ideal element in the product.
+*
+* Filter (architecture, node equations): C1 s v1 = gm1 (vin - vout), C2 s vout = gm2 (v1 - vout)
+* per differential half; f0 = sqrt(gm1 gm2 / C1 C2) / 2pi, Q = sqrt(gm1 C2 / gm2 C1).
+.subckt redbiq_core vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4
++ cm1_drv cm1_ctl cm2_drv cm2_ctl ib_out ib_in su_out su_in
+
+* bias chain: constant-gm core (replica of the OTA input device) -> 5-bit trim -> mirror tree
+xbias vdd vss pg pc su_out su_in bias_core
+xtrim vdd vss pg pc trim0 trim1 trim2 trim3 trim4 ib_out trim_array
+xtree vdd vss ib_in vbp vbpc vbn vbnc vcm mirror_tree
+
+* integrator 1: error-fed pairs compare inp|outp and inn|outn; drives n1p/n1n into C1
+xota1 vdd vss inp outp inn outn n1p n1n vbp vbpc vbn vbnc cm1_ctl ota
+xcm1  vdd vss n1p n1n vcm vbp cm1_drv cmfb
+* integrator 2: compares n1p|outp and n1n|outn; drives outp/outn into C2 (with the ADC's 1 pF)
+xota2 vdd vss n1p outp n1n outn outp outn vbp vbpc vbn vbnc cm2_ctl ota
+xcm2  vdd vss outp outn vcm vbp cm2_drv cmfb
+
+* integrating capacitors, cap_mim_m3_1, one instance per side, top plate (c0) on the signal
+* node, bottom plate on vss. Values set in integration (see README).
+xc1p n1p  vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2 m=2
+xc1n n1n  vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2 m=2
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 W=42 L=42 MF=1 m=1
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42 L=42 MF=1 m=1
+.ends redbiq_core
