@@ -2,7 +2,7 @@
 * Each side of the source swings +-50 mV about the vcm pin. The run starts from the operating
 * point, settles for two periods, and the post script takes the DFT of the last four whole
 * periods of the differential output: hd3_dbc (and hd2_dbc).
-.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0.05 in_f=100k
+.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0.05 in_f=100k cload=1p
 .include spice/redbiq.spice
 .include benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq

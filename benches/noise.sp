@@ -1,7 +1,7 @@
 * Redbiq noise bench: differential output noise from 10 kHz to 2 MHz, nominal code
 * .noise with the default sparse solver (KLU breaks .noise); the 1 kohm source resistors
 * and every device and poly resistor of the macro contribute.
-.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=1 in_amp=0 in_f=100k
+.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=1 in_amp=0 in_f=100k cload=1p
 .include spice/redbiq.spice
 .include benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq

@@ -5,7 +5,7 @@
 *          vcm through 1 Gohm against 1 F), so OTA1's pairs see the CM ripple that vcm and
 *          the outputs carry and their gm mismatch converts it.
 * psrr_100k_db is the worse of the two.
-.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k
+.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
 .param rcm=1m ccm=1f
 .include spice/redbiq.spice
 .include benches/fixture.inc

@@ -7,7 +7,7 @@
 * length if the final current is off by more than 1%, the leg still conducts, or the
 * running value is not a live current.
 .param on=0
-.param code=12 sup_ac=0 sup_v0={on*vdd} sup_tr=10u in_ac=0 in_amp=0 in_f=100k
+.param code=12 sup_ac=0 sup_v0={on*vdd} sup_tr=10u in_ac=0 in_amp=0 in_f=100k cload=1p
 .include spice/redbiq_core.spice
 .include benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 cm1 cm1 cm2 cm2 ibo ibi suo sui redbiq_core

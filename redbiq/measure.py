@@ -1,0 +1,228 @@
+"""Measurements on simulated data: pure functions of arrays, no file access.
+
+Each function raises DataError when its input cannot give a meaningful figure (no crossing
+in the sweep, too few points, a dead signal); it never returns a placeholder value.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
+
+from . import DataError
+
+HALF_POWER_DB = 20.0 * math.log10(math.sqrt(0.5))  # -3.0103 dB
+
+
+def _cross_log(f_lo, f_hi, y_lo, y_hi, level):
+    """Frequency where y (linear in log f between two points) reaches `level`."""
+    frac = (level - y_lo) / (y_hi - y_lo)
+    return 10.0 ** (math.log10(f_lo) + frac * (math.log10(f_hi) - math.log10(f_lo)))
+
+
+# --- AC response: DC gain, -3 dB frequency, pole Q ----------------------------------
+
+def dc_gain_db(h):
+    """Gain at the lowest frequency of the sweep, dB."""
+    return 20.0 * math.log10(abs(h[0]))
+
+
+def f_3db(freq, h):
+    """-3 dB (half-power) frequency relative to the gain at the lowest frequency.
+
+    First point below the level; the crossing is interpolated linearly in dB against log f.
+    """
+    freq = np.asarray(freq, float)
+    mag = np.abs(np.asarray(h))
+    if np.any(mag <= 0):
+        raise DataError("response has a zero magnitude point")
+    db = 20.0 * np.log10(mag)
+    level = db[0] + HALF_POWER_DB
+    below = np.nonzero(db < level)[0]
+    if below.size == 0:
+        raise DataError(f"response never falls 3 dB below its {db[0]:.2f} dB low-frequency "
+                        f"gain up to {freq[-1]:.4g} Hz")
+    k = int(below[0])
+    if k == 0:
+        raise DataError("response falls at the first point")
+    return _cross_log(freq[k - 1], freq[k], db[k - 1], db[k], level)
+
+
+def _pair_model(p, s):
+    """K / (1 + s/(w0 Q) + (s/w0)^2) / (1 + s tau w0-normalised): the pole pair with one
+    real extra pole (tau may be of either sign, i.e. excess phase lag or lead)."""
+    k, lw0, q, tn = p
+    w0 = math.exp(lw0)
+    x = s / w0
+    return k / (1.0 + x / q + x * x) / (1.0 + tn * x)
+
+
+def pole_fit(freq, h, f_ref, lo=0.3, hi=3.0, max_rms=0.05):
+    """Fit the pole pair of a low-pass response over lo..hi times f_ref.
+
+    Model: H = K / (1 + s/(w0 Q) + s^2/w0^2) / (1 + s tau), complex least squares on the
+    relative error. The extra real pole absorbs excess phase (a far pole of the OTA), so Q
+    is the pole pair's own and not the gain read at -90 degrees. Returns a dict with q,
+    f0_hz (the pole frequency), fp_hz (the extra pole, inf if none), rms (relative fit error).
+    """
+    freq = np.asarray(freq, float)
+    h = np.asarray(h, complex)
+    sel = (freq >= lo * f_ref) & (freq <= hi * f_ref)
+    if np.count_nonzero(sel) < 8:
+        raise DataError(f"only {np.count_nonzero(sel)} points in {lo}-{hi} x {f_ref:.4g} Hz; "
+                        "at least 8 needed for the pole fit")
+    s = 2j * math.pi * freq[sel]
+    hd = h[sel]
+
+    def resid(p):
+        e = _pair_model(p, s) / hd - 1.0
+        return np.concatenate([e.real, e.imag])
+
+    k0 = float(np.real(h[0]))
+    p0 = [k0, math.log(2 * math.pi * f_ref), 0.707, 0.0]
+    res = least_squares(resid, p0, method="lm", x_scale=[abs(k0) or 1.0, 1.0, 1.0, 0.01])
+    k, lw0, q, tn = res.x
+    rms = float(np.sqrt(np.mean(np.abs(resid(res.x)) ** 2)))
+    if not res.success or not math.isfinite(q) or q <= 0:
+        raise DataError(f"pole fit failed ({res.message}); q = {q}")
+    if rms > max_rms:
+        raise DataError(f"response is not a pole pair over {lo}-{hi} f0: "
+                        f"fit error {100 * rms:.1f}% rms")
+    w0 = math.exp(lw0)
+    fp = math.inf if tn == 0 else w0 / tn / (2 * math.pi)
+    return {"q": float(q), "f0_hz": w0 / (2 * math.pi), "fp_hz": fp, "rms": rms, "k": k}
+
+
+# --- Harmonic distortion -------------------------------------------------------------
+
+def harmonics(t, v, freq, periods, nharm=3, per_period=256, min_per_period=16):
+    """Amplitudes of harmonics 0..nharm over the last `periods` whole periods of v(t).
+
+    The record may have any time steps: it is resampled uniformly (cubic spline, per_period
+    points a period) over the window, then one DFT; harmonic k falls in bin k*periods.
+    Returns an array A with A[0] the mean and A[k] the peak amplitude of harmonic k.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if freq <= 0 or periods < 1:
+        raise DataError(f"bad frequency {freq} or period count {periods}")
+    span = periods / freq
+    t_end = t[-1]
+    t_start = t_end - span
+    if t_start < t[0] - 1e-12 * span:
+        raise DataError(f"record is {t_end - t[0]:.4g} s long; {periods} periods of "
+                        f"{freq:.6g} Hz need {span:.4g} s")
+    inside = np.count_nonzero(t >= t_start)
+    if inside < min_per_period * periods:
+        raise DataError(f"only {inside} points in the last {periods} periods; "
+                        f"at least {min_per_period} a period needed")
+    n = per_period * periods
+    tu = t_start + span * np.arange(n) / n
+    i0 = max(int(np.searchsorted(t, t_start)) - 3, 0)
+    vu = CubicSpline(t[i0:], v[i0:])(tu)
+    spec = np.fft.rfft(vu) / n
+    amps = [abs(spec[0])] + [2.0 * abs(spec[k * periods]) for k in range(1, nharm + 1)]
+    if amps[1] <= 0:
+        raise DataError("no fundamental")
+    return np.array(amps)
+
+
+def dbc(amp, fund, floor=-200.0):
+    """Ratio in dBc, floored at `floor` for an exactly zero harmonic."""
+    if amp <= 0:
+        return floor
+    return max(20.0 * math.log10(amp / fund), floor)
+
+
+# --- Start-up settling (design review R1) -------------------------------------------
+
+def startup_settle(t_ramp, ib_ramp, ileg_ramp, ib_on, ileg_on, ramp_end,
+                   tol=0.01, leg_frac=1e-3, live=10e-9):
+    """Settling of the trimmed bias current after a supply ramp.
+
+    The running value is the on-run's final ib. settle is the last time (from the end of
+    the ramp) at which the ramp run's ib lies outside +-tol of the running value, with the
+    crossing interpolated; the whole run length (ramp end to the run's end) if the ramp
+    run's final ib is off by more than tol, if the start-up leg still conducts at the end
+    of either run (|ileg| > leg_frac of the running ib), or if the running value is below
+    `live` (no live current). Returns (settle_s, ib_run, ileg_end, reason).
+    """
+    t = np.asarray(t_ramp, float)
+    ib = np.asarray(ib_ramp, float)
+    i_run = float(ib_on[-1])
+    ileg_end = max(abs(float(ileg_ramp[-1])), abs(float(ileg_on[-1])))
+    if t[-1] <= ramp_end:
+        raise DataError(f"ramp run ends at {t[-1]:.4g} s, before the ramp end {ramp_end:.4g} s")
+    whole = float(t[-1] - ramp_end)
+    if abs(i_run) < live:
+        return whole, i_run, ileg_end, f"running current {i_run:.3g} A is not live"
+    if abs(ib[-1] - i_run) > tol * abs(i_run):
+        return whole, i_run, ileg_end, (f"ramp run ends at {ib[-1]:.4g} A, running value "
+                                        f"{i_run:.4g} A")
+    if ileg_end > leg_frac * abs(i_run):
+        return whole, i_run, ileg_end, f"start-up leg still conducts {ileg_end:.3g} A"
+    err = np.abs(ib - i_run) - tol * abs(i_run)
+    after = t >= ramp_end
+    out = np.nonzero(after & (err > 0))[0]
+    if out.size == 0:
+        return 0.0, i_run, ileg_end, "inside from the ramp end"
+    k = int(out[-1])  # last point outside; k+1 exists and is inside (final value checked)
+    frac = err[k] / (err[k] - err[k + 1])
+    t_cross = t[k] + frac * (t[k + 1] - t[k])
+    return float(t_cross - ramp_end), i_run, ileg_end, "settled"
+
+
+# --- Loop gain by Tian's method (design review R3) ----------------------------------
+
+def tian_loop_gain(v_drv, v_ctl, i_probe):
+    """Loop gain T from the two AC runs of the Tian probe (see post.py for the probe).
+
+    Run 1 (series source on, shunt source off): v_drv, v_ctl, the node voltages either side
+    of the series source. Run 2 (series off, shunt 1 A into ctl): i_probe, the current
+    through the series source from drv to ctl. Voltage and current return ratios
+        Tv = -v_drv / v_ctl,   Ti = -i_probe / (1 + i_probe)
+    combine as T = (Tv Ti - 1) / (Tv + Ti + 2), the loop gain with both sides' loading,
+    positive (0 deg) at low frequency for negative feedback.
+    """
+    v_drv = np.asarray(v_drv, complex)
+    v_ctl = np.asarray(v_ctl, complex)
+    i_probe = np.asarray(i_probe, complex)
+    if np.any(v_ctl == 0) or np.any(1.0 + i_probe == 0):
+        raise DataError("probe data has a zero denominator (probe not in the loop?)")
+    tv = -v_drv / v_ctl
+    ti = -i_probe / (1.0 + i_probe)
+    den = tv + ti + 2.0
+    if np.any(den == 0):
+        raise DataError("loop gain undefined (Tv + Ti = -2)")
+    return (tv * ti - 1.0) / den
+
+
+def phase_margin(freq, t):
+    """Phase margin and unity-gain frequency of a loop gain T(f).
+
+    The phase is unwrapped from the lowest frequency, where a negative-feedback loop sits
+    near 0 deg; the margin is 180 deg plus the phase at the last downward crossing of
+    |T| = 1 (interpolated in log f). A negative margin is returned as it is.
+    """
+    freq = np.asarray(freq, float)
+    t = np.asarray(t, complex)
+    mag = np.abs(t)
+    if np.any(mag <= 0):
+        raise DataError("loop gain has a zero point")
+    db = 20.0 * np.log10(mag)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    if db[0] <= 0:
+        raise DataError(f"loop gain is {db[0]:.1f} dB at the lowest frequency: no loop")
+    if abs(ph[0]) > 90.0:
+        raise DataError(f"loop gain phase is {ph[0]:.0f} deg at the lowest frequency: "
+                        "positive feedback (probe or loop sign reversed)")
+    down = np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0]
+    if down.size == 0:
+        raise DataError(f"loop gain stays above 0 dB up to {freq[-1]:.4g} Hz")
+    k = int(down[-1])
+    ugf = _cross_log(freq[k], freq[k + 1], db[k], db[k + 1], 0.0)
+    frac = (math.log10(ugf) - math.log10(freq[k])) / (math.log10(freq[k + 1]) - math.log10(freq[k]))
+    ph_u = ph[k] + frac * (ph[k + 1] - ph[k])
+    return 180.0 + ph_u, ugf

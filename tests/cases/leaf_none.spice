@@ -1,0 +1,1 @@
+* no leaf cells: the stand-in redbiq is behavioural

@@ -1,0 +1,284 @@
+"""The production trim procedure (design review R6, R8).
+
+R6: the search on synthetic monotone plants with known answers. R8: a garbled log, a
+missing figure and a wrong temperature each fail; the AC back end on real ngspice runs of
+a behavioural stand-in `redbiq` (tests/cases/standin_redbiq.spice).
+"""
+import math
+import shutil
+
+import pytest
+
+from conftest import CASES, ROOT, figures, run_module
+from redbiq import trim
+from redbiq.trim import TablePlant, TrimError
+
+TARGET = 1.0e6
+
+
+def geometric(f_code0=0.70e6, ratio=1.03):
+    return [f_code0 * ratio ** c for c in range(32)]
+
+
+def table_with(c, f_c, f_c1, ratio=1.03):
+    """A monotone table with f(c) and f(c+1) as given, geometric elsewhere."""
+    t = [0.0] * 32
+    t[c], t[c + 1] = f_c, f_c1
+    for k in range(c - 1, -1, -1):
+        t[k] = t[k + 1] / ratio
+    for k in range(c + 2, 32):
+        t[k] = t[k - 1] * ratio
+    return t
+
+
+# --- R6: the search --------------------------------------------------------------------
+
+def test_binary_decisions_then_c_and_c1():
+    p = TablePlant(table_with(12, 0.99e6, 1.03e6))
+    code, f0 = trim.search(p, TARGET)
+    assert (code, f0) == (12, 0.99e6)
+    # five decisions 16, 8, 12, 14, 13 then c = 12 and c + 1 = 13 measured again
+    assert [c for c, _ in p.calls] == [16, 8, 12, 14, 13, 12, 13]
+    assert all(t == 27.0 for _, t in p.calls)
+
+
+def test_nearer_is_c_plus_1():
+    p = TablePlant(table_with(12, 0.97e6, 1.01e6))
+    assert trim.search(p, TARGET) == (13, 1.01e6)
+
+
+def test_nearer_is_c():
+    p = TablePlant(table_with(12, 0.99e6, 1.03e6))
+    assert trim.search(p, TARGET) == (12, 0.99e6)
+
+
+def test_tie_keeps_c():
+    p = TablePlant(table_with(12, 0.98e6, 1.02e6))
+    assert trim.search(p, TARGET)[0] == 12
+
+
+def test_target_just_above_a_step():
+    t = geometric()
+    p = TablePlant(t)
+    code, f0 = trim.search(p, t[13] * (1 + 1e-6))
+    assert code == 13
+    assert [c for c, _ in p.calls][-2:] == [13, 14]  # c = 13 from the decisions
+
+
+def test_target_just_below_a_step():
+    t = geometric()
+    p = TablePlant(t)
+    code, f0 = trim.search(p, t[13] * (1 - 1e-6))
+    assert code == 13
+    assert [c for c, _ in p.calls][-2:] == [12, 13]  # c = 12, c + 1 nearer
+
+
+@pytest.mark.parametrize("c", range(0, 31))
+def test_every_code_found(c):
+    # target a quarter step above code c: c is the answer
+    t = geometric()
+    assert trim.search(TablePlant(t), t[c] * 1.03 ** 0.25)[0] == c
+    # target a quarter step below code c + 1: c + 1 is the answer
+    assert trim.search(TablePlant(t), t[c + 1] * 1.03 ** -0.25)[0] == c + 1
+
+
+def test_top_end_code_31():
+    p = TablePlant(geometric(0.5e6, 1.01))  # f(31) = 0.68 MHz, all below target
+    assert trim.search(p, TARGET)[0] == 31
+    assert [c for c, _ in p.calls] == [16, 24, 28, 30, 31, 31]  # no code 32
+
+
+def test_bottom_end_code_0():
+    p = TablePlant(geometric(1.2e6, 1.01))  # all above target
+    assert trim.search(p, TARGET)[0] == 0
+    assert [c for c, _ in p.calls] == [16, 8, 4, 2, 1, 0, 1]
+
+
+def test_procedure_figures():
+    gain = {27.0: 1.0, -40.0: 1.035, 85.0: 0.97}
+    p = TablePlant(table_with(12, 0.99e6, 1.03e6), temp_gain=lambda t: gain[t])
+    fig = dict(trim.procedure(p, TARGET))
+    assert fig["code"] == 12
+    assert fig["f0_error_pct"] == pytest.approx(-1.0)
+    assert fig["cold_error_pct"] == pytest.approx(100 * (0.99 * 1.035 - 1))
+    assert fig["hot_error_pct"] == pytest.approx(100 * (0.99 * 0.97 - 1))
+    assert p.calls[-2:] == [(12, -40.0), (12, 85.0)]
+
+
+class Drifting(TablePlant):
+    """Gives a lower f0 for code c + 1 than for c when they are measured again at the end."""
+
+    def measure(self, code, temp_c):
+        f = super().measure(code, temp_c)
+        return 0.95e6 if len(self.calls) == 7 else f
+
+
+def test_non_monotone_end_fails():
+    p = Drifting(table_with(12, 0.99e6, 1.03e6))
+    with pytest.raises(TrimError, match="not monotonic"):
+        trim.search(p, TARGET)
+
+
+class Failing(TablePlant):
+    def __init__(self, bad_code, value):
+        super().__init__(geometric())
+        self.bad_code, self.value = bad_code, value
+
+    def measure(self, code, temp_c):
+        f = super().measure(code, temp_c)
+        if code == self.bad_code:
+            if isinstance(self.value, Exception):
+                raise self.value
+            return self.value
+        return f
+
+
+@pytest.mark.parametrize("value", [math.nan, 0.0, -1e6, None, TrimError("no ac.dat")])
+def test_failed_measurement_stops(value):
+    with pytest.raises(TrimError):
+        trim.procedure(Failing(8, value), TARGET)
+
+
+# --- R8: the log check -----------------------------------------------------------------
+
+def test_log_ok():
+    assert trim.check_log((CASES / "trim_log_ok.log").read_text(), 27.0) == 27.0
+
+
+@pytest.mark.parametrize("case, match", [
+    ("trim_log_garbled.log", "garbled"),
+    ("trim_log_no_temp.log", "0 'temp_c =' lines"),
+    ("trim_log_two_temps.log", "2 'temp_c =' lines"),
+    ("trim_log_wrong_temp.log", "ran at -40 C, expected 27 C"),
+    ("trim_log_error.log", "no such vector"),
+])
+def test_bad_logs_fail(case, match):
+    with pytest.raises(TrimError, match=match):
+        trim.check_log((CASES / case).read_text(), 27.0)
+
+
+def test_ok_log_wrong_expectation_fails():
+    with pytest.raises(TrimError, match="ran at 27 C, expected 85 C"):
+        trim.check_log((CASES / "trim_log_ok.log").read_text(), 85.0)
+
+
+def test_header_temperature_set_and_checked():
+    h = (CASES / "header_27.spice").read_text()
+    assert trim.header_temp(h) == 27.0
+    assert trim.header_temp(trim.set_temp(h, -40)) == -40.0
+    assert trim.header_vdd(h) == 1.8
+    with pytest.raises(TrimError, match="2 .temp lines"):
+        trim.header_temp(h + ".temp 85\n")
+    with pytest.raises(TrimError, match="trim runs at 27"):
+        trim.AcBackend(trim.set_temp(h, 85), [], "", "/nonexistent")
+
+
+def test_fill_body_code():
+    body = (ROOT / "benches" / "trim_ac.tmpl").read_text()
+    b = trim.fill_body(body, 0b10110)  # code 22: trim1, trim2, trim4 high in the fixture
+    assert ".param code=22 " in b and "{CODE}" not in b
+    assert ".param code=5 " in trim.fill_body(body, 5)
+    with pytest.raises(TrimError):
+        trim.fill_body(body, 32)
+    with pytest.raises(TrimError):
+        trim.fill_body(body, -1)
+    with pytest.raises(TrimError, match="CODE"):
+        trim.fill_body(body.replace("{CODE}", "12"), 1)
+    with pytest.raises(TrimError, match="CODE"):
+        trim.fill_body(body + "{CODE}", 1)
+
+
+# --- R8: real ngspice runs of the AC back end on the stand-in --------------------------
+
+def standin_f0(code, temp):
+    """The stand-in's f0: 1.02 MHz ((15 + code)/27)^0.65 / (1 + 514e-6 (T - 27))."""
+    return 1.02e6 * ((15 + code) / 27) ** 0.65 / (1 + 514e-6 * (temp - 27))
+
+
+def project_copy(tmp_path, template=None):
+    """A project root with the stand-in as spice/redbiq.spice and the real bench body."""
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "spice" / "redbiq_core.spice").write_text("* redbiq_core: not used by the stand-in\n")
+    shutil.copy(CASES / "standin_redbiq.spice", root / "spice" / "redbiq.spice")
+    body = (ROOT / "benches" / "trim_ac.tmpl").read_text()
+    (root / "benches" / "trim_ac.tmpl").write_text(template(body) if template else body)
+    shutil.copy(ROOT / "benches" / "fixture.inc", root / "benches" / "fixture.inc")
+    work = tmp_path / "work"
+    work.mkdir()
+    return root, work
+
+
+def trim_env(work, netlist="leaf_none.spice", header="header_27.spice", **extra):
+    env = {"SIGNOFF_HEADER": str(CASES / header), "SIGNOFF_NETLIST": str(CASES / netlist),
+           "SIGNOFF_DIR": str(work), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_CORNER": "tt"}
+    env.update(extra)
+    return env
+
+
+def test_ac_backend_standin_known_answer(tmp_path):
+    root, work = project_copy(tmp_path)
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode == 0, p.stderr
+    fig = figures(p.stdout)
+    # f(12) = 1.02 MHz, f(11) = 0.9953 MHz: code 11 is nearer
+    assert fig["code"] == 11
+    assert fig["f0_error_pct"] == pytest.approx(100 * (standin_f0(11, 27) / 1e6 - 1), abs=0.15)
+    assert fig["cold_error_pct"] == pytest.approx(100 * (standin_f0(11, -40) / 1e6 - 1), abs=0.15)
+    assert fig["hot_error_pct"] == pytest.approx(100 * (standin_f0(11, 85) / 1e6 - 1), abs=0.15)
+    # one ngspice run folder per code and temperature, each with its own log
+    assert (work / "trim_T-40_c11" / "run.log").is_file()
+    assert (work / "trim_T85_c11" / "ac.dat").is_file()
+
+
+def test_ac_backend_wrong_temperature_fails(tmp_path):
+    # a leaf netlist that sets its own .temp: ngspice's log shows 50 C, not the asked one
+    root, work = project_copy(tmp_path)
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work, netlist="leaf_temp50.spice"))
+    assert p.returncode != 0
+    assert "ngspice ran at 50 C, expected 27 C" in p.stderr
+    assert p.stdout.strip() == ""
+
+
+def test_ac_backend_missing_figure_not_reused(tmp_path):
+    # the deck writes no ac.dat; a stale one from an earlier run must not be read
+    root, work = project_copy(tmp_path, template=lambda b: b.replace("wrdata ac.dat hre him\n", ""))
+    stale = work / "trim_T27_c16"
+    stale.mkdir()
+    shutil.copy(CASES / "wrdata_few_rows.dat", stale / "ac.dat")
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode != 0
+    assert "trim_T27_c16: " in p.stderr and "ac.dat: missing" in p.stderr
+    assert p.stdout.strip() == ""
+
+
+def test_ac_backend_broken_netlist_fails(tmp_path):
+    root, work = project_copy(tmp_path)
+    (root / "spice" / "redbiq.spice").write_text("* no redbiq here\n")
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode != 0
+    assert "error" in p.stderr and p.stdout.strip() == ""
+
+
+@pytest.mark.parametrize("env, match", [
+    ({"SIGNOFF_HEADER": ""}, "SIGNOFF_HEADER is not set"),
+    ({"SIGNOFF_TEMP": "85"}, "SIGNOFF_TEMP is 85"),
+    ({"SIGNOFF_VDD": "1.62"}, "differ"),
+    ({"SIGNOFF_HEADER": str(CASES / "header_85.spice")}, "trim runs at 27"),
+    ({"SIGNOFF_NETLIST": str(CASES / "no_such_file.spice")}, "missing"),
+])
+def test_environment_checked(tmp_path, env, match):
+    root, work = project_copy(tmp_path)
+    p = run_module("redbiq.trim", [], cwd=root, env={**trim_env(work), **env})
+    assert p.returncode != 0
+    assert match in p.stderr
+
+
+def test_project_files_missing(tmp_path):
+    root, work = project_copy(tmp_path)
+    (root / "spice" / "redbiq.spice").unlink()
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode != 0
+    assert "redbiq.spice: missing" in p.stderr
