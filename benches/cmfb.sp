@@ -7,12 +7,12 @@
 .param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
 .include spice/redbiq_core.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 d1 c1 d2 c2 ib ib su su redbiq_core
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 cmd1 cmc1 cmd2 cmc2 ib ib su su redbiq_core
 vcms cms vcm dc 0
-vtian1 d1 c1 dc 0 ac 0
-itian1 0 c1 dc 0 ac 0
-vtian2 d2 c2 dc 0 ac 0
-itian2 0 c2 dc 0 ac 0
+vtian1 cmd1 cmc1 dc 0 ac 0
+itian1 0 cmc1 dc 0 ac 0
+vtian2 cmd2 cmc2 dc 0 ac 0
+itian2 0 cmc2 dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,10 +23,10 @@ print idd_op_ua
 alter @vtian1[acmag] = 1
 alter @itian1[acmag] = 0
 ac dec 40 1k 1G
-let drv_re = real(v(d1))
-let drv_im = imag(v(d1))
-let ctl_re = real(v(c1))
-let ctl_im = imag(v(c1))
+let drv_re = real(v(cmd1))
+let drv_im = imag(v(cmd1))
+let ctl_re = real(v(cmc1))
+let ctl_im = imag(v(cmc1))
 wrdata cmfb1_v.dat drv_re drv_im ctl_re ctl_im
 alter @vtian1[acmag] = 0
 alter @itian1[acmag] = 1
@@ -39,10 +39,10 @@ alter @itian1[acmag] = 0
 alter @vtian2[acmag] = 1
 alter @itian2[acmag] = 0
 ac dec 40 1k 1G
-let drv_re = real(v(d2))
-let drv_im = imag(v(d2))
-let ctl_re = real(v(c2))
-let ctl_im = imag(v(c2))
+let drv_re = real(v(cmd2))
+let drv_im = imag(v(cmd2))
+let ctl_re = real(v(cmc2))
+let ctl_im = imag(v(cmc2))
 wrdata cmfb2_v.dat drv_re drv_im ctl_re ctl_im
 alter @vtian2[acmag] = 0
 alter @itian2[acmag] = 1

@@ -4,7 +4,7 @@
 *   held   the source CM is vcm's DC value without ripple (an AC-coupled source biased from
 *          vcm through 1 Gohm against 1 F), so OTA1's pairs see the CM ripple that vcm and
 *          the outputs carry and their gm mismatch converts it.
-* psrr_100k_db is the worse of the two.
+* psrr_100k_db is the worse of the two; vcm_gain is vcm's supply gain (review L3: <= 0.5).
 .param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
 .param rcm=1m ccm=1f
 .include spice/redbiq.spice
@@ -19,16 +19,18 @@ print idd_op_ua
 ac lin 1 100k 100k
 let psrr_track_db = -db(v(outp)-v(outn))
 print psrr_track_db
+let vcm_gain = mag(v(vcm))
+print vcm_gain
+set track = $&psrr_track_db
 alterparam rcm=1G
 alterparam ccm=1
 reset
 ac lin 1 100k 100k
 let psrr_held_db = -db(v(outp)-v(outn))
 print psrr_held_db
-if psrr_held_db[0] < psrr_track_db[0]
+let psrr_100k_db = $track
+if psrr_held_db < psrr_100k_db
   let psrr_100k_db = psrr_held_db
-else
-  let psrr_100k_db = psrr_track_db
 end
 print psrr_100k_db
 .endc

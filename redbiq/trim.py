@@ -48,6 +48,10 @@ class TrimError(DataError):
     """The trim procedure cannot go on."""
 
 
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+
+
 def _log(msg):
     print(f"# trim: {msg}", file=sys.stderr, flush=True)
 
@@ -216,7 +220,9 @@ class AcBackend:
         run.mkdir(parents=True)
         # ngspice runs in the run folder; relative .include lines in the project's SPICE
         # files resolve against the project root through sourcepath, as under signoff
-        (run / ".spiceinit").write_text(f"set num_threads=1\nset sourcepath = ( {self.root} )\n")
+        # and with the sign-off tool's own simulator settings (hsa: multi-finger devices
+        # are modelled as the kit means; without it they run ~6% off)
+        (run / ".spiceinit").write_text(SPICEINIT + f"set sourcepath = ( {self.root} )\n")
         (run / "deck.cir").write_text(self.deck(code, temp_c))
         try:
             proc = subprocess.run([self.ngspice, "-b", "deck.cir"], cwd=run,

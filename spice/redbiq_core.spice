@@ -27,9 +27,14 @@ xota2 vdd vss n1p outp n1n outn outp outn vbp vbpc vbn vbnc cm2_ctl ota
 xcm2  vdd vss outp outn vcm vbp cm2_drv cmfb
 
 * integrating capacitors, cap_mim_m3_1, one instance per side, top plate (c0) on the signal
-* node, bottom plate on vss. Values set in integration (see README).
-xc1p n1p  vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2 m=2
-xc1n n1n  vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2 m=2
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 W=42 L=42 MF=1 m=1
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42 L=42 MF=1 m=1
+* node, bottom plate on vss. 2 fF/um2 x (W+0.15)(L+0.15) at typical (cap corners +11.5/-11%):
+*   C1 = 9.73 pF per side (69.59 um square); with OTA2's input gates and wiring ~10 pF.
+*   C2 = 3.63 pF per side (42.47 um square); with the ADC's 1 pF, the output node's devices
+*        and wiring ~4.9 pF. Sizes from the signal-path block bench (benches/block/
+*        signal_path_tt.sp): f0 999.9 kHz, q 0.707 at tt with ib = 3.1 uA (schematic).
+* MF is ignored by this model; only m multiplies.
+xc1p n1p  vss sky130_fd_pr__cap_mim_m3_1 W=69.59 L=69.59 MF=1 m=1
+xc1n n1n  vss sky130_fd_pr__cap_mim_m3_1 W=69.59 L=69.59 MF=1 m=1
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 W=42.47 L=42.47 MF=1 m=1
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42.47 L=42.47 MF=1 m=1
 .ends redbiq_core

@@ -1,0 +1,39 @@
+Redbiq: cases from the second review of the plan
+================================================
+
+Cases found by reading the plan and the specification, entered here where they held for the
+plan. What answers each in the project is named beside it; the project's review table of the
+first round is ``docs/review.md``.
+
+1. A full-scale trim tone compresses OTA1
+-----------------------------------------
+
+The plan left the level of the stepped tone unset. At 1 MHz the filter's output lags its
+input by 90 degrees with |H| = 0.707, so the error each OTA1 pair sees is |1 - H| = 1.22
+times the input, not the small 100 kHz error the linearity budget counts on. With a 200 mVpp
+tone each pair would swing about +-61 mV against 2I/gm = 0.14 V, and the large-signal gm of a
+pair falls by a few percent: square law gives (3/32)(61/140)^2 = 1.8%, moderate inversion
+more. The -3 dB frequency follows gm1 nearly one for one, so a tester would read f0 low and
+pick a code one to two steps high; added to the half step of the search this exceeds the
++-4% of row f0_trimmed. The transistor benches trim with AC sweeps and the model is linear, so
+no row would see it.
+
+Rule for the stepped-tone back end (model and tester): the tone is at most 50 mVpp
+differential, and a transient stepped tone at that level on transistors reads the AC sweep's
+-3 dB frequency within 0.5%. Status: the stepped-tone back end is not built yet; the case is
+on the pending list (``stepped_tone_level``).
+
+2. The PSRR bench moved the inputs with vcm
+-------------------------------------------
+
+The plan's psrr bench took the source CM from the vcm pin. vcm carries up to half the supply
+ripple and the outputs' CM follows it, so with the inputs moving too, OTA1's pairs see no CM
+error and their gm mismatch converts nothing. A source that is AC-coupled and biased to vcm
+through resistors keeps its DC CM right but does not move at 100 kHz; then each OTA1 pair
+sees about half the ripple as CM error, and a gm mismatch d between pairs P and N puts about
+0.5 d of it on the differential output (d = 2.4% gives 38 dB, against 40 dB).
+
+Answer in the project: ``benches/psrr.sp`` runs both cases on the same mismatch sample —
+source CM on the vcm pin (``psrr_track_db``) and source CM held at vcm's DC value without
+ripple (``psrr_held_db``) — and prints the worse as ``psrr_100k_db``, the figure of row psrr
+(10 fixed-seed mismatch samples at every corner).

@@ -1,0 +1,62 @@
+# mirror_tree — bias distribution and the CM reference vcm
+
+Schematic: `xschem/mirror_tree.sch` (netlist `build/xschem/mirror_tree.spice`). Figures are
+**schematic** simulation with junction areas and estimated wire loads (the tree is to be drawn;
+until then its schematic is what is simulated).
+
+## Ports (subckt order)
+
+| port | dir | meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| ib | in | trimmed bias current, 3.1 uA at the nominal code, sourced into this pin by `trim_array` |
+| vbp | out | PMOS source gate line: tails (2 units), top sources (1), CMFB tails (1/2) |
+| vbpc | out | PMOS cascode gates |
+| vbn | out | NMOS fixed-sink gates |
+| vbnc | out | NMOS cascode gates |
+| vcm | out | CM reference for both CMFBs and for the source in front; drives no DC load |
+
+## Branches (Iu = ib; every branch but the input carries Iu/2)
+
+| branch | devices | does |
+|---|---|---|
+| input | MS0 nfet 8/8 nf=2, diode | ib node = Vgs of the sink unit: 0.69 V tt, 0.78 V at ss, -40 C, top code (limit 0.95 V) |
+| vbp | MS2 nfet 4/8 (gate ib) pulls MP2 pfet_01v8_lvt 16/2 nf=2, diode | a plain diode: its Vsd (= Vsg) is near the uncascoded tails' Vsd, so the tails copy Iu within a few percent; no cascode, so no branch waits on vbnc (no zero-current state) |
+| vbpc | MS5 nfet 4/8 (gate ib) pulls MPA lvt 4/1 diode over MPB lvt 1/2 in triode | vdd - z replicates the top sources' Vsd (~0.24 V); MPA is the PMOS cascode at its density |
+| vbn | MP3 16/2 + MPC3 4/1 push into MC3 nfet 4/1 + MS3 nfet 4/8 (LV-cascoded diode) | MS3's drain sits at the fold-node voltage, as the OTA sinks' do |
+| vbnc | MP4 + MPC4 push through ROFF into MA nfet 4/1 diode over MB nfet 0.42/4 in triode | y = vbnc - Vgs(cascode) = the OTA fold node, ~0.28 V; a MOS and not a resistor so it follows Vdsat rather than I R at high codes |
+| ceiling | RT (res_high_po 0.35/80) feeds MR lvt 8/1 nf=2 (half P1, well on source), pulled by MC6/MS6 | ceil = vdd - Iu/2 RT - Vsg(P1 density): the highest input CM that leaves the tails ~0.12 V |
+| floor | MF nfet 4/1 follower, gate t4 = vbnc + Iu/2 ROFF, pulled by MS7 nfet 8/8 (1 Iu) | flr = fold node + ~0.1 V (cascode Vdsat + swing) |
+| midpoint | RM1 res_high_po 0.35/540 (ceil -> vcm), RM2 0.35/490 (vcm -> flr) | vcm = midpoint, supply gain < 0.5; RM2 10% shorter keeps the gain under 0.5 |
+
+MS7 carries a whole Iu: the divider draws up to ~1 uA at 1.98 V, and with an Iu/2 pull the
+follower switched off at ff_hot, which left vcm following the supply with a gain of 0.94.
+Resistor area: ~1200 um of 0.35 um res_high_po in all (RT, ROFF, RM1, RM2).
+
+## Block figures (deck `benches/block/mirror_tree_<corner>.sp`, schematic, ideal ib)
+
+| corner | code | v(ib) | vbp | vbpc | vbn | vbnc | vcm | ceil | flr | I(tree) uA | vcm supply gain |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.645 | 1.311 | 1.063 | 0.644 | 0.838 | 0.698 | 1.163 | 0.275 | 5.9 | 0.451 |
+| tt | 12 | 0.689 | 1.273 | 0.963 | 0.688 | 0.945 | 0.716 | 1.101 | 0.367 | 10.7 | 0.442 |
+| tt | 31 | 0.740 | 1.235 | 0.852 | 0.739 | 1.075 | 0.749 | 1.008 | 0.514 | 18.3 | 0.444 |
+| ss_cold | 0 | 0.697 | 0.920 | 0.716 | 0.692 | 0.877 | 0.517 | 0.818 | 0.243 | 5.6 | 0.444 |
+| ss_cold | 12 | 0.735 | 0.888 | 0.632 | 0.730 | 0.971 | 0.536 | 0.755 | 0.336 | 10.2 | 0.441 |
+| ss_cold | 31 | 0.778 | 0.856 | 0.537 | 0.773 | 1.085 | 0.565 | 0.660 | 0.478 | 17.6 | 0.460 |
+| ff_hot | 0 | 0.601 | 1.679 | 1.398 | 0.604 | 0.799 | 0.870 | 1.487 | 0.309 | 6.2 | 0.468 |
+| ff_hot | 12 | 0.651 | 1.637 | 1.285 | 0.653 | 0.915 | 0.881 | 1.427 | 0.385 | 11.1 | 0.444 |
+| ff_hot | 31 | 0.707 | 1.594 | 1.161 | 0.710 | 1.055 | 0.915 | 1.339 | 0.530 | 18.8 | 0.441 |
+
+I(tree) excludes ib itself: 10.7 uA at tt, nominal code (budget 13 uA). Supply gain is |v(vcm)| for
+1 V ac on vdd at 100 kHz (limit 0.5, L3).
+
+Saturation margins of every OTA device at the top code, 1.62 V: deck
+`benches/block/mirror_tree_margins_ss.sp` (ss; -40 C and 85 C) gives 127 mV and 131 mV at the
+smallest, `mirror_tree_margins_ff_lowvdd.sp` (ff at 1.62 V) 131 mV and 153 mV; see `ota.md`.
+
+## Not run
+
+Start-up of the tree from a supply ramp (only operating points from a cold start were run; each
+branch is fed from ib or from vbp, and no branch depends on vbnc for its own current, so there is
+no zero-current state by construction, but no transient shows it); the tree fed by the real trim
+array; mismatch; noise of vcm alone (it reaches the filter only as CM); extracted layout.
