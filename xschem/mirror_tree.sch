@@ -184,3 +184,14 @@ C {capa.sym} 1680 1920 0 0 {name=CWCM m=1 value=20f footprint=1206 device="wire 
 C {lab_pin.sym} 1680 1890 0 1 {name=l97 lab=vcm}
 C {lab_pin.sym} 1680 1950 0 1 {name=l98 lab=vss}
 T {wire load estimate (to both CMFBs and the pin)} 1750 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 2240 0 0 {name=MCV L=20 W=20 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2240 0 0 {name=l99 lab=vcm}
+C {lab_pin.sym} 60 2210 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 60 2270 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 60 2240 0 1 {name=l102 lab=vss}
+T {vcm filter: 10 x 20/20 nfet_01v8_lvt gate cap (~25 pF at vcm ~0.6 V, ss cold) to vss; with the
+divider's ~250 kohm it puts a ~25 kHz pole on vcm, so at 100 kHz vcm carries ~0.09 of the
+supply ripple, not 0.44. Without it a source whose CM holds still (AC-coupled, biased from
+vcm) sees the outputs' CM move, and OTA1's pair-to-pair gm mismatch turns that into
+differential output: psrr 37.6 dB at ss_cold mismatch sample 3 (psrr bench, held case);
+with it 52 dB. Sits under the C1 MIM in layout (4000 um2).} 110 2180 0 0 0.2 0.2 {}
