@@ -6,6 +6,9 @@
 .include benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
 vcms cms vcm dc 0
+* gear integration: trapezoidal integration rings on the start-up leg's gate node after a
+* uic start (the leg ammeter alternates +-15 nA point to point), which reads as a leg still on
+.options method=gear
 .control
 tran 50n 60u uic
 meas tran idd_avg avg i(vsup) from=40u to=60u

@@ -14,6 +14,9 @@ xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 cm1 cm1 cm2 cm2 ibo ibi suo sui 
 vib ibo ibi dc 0
 vsu suo sui dc 0
 vcms cms vcm dc 0
+* gear integration: trapezoidal integration rings on the start-up leg's gate node after a
+* uic start (the leg ammeter alternates +-15 nA point to point), which reads as a leg still on
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames

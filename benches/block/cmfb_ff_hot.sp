@@ -5,7 +5,7 @@
 * into cmK_drv (Tian / Middlebrook double injection); one loop broken at a time.
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/cmfb_ff_hot.sp
-.include benches/block/corners/ff_hot.spice
+.include benches/block/corner_headers/ff_hot.spice
 .include build/xschem/mirror_tree.spice
 .include build/xschem/ota.spice
 .include build/xschem/cmfb.spice

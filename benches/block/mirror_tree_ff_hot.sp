@@ -4,7 +4,7 @@
 * from the supply at 100 kHz (1 V ac on vdd), at trim codes 0, 12 and 31.
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/mirror_tree_ff_hot.sp
-.include benches/block/corners/ff_hot.spice
+.include benches/block/corner_headers/ff_hot.spice
 .include build/xschem/mirror_tree.spice
 vdd vdd 0 {vdd} ac 1
 vss vss 0 0

@@ -6,7 +6,7 @@
 * integrator's connection) with its CMFB closing the CM loop and 5 pF per output.
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/mirror_tree_margins_ff_lowvdd.sp
-.include benches/block/corners/ff_hot.spice
+.include benches/block/corner_headers/ff_hot.spice
 * crossing: fast process at the low supply
 .param vdd=1.62
 .include build/xschem/mirror_tree.spice

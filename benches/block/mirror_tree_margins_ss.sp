@@ -6,7 +6,7 @@
 * integrator's connection) with its CMFB closing the CM loop and 5 pF per output.
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/mirror_tree_margins_ss.sp
-.include benches/block/corners/ss_cold.spice
+.include benches/block/corner_headers/ss_cold.spice
 .include build/xschem/mirror_tree.spice
 .include build/xschem/ota.spice
 .include build/xschem/cmfb.spice

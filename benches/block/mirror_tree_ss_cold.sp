@@ -4,7 +4,7 @@
 * from the supply at 100 kHz (1 V ac on vdd), at trim codes 0, 12 and 31.
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/mirror_tree_ss_cold.sp
-.include benches/block/corners/ss_cold.spice
+.include benches/block/corner_headers/ss_cold.spice
 .include build/xschem/mirror_tree.spice
 vdd vdd 0 {vdd} ac 1
 vss vss 0 0

@@ -8,7 +8,7 @@
 * at trim codes 0, 12 (nominal), 31: ib = 3.1 uA x 15/27, x1, x46/27.
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/ota_ss_cold.sp
-.include benches/block/corners/ss_cold.spice
+.include benches/block/corner_headers/ss_cold.spice
 .include build/xschem/mirror_tree.spice
 .include build/xschem/ota.spice
 .include build/xschem/cmfb.spice

@@ -7,7 +7,7 @@
 * hd3_dbc (200 mVpp differential at 100 kHz; DFT of the last 4 of 6 periods).
 * Run from the project root after `make netlists`, with `set ngbehavior=hsa` in .spiceinit
 * (as signoff writes for this kit; without it the nf devices run ~6% off): ngspice -b benches/block/signal_path_ss_cold.sp
-.include benches/block/corners/ss_cold.spice
+.include benches/block/corner_headers/ss_cold.spice
 .include build/xschem/mirror_tree.spice
 .include build/xschem/ota.spice
 .include build/xschem/cmfb.spice

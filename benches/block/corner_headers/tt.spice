@@ -1,5 +1,6 @@
 * Block-bench corner header 'tt': kit models, .temp and .param vdd as the sign-off corner
-* of that name sets them (signoff/redbiq.limits.toml). Hand-kept; benches/block/*.sp include it.
+* of that name sets them (signoff/redbiq.limits.toml). Hand-kept; signal-path block benches include it.
+* (Not named corners/: the kit's sky130.lib.spice includes corners/tt.spice relative to the deck.)
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1

@@ -1,0 +1,92 @@
+* trim_array_codes: ib over all 32 trim codes, fed by bias_core (schematic, xschem netlists)
+* ib's node is held at 0.65 V (mid of its 0.3-1.0 V range) by an ideal source, which is also
+* the ammeter. Trim pins are driven through 1 kohm from 0 or vdd. trim_array has its own
+* supply source so that its current (ib included) is read apart from bias_core's.
+* Prints ib per code, each step in percent of ib, the step in f0 terms for f0 ~ ib^0.7
+* (the architecture's gm ~ I^0.6-0.7), the smallest and largest step, the number of negative
+* steps (0 = monotonic), ib/I(P1) at code 12, and trim_array's supply current at code 12.
+* Run from the project root after
+* `make build/xschem/bias_core.spice build/xschem/trim_array.spice`; corner variants replace the three lines
+* below with one corner header (the seeded-mismatch runs use trim_array_mm.sp).
+* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8
+.include build/xschem/bias_core.spice
+.include build/xschem/trim_array.spice
+
+vsup vdd 0 {vdd}
+rsup vdd va 1
+vsupt vdd vt 0
+xbias va 0 pg pc su_leg su_core bias_core
+vleg su_leg su_core 0
+xtrim vt 0 pg pc t0 t1 t2 t3 t4 ib trim_array
+vib ib 0 0.65
+rt0 t0 d0 1k
+rt1 t1 d1 1k
+rt2 t2 d2 1k
+rt3 t3 d3 1k
+rt4 t4 d4 1k
+vt0 d0 0 0
+vt1 d1 0 0
+vt2 d2 0 0
+vt3 d3 0 0
+vt4 d4 0 0
+
+.control
+set num_threads=1
+save all @m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+op
+let vhv = v(vdd)
+set vh = "$&vhv"
+set prev = 0
+set minstep = 1000
+set maxstep = -1000
+set nneg = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let bb = vector(5)
+  let bb[0] = $code % 2
+  let bb[1] = floor($code/2) % 2
+  let bb[2] = floor($code/4) % 2
+  let bb[3] = floor($code/8) % 2
+  let bb[4] = floor($code/16) % 2
+  let vv = bb*$vh
+  alter vt0 dc = vv[0]
+  alter vt1 dc = vv[1]
+  alter vt2 dc = vv[2]
+  alter vt3 dc = vv[3]
+  alter vt4 dc = vv[4]
+  op
+  let ibc = i(vib)*1e6
+  if $code eq 12
+    let ratio12 = i(vib)/@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+    let itrim12 = i(vsupt)*1e6
+    set r12 = "$&ratio12"
+    set it12 = "$&itrim12"
+  end
+  if $prev gt 0
+    let st = (ibc/$prev - 1)*100
+    let f7 = ((ibc/$prev)^0.7 - 1)*100
+    echo "code $code ib_ua $&ibc step_pct $&st f0_step_pct $&f7"
+    if st lt $minstep
+      set minstep = "$&st"
+    end
+    if st gt $maxstep
+      set maxstep = "$&st"
+    end
+    if st lt 0
+      let nn = $nneg + 1
+      set nneg = "$&nn"
+    end
+  else
+    echo "code $code ib_ua $&ibc"
+  end
+  set prev = "$&ibc"
+end
+echo "min_step_pct = $minstep"
+echo "max_step_pct = $maxstep"
+echo "negative_steps = $nneg"
+echo "ib_over_ip1_code12 = $r12"
+echo "trim_supply_ua_code12 = $it12"
+.endc
+.end
