@@ -28,13 +28,31 @@ xcm2  vdd vss outp outn vcm vbp cm2_drv cmfb
 
 * integrating capacitors, cap_mim_m3_1, one instance per side, top plate (c0) on the signal
 * node, bottom plate on vss. 2 fF/um2 x (W+0.15)(L+0.15) at typical (cap corners +11.5/-11%):
-*   C1 = 9.73 pF per side (69.59 um square); with OTA2's input gates and wiring ~10 pF.
-*   C2 = 3.63 pF per side (42.47 um square); with the ADC's 1 pF, the output node's devices
-*        and wiring ~4.9 pF. Sizes from the signal-path block bench (benches/block/
-*        signal_path_tt.sp): f0 999.9 kHz, q 0.707 at tt with ib = 3.1 uA (schematic).
+*   C1 = 9.69 pF per side (69.44 um square); with OTA2's input gates and wiring ~10 pF.
+*   C2 = 3.62 pF per side (42.38 um square); with the ADC's 1 pF, the output node's devices
+*        and wiring ~4.9 pF. Sized on the signal-path block bench (benches/block/
+*        signal_path_tt.sp, ideal ib), then shrunk 0.2% per side for the wire loads below:
+*        the ac bench reads f0 1000.1 kHz, q 0.709 at tt, nominal code (schematic).
 * MF is ignored by this model; only m multiplies.
-xc1p n1p  vss sky130_fd_pr__cap_mim_m3_1 W=69.59 L=69.59 MF=1 m=1
-xc1n n1n  vss sky130_fd_pr__cap_mim_m3_1 W=69.59 L=69.59 MF=1 m=1
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 W=42.47 L=42.47 MF=1 m=1
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42.47 L=42.47 MF=1 m=1
+xc1p n1p  vss sky130_fd_pr__cap_mim_m3_1 W=69.44 L=69.44 MF=1 m=1
+xc1n n1n  vss sky130_fd_pr__cap_mim_m3_1 W=69.44 L=69.44 MF=1 m=1
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 W=42.38 L=42.38 MF=1 m=1
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42.38 L=42.38 MF=1 m=1
+
+* estimated wire loads on the nets between blocks (schematic runs only; a drawn block's
+* extraction replaces its share): ~0.1 fF/um of metal2/3 over field at the macro's
+* ~200 um scale; signal nets also carry the MIM feed wires.
+cwpg  pg      vss 20f
+cwpc  pc      vss 20f
+cwib  ib_out  vss 30f
+cwc1d cm1_drv vss 25f
+cwc1c cm1_ctl vss 25f
+cwc2d cm2_drv vss 25f
+cwc2c cm2_ctl vss 25f
+cwn1p n1p     vss 40f
+cwn1n n1n     vss 40f
+cwop  outp    vss 40f
+cwon  outn    vss 40f
+cwinp inp     vss 20f
+cwinn inn     vss 20f
 .ends redbiq_core
