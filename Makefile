@@ -3,6 +3,7 @@
 #   make ac         the main job: the ac bench at tt (f0 and Q of the whole filter)
 #   make test       pytest on the Python package
 #   make check      what CI runs: netlists, tests, then signoff on every configuration
+#   make plots      the datasheet's plots (docs/img/*.png) from ac, noise and startup at tt
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ac test check signoff clean
+.PHONY: all netlists ac test check signoff plots clean
 
 all: netlists
 
@@ -36,6 +37,11 @@ signoff: netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 check: netlists test signoff
+
+plots: netlists
+	@for b in ac noise startup; do \
+	  signoff sim signoff/redbiq.toml $$b --corner tt --out build/plotrun/$$b || exit 1; done
+	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build
