@@ -7,9 +7,11 @@
 * ib's node is held at 0.65 V (mid of its 0.3-1.0 V range) by an ideal source, which is also
 * the ammeter. Trim pins are driven through 1 kohm from 0 or vdd. trim_array has its own
 * supply source so that its current (ib included) is read apart from bias_core's.
-* Prints ib per code, each step in percent of ib, the step in f0 terms for f0 ~ ib^0.7
-* (the architecture's gm ~ I^0.6-0.7), the smallest and largest step, the number of negative
-* steps (0 = monotonic), ib/I(P1) at code 12, and trim_array's supply current at code 12.
+* Prints ib per code, each step in percent of ib, the step in f0 terms for f0 ~ ib^0.86 (the
+* exponent measured on P1 at code 0's current, the steepest; the architecture assumed 0.6-0.7),
+* the smallest and largest step in ib and the largest in f0, the number of negative steps
+* (0 = monotonic), ib/I(P1) at the nominal code 12, ib(0)/ib(12) and ib(31)/ib(12), and
+* trim_array's supply current at code 12.
 * Run from the project root after
 * `make build/xschem/bias_core.spice build/xschem/trim_array.spice`.
 * ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
@@ -47,6 +49,7 @@ set vh = "$&vhv"
 set prev = 0
 set minstep = 1000
 set maxstep = -1000
+set maxf0 = -1000
 set nneg = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bb = vector(5)
@@ -67,12 +70,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let ratio12 = i(vib)/@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
     let itrim12 = i(vsupt)*1e6
     set r12 = "$&ratio12"
+    set ib12 = "$&ibc"
     set it12 = "$&itrim12"
   end
   if $prev gt 0
     let st = (ibc/$prev - 1)*100
-    let f7 = ((ibc/$prev)^0.7 - 1)*100
-    echo "code $code ib_ua $&ibc step_pct $&st f0_step_pct $&f7"
+    let f86 = ((ibc/$prev)^0.86 - 1)*100
+    echo "code $code ib_ua $&ibc step_pct $&st f0_step_pct $&f86"
+    if f86 gt $maxf0
+      set maxf0 = "$&f86"
+    end
     if st lt $minstep
       set minstep = "$&st"
     end
@@ -109,8 +116,13 @@ print e_pct
 print iu_na sigma_unit_est_pct
 echo "min_step_pct = $minstep"
 echo "max_step_pct = $maxstep"
+echo "max_f0_step_pct = $maxf0"
 echo "negative_steps = $nneg"
 echo "ib_over_ip1_code12 = $r12"
+let lo = $ib_0/$ib12
+let hi = $ib_31/$ib12
+echo "ib0_over_ib12 = $&lo"
+echo "ib31_over_ib12 = $&hi"
 echo "trim_supply_ua_code12 = $it12"
 .endc
 .end

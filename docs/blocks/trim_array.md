@@ -3,7 +3,8 @@
 Leaf cell, xschem: `xschem/trim_array.sch` (netlist `build/xschem/trim_array.spice` by
 `make build/xschem/trim_array.spice`). Every figure here is **schematic** (xschem netlists of
 trim_array and bias_core, junction areas from the kit symbols, no wire load), ngspice 45 with
-`set ngbehavior=hsa` in the start-up file (as the kit's spinit).
+`set ngbehavior=hsa` in the start-up file (the project's `.spiceinit`, as the kit's spinit),
+benches run from the project root.
 
 ## Ports (subckt order)
 
@@ -13,36 +14,52 @@ trim_array and bias_core, junction areas from the kit symbols, no wire load), ng
 | pg | in | bias_core's replica gate line |
 | pc | in | bias_core's PMOS cascode gate |
 | trim0 ... trim4 | in | static 1.8 V CMOS trim bits, trimK at vdd adds 2^K units |
-| ib | out | ib = Iu (15 + code), code = trim0 + 2 trim1 + 4 trim2 + 8 trim3 + 16 trim4; sourced into mirror_tree's input (0.3-1.0 V) |
+| ib | out | ib = Iu (20 + code), code = trim0 + 2 trim1 + 4 trim2 + 8 trim3 + 16 trim4; sourced into mirror_tree's input (0.3-1.0 V) |
+
+## Trim law
+
+ib = Iu (20 + code) with Iu = I(P1)/32, so the nominal code 12 gives ib = 32 Iu = I(P1)
+(3.10 uA at tt, 27 C), code 0 gives x20/32 = x0.625 and code 31 x51/32 = x1.59 of it. The
+first step, 0 -> 1, is 1/20 = 5.0 % in current. With f0 ~ ib^a and a measured on P1 itself at
+0.86 near code 0's current (0.81 at 3.1 uA, 0.76 at 5 uA; pfet_01v8_lvt W=16 L=1, Vsd 0.9 V,
+dc sweep, tt, schematic), that is 4.28 % in f0, inside the 4.5 % step budget; every later step
+is smaller. In f0 the range is about x0.67-0.68 (code 0, a = 0.81-0.86) to x1.42 (code 31,
+a = 0.76).
+
+The first cut had a base of 15 units and Iu = I(P1)/27: its 0 -> 1 step was 6.67 % in current,
+5.4-5.7 % in f0 at the measured exponent, and the steps up to 3 -> 4 were all above 4.5 %.
 
 ## Circuit
 
-46 unit devices, each its own instance (pfet_01v8_lvt W=4.1 L=5, source and well at vdd, gate
-on pg): 15 always-on base units and bits of 1, 2, 4, 8 and 16 units. Iu = I(P1)/27 at tt, 27 C,
-so ib = I(P1) = 3.10 uA at code 12. Each group drains into its own pfet_01v8 cascode (W=2
-L=0.5 per unit, as mult; well at vdd) whose drain is ib. A bit is switched by its cascode gate:
-a transmission gate (nfet W=0.42 L=0.5 on trimK, pfet W=0.42 L=1 on the local inverter's
-output tbK) passes pc when trimK is high; a pfet pull-up (W=0.42 L=1 on trimK) takes the gate
-to vdd when trimK is low, and the bit's units fall to Vsd = 0. The inverter (W=0.42 L=0.5 each)
-and the switches carry no static current with the trim pins at the rails.
+51 unit devices, each its own instance (pfet_01v8_lvt W=3.245 L=5, source and well at vdd,
+gate on pg): 20 always-on base units and bits of 1, 2, 4, 8 and 16 units. Each group drains
+into its own pfet_01v8 cascode (W=2 L=0.5 per unit, as mult; well at vdd) whose drain is ib. A
+bit is switched by its cascode gate: a transmission gate (nfet W=0.42 L=0.5 on trimK, pfet
+W=0.42 L=1 on the local inverter's output tbK) passes pc when trimK is high; a pfet pull-up
+(W=0.42 L=1 on trimK) takes the gate to vdd when trimK is low, and the bit's units fall to
+Vsd = 0. The inverter (W=0.42 L=0.5 each) and the switches carry no static current with the
+trim pins at the rails.
 
-Unit size: the current ratio to P1 is set by W/L at a different L (P1 is L=1), with W tuned so
-that ib/I(P1) = 1.001 at tt; L=5 because the kit's lvt PMOS threshold mismatch is large
-(10.9 mV um): at 20.5 um2 a unit's current has sigma ~2.7 % (below), so the worst binary
-transition, 15 -> 16 (31 units involved, nominal step one unit), has sigma ~0.15 unit and
-stays positive beyond 6 sigma. A unit at P1's own L (W=0.59 L=1) was rejected: narrow-width
-effect (1.66x the intended current) and 14 % sigma.
+Unit size: the current ratio to P1 (L=1) is set by W/L at L=5. By the plain W/L ratio the new
+Iu wants W = 4.1 x 27/32 = 3.46; that gave ib(12)/I(P1) = 1.047 at tt (narrow-width effect:
+the current per um of width rises as W shrinks), and W was tuned to 3.245 (ib(12)/I(P1) =
+1.000; 3.24 gave 0.999, 3.25 1.001). L=5 because the kit's lvt PMOS threshold mismatch is large:
+at 16.2 um2 a unit's current has sigma ~3.2 % (below), so the worst binary transition,
+15 -> 16 (31 units involved, nominal step one unit), has sigma ~0.18 unit and stays positive
+beyond 5 sigma. The pg line carries 51 unit gates (~830 um2 of gate, 46 x 20.5 = 943 um2 in
+the first cut).
 
 Cascode: standard-Vt pfet_01v8 so that an off bit leaks pA at ff, 85 C (an lvt cascode would
-leak ~6 nA/um there, 5 % of a unit); ~0.1 V saturation leaves ib room to 1.4 V at 1.62 V.
-pc from bias_core keeps the units at Vsd 0.37 V (tt), 0.24 V (ss_cold), 0.48 V (ff_hot).
+leak ~6 nA/um there, 5 % of a unit). pc from bias_core keeps the units at Vsd 0.38 V (tt),
+0.25 V (ss_cold), 0.49 V (ff_hot); the cascode itself sees 0.72-0.84 V with ib's node at
+0.65 V (code 12, scratch op of the same circuit, schematic).
 
 ## Sizes
 
 | device | type | W / L (um) | count | why |
 |---|---|---|---|---|
-| UB1-UB15, U0_1 ... U4_16 | pfet_01v8_lvt | 4.1 / 5 | 46 instances | unit, Iu = I(P1)/27; matching |
-| CB, C0-C4 | pfet_01v8 | 2 / 0.5, mult 15, 1, 2, 4, 8, 16 | 6 | group cascodes on pc / cgK |
+| UB1-UB20, U0_1 ... U4_16 | pfet_01v8_lvt | 3.245 / 5 | 51 instances | unit, Iu = I(P1)/32; W tuned for narrow-width effect; matching |
+| CB, C0-C4 | pfet_01v8 | 2 / 0.5, mult 20, 1, 2, 4, 8, 16 | 6 | group cascodes on pc / cgK |
 | IPK, INK | pfet / nfet_01v8 | 0.42 / 0.5 | 5 + 5 | local inverters trimK -> tbK |
 | GNK, GPK | nfet 0.42 / 0.5, pfet 0.42 / 1 | | 5 + 5 | transmission gates pc -> cgK (NMOS for low pc, PMOS for high pc) |
 | PUK | pfet_01v8 | 0.42 / 1 | 5 | cgK to vdd when trimK is low; L=1 keeps its off leakage into pc at pA |
@@ -51,108 +68,127 @@ pc from bias_core keeps the units at Vsd 0.37 V (tt), 0.24 V (ss_cold), 0.48 V (
 
 bias_core feeds pg and pc; ib's node held at 0.65 V; trim pins through 1 kohm from 0 or vdd.
 Committed deck at tt; ss_cold and ff_hot by swapping its `.lib`/`.temp`/`.param vdd` lines for
-the sign-off corner headers. "f0 step" is the step in f0 for f0 ~ ib^0.7 (upper end of the
-architecture's exponent).
+`.include benches/block/corner_headers/ss_cold.spice` (ss, -40 C, 1.62 V, res/cap high) or
+`ff_hot.spice` (ff, 85 C, 1.98 V, res/cap low). "f0 step" is the step in f0 for
+f0 ~ ib^0.86, the exponent measured on P1 at code 0's current (the steepest case).
 
 | code | ib tt (uA) | step tt (%) | f0 step tt (%) | ib ss_cold (uA) | step ss_cold (%) | ib ff_hot (uA) | step ff_hot (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.7222 | - | - | 1.2105 | - | 2.4101 | - |
-| 1 | 1.8370 | 6.67 | 4.62 | 1.2912 | 6.67 | 2.5707 | 6.67 |
-| 2 | 1.9518 | 6.25 | 4.34 | 1.3719 | 6.25 | 2.7314 | 6.25 |
-| 3 | 2.0666 | 5.88 | 4.08 | 1.4526 | 5.88 | 2.8921 | 5.88 |
-| 4 | 2.1815 | 5.56 | 3.86 | 1.5333 | 5.56 | 3.0527 | 5.56 |
-| 5 | 2.2963 | 5.26 | 3.66 | 1.6140 | 5.26 | 3.2134 | 5.26 |
-| 6 | 2.4111 | 5.00 | 3.47 | 1.6946 | 5.00 | 3.3741 | 5.00 |
-| 7 | 2.5259 | 4.76 | 3.31 | 1.7753 | 4.76 | 3.5347 | 4.76 |
-| 8 | 2.6407 | 4.55 | 3.16 | 1.8560 | 4.55 | 3.6954 | 4.55 |
-| 9 | 2.7555 | 4.35 | 3.02 | 1.9367 | 4.35 | 3.8561 | 4.35 |
-| 10 | 2.8703 | 4.17 | 2.90 | 2.0174 | 4.17 | 4.0167 | 4.17 |
-| 11 | 2.9851 | 4.00 | 2.78 | 2.0981 | 4.00 | 4.1774 | 4.00 |
-| 12 | 3.0999 | 3.85 | 2.68 | 2.1788 | 3.85 | 4.3380 | 3.85 |
-| 13 | 3.2147 | 3.70 | 2.58 | 2.2595 | 3.70 | 4.4987 | 3.70 |
-| 14 | 3.3296 | 3.57 | 2.49 | 2.3402 | 3.57 | 4.6594 | 3.57 |
-| 15 | 3.4444 | 3.45 | 2.40 | 2.4209 | 3.45 | 4.8200 | 3.45 |
-| 16 | 3.5592 | 3.33 | 2.32 | 2.5016 | 3.33 | 4.9807 | 3.33 |
-| 17 | 3.6740 | 3.23 | 2.25 | 2.5823 | 3.23 | 5.1414 | 3.23 |
-| 18 | 3.7888 | 3.13 | 2.18 | 2.6630 | 3.13 | 5.3020 | 3.13 |
-| 19 | 3.9036 | 3.03 | 2.11 | 2.7437 | 3.03 | 5.4627 | 3.03 |
-| 20 | 4.0184 | 2.94 | 2.05 | 2.8244 | 2.94 | 5.6234 | 2.94 |
-| 21 | 4.1332 | 2.86 | 1.99 | 2.9051 | 2.86 | 5.7840 | 2.86 |
-| 22 | 4.2480 | 2.78 | 1.94 | 2.9858 | 2.78 | 5.9447 | 2.78 |
-| 23 | 4.3628 | 2.70 | 1.88 | 3.0665 | 2.70 | 6.1054 | 2.70 |
-| 24 | 4.4777 | 2.63 | 1.84 | 3.1472 | 2.63 | 6.2660 | 2.63 |
-| 25 | 4.5925 | 2.56 | 1.79 | 3.2279 | 2.56 | 6.4267 | 2.56 |
-| 26 | 4.7073 | 2.50 | 1.74 | 3.3086 | 2.50 | 6.5874 | 2.50 |
-| 27 | 4.8221 | 2.44 | 1.70 | 3.3893 | 2.44 | 6.7480 | 2.44 |
-| 28 | 4.9369 | 2.38 | 1.66 | 3.4699 | 2.38 | 6.9087 | 2.38 |
-| 29 | 5.0517 | 2.33 | 1.62 | 3.5506 | 2.33 | 7.0694 | 2.33 |
-| 30 | 5.1665 | 2.27 | 1.59 | 3.6313 | 2.27 | 7.2300 | 2.27 |
-| 31 | 5.2813 | 2.22 | 1.55 | 3.7120 | 2.22 | 7.3907 | 2.22 |
+| 0 | 1.9363 | - | - | 1.3569 | - | 2.7113 | - |
+| 1 | 2.0331 | 5.00 | 4.28 | 1.4247 | 5.00 | 2.8468 | 5.00 |
+| 2 | 2.1299 | 4.76 | 4.08 | 1.4926 | 4.76 | 2.9824 | 4.76 |
+| 3 | 2.2267 | 4.55 | 3.90 | 1.5604 | 4.55 | 3.1180 | 4.55 |
+| 4 | 2.3235 | 4.35 | 3.73 | 1.6282 | 4.35 | 3.2535 | 4.35 |
+| 5 | 2.4203 | 4.17 | 3.57 | 1.6961 | 4.17 | 3.3891 | 4.17 |
+| 6 | 2.5172 | 4.00 | 3.43 | 1.7639 | 4.00 | 3.5246 | 4.00 |
+| 7 | 2.6140 | 3.85 | 3.30 | 1.8318 | 3.85 | 3.6602 | 3.85 |
+| 8 | 2.7108 | 3.70 | 3.18 | 1.8996 | 3.70 | 3.7958 | 3.70 |
+| 9 | 2.8076 | 3.57 | 3.06 | 1.9675 | 3.57 | 3.9313 | 3.57 |
+| 10 | 2.9044 | 3.45 | 2.96 | 2.0353 | 3.45 | 4.0669 | 3.45 |
+| 11 | 3.0012 | 3.33 | 2.86 | 2.1031 | 3.33 | 4.2024 | 3.33 |
+| 12 | 3.0980 | 3.23 | 2.77 | 2.1710 | 3.23 | 4.3380 | 3.23 |
+| 13 | 3.1948 | 3.13 | 2.68 | 2.2388 | 3.12 | 4.4736 | 3.12 |
+| 14 | 3.2917 | 3.03 | 2.60 | 2.3067 | 3.03 | 4.6091 | 3.03 |
+| 15 | 3.3885 | 2.94 | 2.52 | 2.3745 | 2.94 | 4.7447 | 2.94 |
+| 16 | 3.4853 | 2.86 | 2.45 | 2.4424 | 2.86 | 4.8802 | 2.86 |
+| 17 | 3.5821 | 2.78 | 2.38 | 2.5102 | 2.78 | 5.0158 | 2.78 |
+| 18 | 3.6789 | 2.70 | 2.32 | 2.5780 | 2.70 | 5.1514 | 2.70 |
+| 19 | 3.7757 | 2.63 | 2.26 | 2.6459 | 2.63 | 5.2869 | 2.63 |
+| 20 | 3.8725 | 2.56 | 2.20 | 2.7137 | 2.56 | 5.4225 | 2.56 |
+| 21 | 3.9693 | 2.50 | 2.15 | 2.7816 | 2.50 | 5.5580 | 2.50 |
+| 22 | 4.0661 | 2.44 | 2.09 | 2.8494 | 2.44 | 5.6936 | 2.44 |
+| 23 | 4.1630 | 2.38 | 2.04 | 2.9172 | 2.38 | 5.8292 | 2.38 |
+| 24 | 4.2598 | 2.33 | 2.00 | 2.9851 | 2.33 | 5.9647 | 2.33 |
+| 25 | 4.3566 | 2.27 | 1.95 | 3.0529 | 2.27 | 6.1003 | 2.27 |
+| 26 | 4.4534 | 2.22 | 1.91 | 3.1208 | 2.22 | 6.2358 | 2.22 |
+| 27 | 4.5502 | 2.17 | 1.87 | 3.1886 | 2.17 | 6.3714 | 2.17 |
+| 28 | 4.6470 | 2.13 | 1.83 | 3.2565 | 2.13 | 6.5069 | 2.13 |
+| 29 | 4.7438 | 2.08 | 1.79 | 3.3243 | 2.08 | 6.6425 | 2.08 |
+| 30 | 4.8406 | 2.04 | 1.75 | 3.3921 | 2.04 | 6.7781 | 2.04 |
+| 31 | 4.9374 | 2.00 | 1.72 | 3.4600 | 2.00 | 6.9136 | 2.00 |
 
-| figure | tt | ss_cold | ff_hot |
+| figure (`trim_array_codes.sp`, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ib at code 12 (uA) | 3.100 | 2.179 | 4.338 |
-| ib(12) / I(P1) | 1.001 | 0.967 | 1.043 |
+| ib at code 12 (uA) | 3.098 | 2.171 | 4.338 |
+| ib(12) / I(P1) | 1.000 | 0.964 | 1.043 |
+| ib(0) / ib(12), ib(31) / ib(12) | 0.625, 1.594 | 0.625, 1.594 | 0.625, 1.594 |
 | negative steps (monotonic = 0) | 0 | 0 | 0 |
-| smallest / largest step (% of ib) | 2.22 / 6.67 | 2.22 / 6.67 | 2.22 / 6.67 |
-| trim_array supply current at code 12 (uA; budget 4 at tt) | 3.100 | 2.179 | 4.338 |
+| smallest / largest step (% of ib) | 2.00 / 5.00 | 2.00 / 5.00 | 2.00 / 5.00 |
+| largest step in f0 for f0 ~ ib^0.86 (%; budget 4.5) | 4.28 | 4.28 | 4.29 |
+| trim_array supply current at code 12 (uA; budget 4 at tt) | 3.098 | 2.171 | 4.338 |
 
-ib(31)/ib(0) = 46/15 = 3.07 at every corner. Same deck, tt process at 1.8 V: ib(12)/I(P1) =
-0.954 at -40 C and 1.049 at 85 C. The L=5 unit and the L=1 replica drift apart with
-temperature; multiplied into gm(P1) (which follows R: +3.7 % / -2.4 %) this leaves the gm of a
-device run at ib's density within about ±1.6 % of its 27 C value (estimate, exponent 0.85),
-i.e. the ratio drift largely cancels R's coefficient. Whether the mirror tree keeps that is
-outside this block.
-
-**The largest step misses the 4.5 % target at code 0.** With a base of 15 units the 0 -> 1
-step is 1/15 = 6.67 % in current: 4.62 % in f0 for an exponent of 0.7. The exponent measured
-on P1 itself (pfet_01v8_lvt W=16 L=1, Vsd 0.9 V, dc sweep, schematic) is 0.86 at 1.74 uA
-(the current of code 0), 0.81 at 3.1 uA and 0.76 at 5.3 uA (tt; ss_cold 0.90 / 0.84 / 0.78):
-the device sits nearer weak inversion than gm ~ I^0.6-0.7 assumes, so the 0 -> 1 step is
-~5.7 % in f0, and the steps 0 -> 1 up to 3 -> 4 are all above 4.5 %. Meeting 4.5 % at exponent
-0.86 needs a base of at least 20 units (for example base 20, Iu = I(P1)/32, nominal code 12: x0.67 to
-x1.49 in f0). Left as a design decision for the architecture; this cell has base 15 as
-specified.
+Same deck, tt process at 1.8 V (scratch copies with `.temp` changed): ib(12)/I(P1) = 0.961 at
+-40 C and 1.045 at 85 C; monotonic, largest f0 step 4.29 % at both. The L=5 unit and the L=1
+replica drift apart with temperature; multiplied into gm(P1) (which follows R: +3.7 % at -40 C,
+-2.4 % at 85 C, `bias_core_op.sp`) this puts the gm of a device run at ib's density at about
++0.2 % (-40 C) and +1.3 % (85 C) from its 27 C value (estimate, exponent 0.85): the ratio drift
+largely cancels R's coefficient. Whether the mirror tree keeps that is outside this block.
 
 ## Output compliance — `benches/block/trim_array_compliance.sp` (schematic)
 
 ib against its node voltage, swept 0.3-1.0 V; largest excursion from the 0.65 V value, and the
-node voltage at which ib has fallen 1 % (sweep continued to vdd).
+node voltage at which ib has fallen 1 % (sweep continued to vdd). Corners as above.
 
 | corner | code 0 (%) | code 12 (%) | code 31 (%) | ib within 1 % up to (V) |
 |---|---|---|---|---|
-| tt (1.8 V, 27 C) | 0.017 | 0.017 | 0.017 | 1.52 |
-| ss_cold (1.62 V, -40 C) | 0.039 | 0.038 | 0.038 | 1.42 |
-| ff_hot (1.98 V, 85 C) | 0.008 | 0.008 | 0.008 | 1.65 |
+| tt (1.8 V, 27 C) | 0.019 | 0.018 | 0.018 | 1.51 |
+| ss_cold (1.62 V, -40 C) | 0.042 | 0.041 | 0.041 | 1.41 |
+| ff_hot (1.98 V, 85 C) | 0.009 | 0.008 | 0.008 | 1.64 |
 
-Crossings (scratch headers: ss at 85 C 1.62 V, ff at 85 C 1.62 V, ss with res/cap low at -40 C
-1.62 V, ff with res/cap high at 85 C 1.98 V): at most 0.030 %; 1 % drop at >= 1.29 V (ff, 85 C,
-1.62 V).
+Crossings (scratch headers: ss at 85 C 1.62 V, ff at 85 C 1.62 V): at most 0.023 %; 1 % drop
+at >= 1.28 V (ff, 85 C, 1.62 V). The two res/cap crossings of the first cut (ss with res/cap
+low at -40 C, ff with res/cap high at 85 C 1.98 V) were not rerun.
 
 ## Mismatch — `benches/block/trim_array_mm.sp` (schematic)
 
-tt_mm models, seed 2 committed; seeds 3-9 from the scratch folder with tt_mm_seedN headers.
-sigma of one unit's current is estimated from the five bits of each run (see the deck); pooled
-over the 8 seeds (40 bit samples): **sigma(Iu) = 2.7 %** (per-seed 2.0-3.4 %). A device-level
-survey (30 separate units per seed, seeds 2-4, same geometry family) gave the same order
-(2.6-3.7 % at W=3 L=5).
+tt_mm models, seed 2 committed; seeds 3-9 from the scratch folder with tt_mm_seedN headers
+(`corner_headers/tt_mm_seed2.spice` with the seed changed). sigma of one unit's current is
+estimated from the five bits of each run (see the deck): pooled over the 8 seeds (40 bit
+samples) sigma(Iu) = 2.7 % (per-seed 1.2-4.1 %). A device-level survey (30 separate
+W=3.245 L=5 units per seed at the unit's tt bias, seeds 2-4, scratch) gave 3.5, 3.3 and 2.6 %,
+pooled **sigma(Iu) = 3.2 %**; the same survey on the first cut's W=4.1 unit gave 2.9 %, as the
+area ratio predicts (x1.12). 3.2 % is the figure used above.
 
-| seed | ib(12) (uA) | ib(12)/I(P1) | step 15 -> 16 (%) | smallest step (%) | largest step (%) | negative steps |
-|---|---|---|---|---|---|---|
-| 2 | 3.531 | 1.071 | 2.18 | 2.18 | 6.76 | 0 |
-| 3 | 3.295 | 1.053 | 2.72 | 2.16 | 6.80 | 0 |
-| 4 | 3.203 | 1.009 | 3.57 | 2.06 | 6.96 | 0 |
-| 5 | 2.827 | 0.964 | 2.63 | 2.10 | 7.00 | 0 |
-| 6 | 3.150 | 1.029 | 2.92 | 2.15 | 6.64 | 0 |
-| 7 | 2.836 | 0.958 | 3.09 | 2.22 | 6.75 | 0 |
-| 8 | 3.170 | 1.023 | 3.07 | 2.13 | 6.39 | 0 |
-| 9 | 3.320 | 1.036 | 3.37 | 2.02 | 6.85 | 0 |
+| seed | ib(12) (uA) | ib(12)/I(P1) | step 15 -> 16 (%) | smallest step (%) | largest step (%) | largest f0 step (%) | negative steps | sigma(Iu) est. (%) |
+|---|---|---|---|---|---|---|---|---|
+| 2 | 3.488 | 1.058 | 3.32 | 1.95 | 5.01 | 4.29 | 0 | 1.8 |
+| 3 | 3.288 | 1.050 | 2.46 | 1.67 | 5.16 | 4.42 | 0 | 4.1 |
+| 4 | 3.214 | 1.012 | 2.71 | 2.03 | 5.13 | 4.39 | 0 | 1.2 |
+| 5 | 2.805 | 0.957 | 2.69 | 1.96 | 5.01 | 4.30 | 0 | 1.6 |
+| 6 | 3.137 | 1.024 | 2.89 | 1.83 | 5.23 | 4.48 | 0 | 3.5 |
+| 7 | 2.816 | 0.951 | 3.26 | 1.95 | 5.23 | 4.48 | 0 | 2.3 |
+| 8 | 3.140 | 1.013 | 2.26 | 1.84 | 5.33 | 4.57 | 0 | 3.7 |
+| 9 | 3.327 | 1.038 | 2.65 | 1.93 | 5.20 | 4.46 | 0 | 2.0 |
 
-Monotonic in all 8 seeds. ib(12) moves by ±12 % between seeds, mostly through bias_core's own
-mismatch (I(P1) sigma ~4 %) and P1 against the 27 units (ib/I(P1) 0.96-1.07); all of it is
-removed by the 27 C trim, and it uses trim range.
+Monotonic in all 8 seeds. ib(12) moves by -10 to +13 % between seeds, mostly through
+bias_core's own mismatch (I(P1) sigma ~4 %) and P1 against the 32 units (ib/I(P1) 0.95-1.06);
+all of it is removed by the 27 C trim, and it uses trim range. The largest step is always
+0 -> 1 or one of the next two: one unit's own error adds to the 5 % nominal, and in seed 8 (bit
+0's unit +7 %, about 2 sigma) the 0 -> 1 step is 5.33 % in current, 4.57 % in f0 at exponent
+0.86, above the 4.5 % budget; it matters only where the trim lands at code 0-1, and the search
+that keeps the nearer of c and c+1 still leaves at most half that step (2.3 %).
+
+## Neighbours (scratch runs, not this block's benches)
+
+bias_core's start-up with this load (`bias_core_startup.sp` and `bias_core_zerostart.sp`, copied
+unchanged to the scratch folder, the new trim_array at code 12 on pg, schematic): 10 us ramp
+settled at 10.3 us (tt), 13.0 us (ss_cold), 8.2 us (ff_hot); 1 ms ramp at 821 / 930 / 798 us;
+held at zero, ss_cold: 9.3 us; end value against the op within 0.0002 %.
+
+Whole filter, the production trim procedure at tt
+(`signoff sim signoff/redbiq.toml trim --corner tt`, schematic of every cell, not a sign-off):
+
+| vdd (V) | code | f0_error_pct | cold_error_pct | hot_error_pct |
+|---|---|---|---|---|
+| 1.62 | 13 | +1.03 | -1.49 | +3.70 |
+| 1.80 | 12 | -0.04 | -2.33 | +2.47 |
+| 1.98 | 12 | +1.13 | -0.73 | +3.53 |
+
+The nominal code still centres f0 at tt.
 
 ## Not run
 
 Transient switching of the trim bits (the pins are static), noise of ib, supply rejection,
-layout and extraction, mismatch beyond 8 seeds, temperature points other than -40, 27 and 85 C.
+layout and extraction, mismatch beyond 8 seeds, temperature points other than -40, 27 and
+85 C, the res/cap compliance crossings of this revision, the trim procedure at any corner but
+tt.
