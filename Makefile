@@ -13,7 +13,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ac test check signoff plots clean
+.PHONY: all netlists schematics ac test check signoff plots clean
 
 all: netlists
 
@@ -26,6 +26,10 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ is not a .subckt $*"; exit 1; }
+
+# The leaf schematics are written by their generators: rerun them after editing a script.
+schematics:
+	@for c in $(CELLS); do $(PYTHON) xschem/gen/$$c.py || exit 1; done
 
 ac: netlists
 	signoff sim signoff/redbiq.toml ac --corner tt

@@ -23,7 +23,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup vdd va 1
 xbias va 0 pg pc su_leg su_core bias_core
 vleg su_leg su_core 0
-* its real load: trim_array at code 12 (46 unit gates, ~8 pF on pg; cascode gates on pc),
+* its real load: trim_array at code 12 (51 unit gates, ~830 um2 of gate on pg; cascode gates on pc),
 * trim pins through 1 kohm (12 = trim2 and trim3 high), ib's node held at 0.65 V
 xtrim va 0 pg pc t0 t1 t2 t3 t4 ib trim_array
 vib ib 0 0.65

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Writes xschem/cmfb.sch: continuous-time CM feedback for one integrator.
+
+Usage, from anywhere: python3 xschem/gen/cmfb.py [OUTDIR]  (default: xschem/).
+Sizes are (W, L, fingers) in um; Iu = ib = 3.1 uA at the nominal trim code.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schlib import Sheet, fet, wire, out_path  # noqa: E402
+
+LVT, NF = 'pfet_01v8_lvt', 'nfet_01v8'
+CTAIL = (16, 2, 2)     # tails, Iu/2 each: half the vbp unit
+SENSE = (4, 1, 1)      # sense pairs, Iu/4: P1's current density
+CDIODE = (4, 8, 1)     # cm_drv diode and its dummy, Iu/2: half the OTA's steered sink
+
+HEADER = ('cmfb: continuous-time CM sense, two PMOS pairs against vcm, tails Iu/2 each from vbp. '
+          'The vcm-side drains feed the diode MD whose gate cm_drv steers the OTA sinks (W=8 L=8, 2x MD): '
+          'output CM up -> cm_drv up -> more sink current. Supply Iu = 3.1 uA.')
+PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('op', 'ipin'), ('on', 'ipin'), ('vcm', 'ipin'),
+         ('vbp', 'ipin'), ('cm_drv', 'opin')]
+DEVICES = [
+    fet('MTA', LVT, 'ta', 'vbp', 'vdd', 'vdd', *CTAIL, 'tail Iu/2 (half of vbp unit)'),
+    fet('MTB', LVT, 'tb', 'vbp', 'vdd', 'vdd', *CTAIL, 'tail Iu/2, second pair'),
+    fet('M1', LVT, 'dd', 'op', 'ta', 'ta', *SENSE, 'senses op; W=4 L=1 = P1 density at Iu/4: same Vsg, same tail headroom'),
+    fet('M2', LVT, 'cm_drv', 'vcm', 'ta', 'ta', *SENSE, 'reference side'),
+    fet('M3', LVT, 'dd', 'on', 'tb', 'tb', *SENSE, 'senses on'),
+    fet('M4', LVT, 'cm_drv', 'vcm', 'tb', 'tb', *SENSE, 'reference side'),
+    fet('MD', NF, 'cm_drv', 'cm_drv', 'vss', 'vss', *CDIODE, 'diode Iu/2 -> OTA steered sink 1 Iu (W=8 L=8, ratio 2); its gate node is the only non-dominant pole of the CM loop'),
+    fet('MDD', NF, 'dd', 'dd', 'vss', 'vss', *CDIODE, 'dummy diode: equal drain voltage on both sides of each pair'),
+    wire('CWTA', 'ta', 'vss', '3f'), wire('CWTB', 'tb', 'vss', '3f'),
+    wire('CWD', 'cm_drv', 'vss', '10f', 'wire load estimate (runs to both OTA sinks)'),
+    wire('CWDD', 'dd', 'vss', '3f'),
+]
+
+s = Sheet('cmfb', 'grid', gen_at=(-400, -620))
+s.header(HEADER, -400, -560)
+for i, (net, kind) in enumerate(PORTS):
+    s.pin(kind, net, -400, -300 + 20 * i)
+s.grid(DEVICES)
+s.write(out_path('cmfb', sys.argv))

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Writes xschem/ota.sch: fully differential PMOS-input folded cascode, error-fed pairs.
+
+Usage, from anywhere: python3 xschem/gen/ota.py [OUTDIR]  (default: xschem/).
+Sizes are (W, L, fingers) in um; Iu = ib = 3.1 uA at the nominal trim code.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schlib import Sheet, fet, wire, out_path  # noqa: E402
+
+LVT, NF = 'pfet_01v8_lvt', 'nfet_01v8'
+TAIL = (64, 2, 8)      # pair tails, 2 Iu: 2x the vbp unit (32/2)
+IN = (16, 1, 4)        # input devices = P1, the bias core's replica unit, at Iu
+SINKF = (16, 8, 4)     # fixed sinks on vbn, 2 Iu
+SINKC = (8, 8, 2)      # CMFB-steered sinks, 1 Iu nominal
+NCAS = (8, 1, 2)       # NMOS cascodes on vbnc, Iu
+PCAS = (8, 1, 2)       # PMOS cascodes on vbpc, Iu
+TOP = (32, 2, 4)       # top sources on vbp, Iu (the vbp unit)
+
+HEADER = ('ota: fully differential PMOS-input folded cascode with error-fed (differential-difference) '
+          'pairs. i(op) = +gm/2 ((ap-bp)-(an-bn)), i(on) = -i(op); gm = gm of one input device. '
+          'Unit current Iu = ib = 3.1 uA at the nominal code. Supply 6 Iu = 18.6 uA.')
+PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('ap', 'ipin'), ('bp', 'ipin'), ('an', 'ipin'),
+         ('bn', 'ipin'), ('op', 'opin'), ('on', 'opin'), ('vbp', 'ipin'), ('vbpc', 'ipin'),
+         ('vbn', 'ipin'), ('vbnc', 'ipin'), ('cmc', 'ipin')]
+DEVICES = [
+    fet('MTP', LVT, 'sp', 'vbp', 'vdd', 'vdd', *TAIL, 'pair P tail 2 Iu = 2x vbp unit (W=32 L=2); Vdsat ~0.10 V at tt so 0.15 V headroom suffices; not cascoded'),
+    fet('MTN', LVT, 'sn', 'vbp', 'vdd', 'vdd', *TAIL, 'pair N tail 2 Iu; separate instance from MTP'),
+    fet('MPA', LVT, 'fn', 'ap', 'sp', 'sp', *IN, 'P1 input ap: drain folds to the on side; well on its source'),
+    fet('MPB', LVT, 'fp', 'bp', 'sp', 'sp', *IN, 'P1 input bp (fed-back output): drain to the op side'),
+    fet('MNA', LVT, 'fp', 'an', 'sn', 'sn', *IN, 'P1 input an: drain to the op side (opposite sense to ap)'),
+    fet('MNB', LVT, 'fn', 'bn', 'sn', 'sn', *IN, 'P1 input bn: drain to the on side'),
+    fet('MSFP', NF, 'fp', 'vbn', 'vss', 'vss', *SINKF, 'fixed sink 2 Iu on vbn. W/L=1 (Vdsat ~0.15 V): low gm, so low thermal noise; L=8 area for flicker (nfet noia ~8x pfet)'),
+    fet('MSFN', NF, 'fn', 'vbn', 'vss', 'vss', *SINKF, 'fixed sink 2 Iu, on side'),
+    fet('MSCP', NF, 'fp', 'cmc', 'vss', 'vss', *SINKC, 'CMFB-steered sink 1 Iu nominal = 2x the cmfb diode (W=4 L=8 at Iu/2); range 0-2 Iu'),
+    fet('MSCN', NF, 'fn', 'cmc', 'vss', 'vss', *SINKC, 'CMFB-steered sink, on side'),
+    fet('MNCP', NF, 'op', 'vbnc', 'fp', 'vss', *NCAS, 'NMOS cascode 1 Iu, weak inversion (gm ~58 uS); fold node at ~0.28 V keeps the L=8 sinks out of their high-Cgd edge: fp ~85 MHz'),
+    fet('MNCN', NF, 'on', 'vbnc', 'fn', 'vss', *NCAS, 'NMOS cascode, on side'),
+    fet('MPCP', LVT, 'op', 'vbpc', 'tp', 'vdd', *PCAS, 'PMOS cascode 1 Iu; output high side has >0.6 V spare at 1.62 V'),
+    fet('MPCN', LVT, 'on', 'vbpc', 'tn', 'vdd', *PCAS, 'PMOS cascode, on side'),
+    fet('MPTP', LVT, 'tp', 'vbp', 'vdd', 'vdd', *TOP, 'top source 1 Iu = vbp unit W=32 L=2 (Vsd ~0.24 V set by the tree replica)'),
+    fet('MPTN', LVT, 'tn', 'vbp', 'vdd', 'vdd', *TOP, 'top source, on side'),
+    wire('CWSP', 'sp', 'vss', '4f'), wire('CWSN', 'sn', 'vss', '4f'),
+    wire('CWFP', 'fp', 'vss', '5f'), wire('CWFN', 'fn', 'vss', '5f'),
+    wire('CWTP', 'tp', 'vss', '2f'), wire('CWTN', 'tn', 'vss', '2f'),
+    wire('CWOP', 'op', 'vss', '5f'), wire('CWON', 'on', 'vss', '5f'),
+]
+
+s = Sheet('ota', 'grid', gen_at=(-400, -620))
+s.header(HEADER, -400, -560)
+for i, (net, kind) in enumerate(PORTS):
+    s.pin(kind, net, -400, -300 + 20 * i)
+s.grid(DEVICES)
+s.write(out_path('ota', sys.argv))

@@ -50,3 +50,48 @@ simulations unless marked otherwise.
     trim drive nodes, so the probe sat on a trim source. Fix: probe nodes cmd1/cmc1, cmd2/cmc2.
 12. **psrr deck lost its first figure.** Cause: a vector made in one AC plot is not visible after
     the next analysis. Fix: the first figure is carried in a string variable.
+
+## Bias chain (bias_core, trim_array)
+
+13. **Core current moved 6.7% over 1.62-1.98 V.** Cause: DIBL in the L = 1 um K devices, whose
+    Vsd followed vdd, and channel-length modulation in the P1 sink, whose Vds follows pg. Fix:
+    a cascode (PKC, gate pc) on the K branch and a cascode (MN1C) on the P1 sink gated from a
+    two-diode stack: 0.5-0.8% (benches/block/bias_core_op.sp).
+14. **Still 4.2% after cascoding.** Cause: the stack's feed (lvt L = 1 um, ~0.39 uA) pushed a
+    vdd-dependent current into the mirror diode. Fix: feed device at L = 4 um and 90 nA.
+15. **A leakage-based start-up did not start.** Symptom: the core sat at ~0.1 nA after a 10 us
+    ramp at tt and ss_cold. Cause: the sense node's default state rested on pA leakage, and with
+    no core current pc sits high, so the K-branch cascode is off and the core's own loop is
+    open. Fix: an off-detector (PQ) driving a PMOS leg from vdd.
+16. **A diode leg from pg into the stack did not start at ss_cold** (leg current <= 8 nA).
+    Cause: the leg's current ran through P1 and the NMOS stack, whose drops are what turn the
+    leg off. Fix: sensing separated from injection.
+17. **A source-follower leg did not start at ss_cold.** Cause: the follower's Vt with body
+    effect plus two stacked diodes exceed 1.62 V. Fix: a PMOS leg with full Vsg.
+18. **The leg let go too early with the trim array's 8 pF on pg** (no start at ss_cold). Cause:
+    its release sensed ng, which the leg's own injection lifts. Fix: release on a tiny copy of
+    I(P1) (a PMOS stack into MND).
+19. **The leg held on to 20 us at ss_cold.** Cause: an nA-level copy charging a 0.15 pF gate.
+    Fix: minimum-size release devices; settled 13.1 us after the ramp's start.
+20. **Sense branches near 0.1% of the core.** Symptom: 857 ppm at ff, 85 C, res high. Cause: the
+    copy ratio grows at ff, hot. Fix: three devices in series; <= 601 ppm at the crossings.
+21. **A trim unit at P1's length** (W = 0.59, L = 1) gave 1.66x the intended current and 14%
+    sigma. Cause: narrow-width effect and small gate area. Fix: L = 5 um units.
+22. **The first trim steps were too large.** Symptom: base 15 units gave a 0 -> 1 step of 6.67%
+    in current, 5.4-5.7% in f0, against the architecture's 4.5% budget (benches/block/
+    trim_array_codes.sp). Cause: the base was chosen for gm ~ I^0.6-0.7, but P1 runs nearer
+    weak inversion (f0 ~ ib^0.86 at code 0's current). Fix: base 20 units, Iu = I(P1)/32, nominal
+    code 12 kept: every step <= 5.00% in current, 4.28% in f0. One mismatch seed in eight still
+    has a 4.57% first step (benches/block/trim_array_mm.sp).
+23. **Unit sized by ratio gave 4.7% too much current.** Cause: narrow-width effect in
+    pfet_01v8_lvt. Fix: W tuned by simulation (3.245 um at L = 5 um).
+24. **The start-up leg's ammeter rang +-15 nA point to point after start-up** (startup bench,
+    tt), which reads as a leg still on. Cause: trapezoidal integration ringing after a uic start
+    on the leg's gate node. Fix: `.options method=gear` in the startup and idd benches.
+25. **`.ic` ignored.** Cause: an `.ic` line inside `.control` is not applied. Fix: the forced-zero
+    start-up deck carries `.ic` in the netlist (benches/block/bias_core_zerostart.sp).
+26. **Seeded mismatch figures moved with no change to the OTA.** Symptom: signal-path seed-2
+    figures changed (HD3 -84.3 to -79.0 dBc, f0 975 to 985 kHz) once MCV was added to
+    mirror_tree. Cause: a device added ahead of the OTAs shifts ngspice's sequence of mismatch
+    draws, so the same seed is another sample. Fix: each seeded figure is tied to the netlist
+    it ran on, and seeds are compared only on the same netlist.

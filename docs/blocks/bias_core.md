@@ -91,22 +91,26 @@ Same deck, tt process at 1.8 V: -40 C: I(P1) 2.69 uA, gm 45.6 uS, gm R 4.07; 85 
 
 ## Start-up — `benches/block/bias_core_startup.sp`, `benches/block/bias_core_zerostart.sp` (schematic)
 
-Loaded by its real neighbour: trim_array at code 12 (its 46 unit gates put ~8 pF on pg), ib's
-node at 0.65 V. Core current read through a bench-side P1 copy (gate pg, drain held at v(pg));
+Loaded by its real neighbour: trim_array at code 12 (its 51 unit gates put ~830 um2 of gate on
+pg), ib's node at 0.65 V. Core current read through a bench-side P1 copy (gate pg, drain held at v(pg));
 leg current through the ammeter between su_leg and su_core. settle = last time the core current
 is outside ±1 % of its end value, counted from t = 0 (ramp start); gear integration.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply 0 -> vdd in 10 us: settled at (us) | 10.4 | 13.1 | 8.3 |
+| supply 0 -> vdd in 10 us: settled at (us) | 10.3 | 13.0 | 8.2 |
 | 10 us ramp: end value against the op (%) | 0.000 | 0.000 | 0.000 |
 | 10 us ramp: leg at the end (pA) | 0.51 | 0.21 | 1.20 |
 | supply 0 -> vdd in 1 ms: settled at (us) | 821 | 930 | 798 |
-| held at zero (.ic), full supply from t = 0: settled at (us) | 3.2 | 9.4 | 2.3 |
+| held at zero (.ic), full supply from t = 0: settled at (us) | 3.1 | 9.3 | 2.2 |
 | held at zero: leg peak (uA) | 23.1 | 12.8 | 34.6 |
 
 On the 1 ms ramp the core is within 1 % of its final value from the moment the supply passes
 ~1.48 V (tt), 1.51 V (ss_cold), 1.58 V (ff_hot); it tracks the ramp before that.
+
+The table is from the trim array of base 20 (51 units). The crossings, mismatch and cut-leg runs
+below were made with the earlier array of base 15 (46 units of W=4.1, ~940 um2 of gate on pg),
+whose load moved the settling times of the table by 0.1 us; they were not rerun.
 
 Crossings (same three decks, scratch headers: ss and ff at -40 and 85 C with 1.62 and 1.98 V,
 tt at -40 C 1.62 V and 85 C 1.98 V, ss with res/cap low at -40 C 1.62 V, ff with res/cap high

@@ -28,34 +28,38 @@ in the OTA -> output CM down.
 | CW* | 3-10 fF | | wire load estimates (cm_drv runs to both OTA sinks) |
 
 Supply Iu = 3.1 uA at tt (budget 4 uA). One cell serves both loops: the C2 loop (half the load)
-has twice the crossover and still keeps > 69 degrees, so the loops do not need different sizes.
+has twice the crossover and still keeps > 75 degrees, so the loops do not need different sizes.
 
 ## Loop figures (deck `benches/block/cmfb_<corner>.sp`, schematic)
 
 Signal path as in `spice/redbiq_core.spice` (C1 9.73 pF per side; C2 3.63 pF MIM + 1 pF ADC per
-side), ideal ib at codes 0, 12, 31; Tian/Middlebrook double injection in the cmK_drv -> cmK_ctl
-wire, one loop at a time.
+side), mirror_tree with its vcm filter capacitor, ideal ib at codes 0, 12, 31 (3.1 uA x 20/32,
+x1, x51/32); Tian/Middlebrook double injection in the cmK_drv -> cmK_ctl wire, one loop at a time.
 
 | corner | code | loop 1 crossover kHz | loop 1 PM | loop 2 crossover kHz | loop 2 PM |
 |---|---|---|---|---|---|
-| tt | 0 | 208 | 83.8° | 423 | 77.1° |
-| tt | 12 | 341 | 83.1° | 688 | 74.3° |
-| tt | 31 | 514 | 82.2° | 1026 | 70.4° |
-| ss_cold | 0 | 204 | 84.4° | 424 | 78.1° |
-| ss_cold | 12 | 343 | 83.7° | 708 | 75.3° |
-| ss_cold | 31 | 527 | 82.7° | 1078 | 71.6° |
-| ff_hot | 0 | 219 | 83.0° | 430 | 75.9° |
-| ff_hot | 12 | 354 | 82.4° | 695 | 73.1° |
-| ff_hot | 31 | 529 | 81.3° | 1026 | 69.2° |
+| tt | 0 | 231 | 83.9° | 469 | 78.9° |
+| tt | 12 | 340 | 83.5° | 690 | 78.1° |
+| tt | 31 | 488 | 82.9° | 987 | 76.9° |
+| ss_cold | 0 | 227 | 84.4° | 473 | 79.8° |
+| ss_cold | 12 | 343 | 84.0° | 711 | 78.9° |
+| ss_cold | 31 | 499 | 83.5° | 1038 | 77.9° |
+| ff_hot | 0 | 242 | 83.0° | 478 | 77.7° |
+| ff_hot | 12 | 353 | 82.7° | 697 | 76.9° |
+| ff_hot | 31 | 502 | 82.1° | 987 | 75.7° |
 
-Requirement 55 degrees (architecture), limit 45 degrees: the smallest is 69.2° (loop 2, ff_hot,
-code 31). Low-frequency loop gain at tt: 50 dB (loop 1) and 35 dB (loop 2; the second
+Requirement 55 degrees (architecture), limit 45 degrees: the smallest is 75.7° (loop 2, ff_hot,
+code 31). The vcm filter capacitor raised loop 2's margin by about 4 degrees: without it (the
+earlier mirror_tree, scratch run of cmfb_tt.sp) tt gave 76.6°, 74.3° and 71.0° at codes 0, 12
+and 31. Low-frequency loop gain at tt, code 12: 50.5 dB (loop 1) and 35.6 dB (loop 2; the second
 integrator's outputs also move its own and the first OTA's pair sources, which lowers the CM
-output resistance). tt_mm_seed2 (deck `signal_path_tt_mm_seed2.sp`): 83.2° and 74.4°.
+output resistance). tt_mm_seed2 (deck `signal_path_tt_mm_seed2.sp`, nominal code): 83.5° and
+78.2°.
 
-CM offset: the outputs settle 3-17 mV above vcm (10 mV at tt, nominal code; decks cmfb_<corner>.sp print both), the steered sinks'
-share of the PMOS/NMOS current mismatch divided by the sense transconductance. vcm's supply
-gain passes to the output CM: 0.448 at 100 kHz (tt).
+CM offset: the outputs settle 4-16 mV above vcm (10 mV at tt, nominal code; decks cmfb_<corner>.sp
+print both), the steered sinks' share of the PMOS/NMOS current mismatch divided by the sense
+transconductance. vcm's supply gain passes to the output CM: 0.084 at 100 kHz against vcm's own
+0.083 (tt, deck `signal_path_tt.sp`; vcm filter capacitor in place).
 
 ## Not run
 

@@ -33,7 +33,19 @@ MS7 carries a whole Iu: the divider draws up to ~1 uA at 1.98 V, and with an Iu/
 follower switched off at ff_hot, which left vcm following the supply with a gain of 0.94.
 Resistor area: ~1200 um of 0.35 um res_high_po in all (RT, ROFF, RM1, RM2).
 
+## vcm filter capacitor
+
+MCV: nfet_01v8_lvt 10 x W=20 L=20 (4000 um2) from vcm to vss, ~25 pF at vcm ~0.6 V (ss, cold).
+With the divider's ~250 kohm it puts a ~25 kHz pole on vcm, so at 100 kHz vcm carries ~0.08 of
+the supply ripple (benches/block/mirror_tree_tt.sp after MCV: 0.083 at code 12). It was added
+after the psrr bench's held-CM case read 37.6 dB at ss_cold (docs/failures.md, entry 6). It sits
+under the C1 MIM in layout.
+
 ## Block figures (deck `benches/block/mirror_tree_<corner>.sp`, schematic, ideal ib)
+
+These were run before MCV was added and with the first trim law (codes 0 and 31 at ib x15/27
+and x46/27; the trim array now gives x20/32 and x51/32). The DC columns hold; the last
+column, vcm's supply gain, is now ~0.08 (above). Not rerun since.
 
 | corner | code | v(ib) | vbp | vbpc | vbn | vbnc | vcm | ceil | flr | I(tree) uA | vcm supply gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -44,43 +44,54 @@ steered sink 3.33 uA; common source 1.21 V; fold node 0.279 V; output CM 0.726 V
 ## Block figures (deck `benches/block/ota_<corner>.sp`, schematic, OTA + tree + CMFB, ideal ib)
 
 gm is measured with each pair driven differentially (±0.25 V), outputs held at vcm;
-fp = 1 MHz / tan(-phase of gm at 1 MHz); A0 = gm / go per side.
+fp = 1 MHz / tan(-phase of gm at 1 MHz); A0 = gm / go per side. Trim codes 0, 12, 31 are
+ib = 3.1 uA x 20/32, x1, x51/32 (trim array of base 20, Iu = I(P1)/32).
 
 | corner | code | ib uA | I(input) uA | gm uS | phase at 1 MHz | fp MHz | A0 dB | I(ota) uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.72 | 1.80 | 26.6 | -1.41° | 40.5 | 63.0 | 10.5 |
+| tt | 0 | 1.94 | 2.02 | 29.3 | -1.21° | 47.2 | 63.4 | 11.8 |
 | tt | 12 | 3.10 | 3.18 | 43.1 | -0.67° | 85.8 | 65.0 | 18.7 |
-| tt | 31 | 5.28 | 5.32 | 65.1 | -0.37° | 156 | 66.1 | 31.6 |
-| ss_cold | 0 | 1.72 | 1.66 | 28.8 | -1.27° | 45.0 | 61.9 | 9.7 |
+| tt | 31 | 4.94 | 4.99 | 61.9 | -0.39° | 145 | 66.0 | 29.6 |
+| ss_cold | 0 | 1.94 | 1.87 | 32.0 | -1.10° | 52.3 | 62.3 | 11.0 |
 | ss_cold | 12 | 3.10 | 2.97 | 48.2 | -0.60° | 94.9 | 63.7 | 17.6 |
-| ss_cold | 31 | 5.28 | 5.02 | 74.4 | -0.33° | 174 | 64.3 | 29.9 |
-| ff_hot | 0 | 1.72 | 1.91 | 25.2 | -1.64° | 34.9 | 63.3 | 11.1 |
+| ss_cold | 31 | 4.94 | 4.70 | 70.6 | -0.35° | 162 | 64.4 | 28.0 |
+| ff_hot | 0 | 1.94 | 2.13 | 27.7 | -1.41° | 40.7 | 63.8 | 12.5 |
 | ff_hot | 12 | 3.10 | 3.33 | 40.2 | -0.76° | 75.2 | 65.5 | 19.6 |
-| ff_hot | 31 | 5.28 | 5.54 | 59.8 | -0.41° | 139 | 66.7 | 32.9 |
+| ff_hot | 31 | 4.94 | 5.20 | 57.0 | -0.44° | 130 | 66.6 | 30.8 |
 
 The cell's gm at tt is 43.1 uS against 44.4 uS for one P1 device at 3.1 uA: the input device runs
 2.5% above ib (tail mirror, see below) and ~3% of the fold current is lost in the sinks' output
 conductance. fp meets 50 MHz at the nominal code at every corner; it scales with the cascode
-current, so it is 35-45 MHz at code 0 (where f0 is also ~0.6 x, so f0/fp is about the same).
+current, so it is 41-52 MHz at code 0, where f0 is also lower (664-725 kHz, scratch runs below):
+f0/fp is 1/56 to 1/79 at code 0 against 1/72 to 1/95 at code 12.
 
-Saturation margins |Vds| - |Vdsat| at the top code (ib 5.28 uA), ss, 1.62 V, with ±50 mV on each
+Saturation margins |Vds| - |Vdsat| at ib 5.28 uA (the top code of the earlier trim array of base
+15; the top code is now 4.94 uA, so this case is 7% above it), ss, 1.62 V, with ±50 mV on each
 output and the input CM 25 mV above vcm (deck `benches/block/mirror_tree_margins_ss.sp`,
 schematic): smallest 127 mV at -40 C (low-side NMOS cascode; tails 181 mV, top sources 151 mV,
 sinks 176 mV) and 131 mV at 85 C. Crossing ff at 1.62 V (deck
 `mirror_tree_margins_ff_lowvdd.sp`): smallest 131 mV (-40 C), 153 mV (85 C). Limit 60 mV.
+At the present top code, 4.94 uA (scratch copies of the same two decks): ss 135 mV (-40 C) and
+143 mV (85 C); ff at 1.62 V 126 mV (-40 C) and 147 mV (85 C), i.e. the ff case is 5 mV tighter
+at the lower current.
 
 ## In the filter (deck `benches/block/signal_path_<corner>.sp`, schematic, nominal code)
 
 | corner | f0 kHz | q | HD3 dBc (200 mVpp, 100 kHz) | noise uVrms 10k-2M | PSRR 100 kHz dB | supply uA (blocks) |
 |---|---|---|---|---|---|---|
-| tt | 999.9 | 0.707 | -85.6 | 118.5 | 241 (no mismatch: symmetry) | 54.5 |
-| ss_cold | 1000 | 0.697 | -87.3 | 97.1 | 247 (no mismatch) | 51.2 |
-| ff_hot | 1051 | 0.719 | -86.1 | 137.4 | 256 (no mismatch) | 57.0 |
-| tt_mm_seed2 | 975.3 | 0.708 | -84.3 | 119.5 | 78.4 | 52.8 |
+| tt | 999.9 | 0.707 | -85.6 | 118.5 | 267 (no mismatch: symmetry) | 54.5 |
+| ss_cold | 1000 | 0.697 | -87.3 | 97.1 | 262 (no mismatch) | 51.2 |
+| ff_hot | 1051 | 0.719 | -86.2 | 137.4 | 281 (no mismatch) | 57.0 |
+| tt_mm_seed2 | 984.8 | 0.712 | -79.0 | 119.3 | 71.3 | 52.8 |
 
 ib is the ideal 3.1 uA at every corner here, so ss_cold and ff_hot are not the product's untrimmed
-f0. At codes 0 and 31 (scratch runs of the same deck): HD3 -75.9 to -77.1 dBc at code 0 and
--88.0 to -90.6 dBc at code 31; noise 106.8-149.9 uVrms at code 0 (worst ff_hot), 83.3-118.5 at 31.
+f0. The figures include mirror_tree's vcm filter capacitor MCV. It changed the tt_mm_seed2 row
+in two ways: its own mismatch draws come before the OTAs' in the netlist, so seed 2 is now a
+different sample (f0, q, HD3 and noise move by the same amounts with MCV's gate tied to vss),
+and its capacitance on vcm raised that sample's PSRR from 62.2 to 71.3 dB (scratch comparison).
+At codes 0 and 31 (scratch copies of the same decks with ib = 1.94 and 4.94 uA): f0 664-725 kHz
+and 1434-1487 kHz; HD3 -78.8 to -79.6 dBc at code 0 and -87.7 to -90.1 dBc at code 31; noise
+105.3-148.1 uVrms at code 0 (worst ff_hot), 85.2-121.2 at 31.
 
 Noise at tt, 118.5 uVrms (ff_hot 137.4), split by device class (.noise, both OTAs): fixed sinks
 80 (92), steered sinks 58 (67), top sources 38 (44), each input device class 26-27 (31); flicker
@@ -99,6 +110,6 @@ overload recovery (L5); f0 against source CM error (R4's curve); the ADC load at
 - Tail current tracks ib within -5% to +9% over corners (2.4% high at tt): the vbp diode is a plain
   diode (Vsd = Vsg) and the uncascoded tails sit at a different Vsd (0.4-0.7 V). It moves gm by
   a fixed ratio per corner, which the 27 C trim removes, and a little over temperature.
-- CMFB offset: output CM sits 10 mV above vcm at tt (3-17 mV over corners and codes), because the PMOS- and
+- CMFB offset: output CM sits 10 mV above vcm at tt (4-16 mV over corners and codes), because the PMOS- and
   NMOS-derived currents differ by a few percent and the steered sinks take the difference. In the
   first integrator this puts 10 mV between the pairs' inputs (gm loss ~0.2%).
