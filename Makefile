@@ -1,6 +1,7 @@
 # Redbiq: build, simulate and test.
 #   make netlists   xschem leaf cells -> build/xschem/CELL.spice (never committed)
 #   make ac         the main job: the ac bench at tt (f0 and Q of the whole filter)
+#   make sim BENCH=psrr CORNER=ss_cold   one bench at one corner (signoff sim)
 #   make test       pytest on the Python package
 #   make check      what CI runs: netlists, tests, then signoff on every configuration
 #   make plots      the datasheet's plots (docs/img/*.png) from ac, noise and startup at tt
@@ -33,6 +34,11 @@ schematics:
 
 ac: netlists
 	signoff sim signoff/redbiq.toml ac --corner tt
+
+BENCH  ?= ac
+CORNER ?= tt
+sim: netlists
+	signoff sim signoff/redbiq.toml $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -36,4 +36,17 @@ sees about half the ripple as CM error, and a gm mismatch d between pairs P and 
 Answer in the project: ``benches/psrr.sp`` runs both cases on the same mismatch sample —
 source CM on the vcm pin (``psrr_track_db``) and source CM held at vcm's DC value without
 ripple (``psrr_held_db``) — and prints the worse as ``psrr_100k_db``, the figure of row psrr
-(10 fixed-seed mismatch samples at every corner).
+(10 fixed-seed mismatch samples at every corner), and the project row ``psrr_held_cm`` holds
+the held case alone to 40 dB.
+
+The case held in simulation: the held case read 37.6 dB at ss_cold, mismatch sample 3, against
+55.9 dB with the source CM on vcm. The fix is at the cause: vcm itself no longer carries the
+ripple at 100 kHz. A 4000 um2 gate capacitor on vcm (in ``mirror_tree``) against the midpoint
+divider's ~250 kohm puts a ~25 kHz pole on it, so vcm's supply gain at 100 kHz falls from 0.44
+to ~0.09; the worst held-case sample is then 52.2 dB at ss_cold (psrr bench, schematic).
+
+Budget of the pair-to-pair gm mismatch: the differential output carries about g d of the
+ripple, with g the CM error per volt of ripple at OTA1's pairs (vcm's supply gain at 100 kHz)
+and d the effective gm mismatch between pairs P and N. The worst of ten samples gave g d =
+0.0132 with g = 0.44 and 0.0025 with g = 0.087, i.e. d ~ 3% effective in both. 40 dB needs
+g d <= 1%: with g = 0.09 that allows d up to 11%, about 3.7 times the worst sample seen.

@@ -50,17 +50,48 @@ Q = sqrt(gm1 C2 / gm2 C1); gm1 = gm2 = 44.4 uS, C1 = 10 pF, C2 = 5 pF.
 | trim0..trim4 | in | static 1.8 V CMOS trim code, trim4 the MSB |
 
 **Nominal trim code: 12** (01100): it centres f0 at the typical corner (ac bench at tt:
-f0 1000.1 kHz, schematic). The production trim procedure (`python3 -m redbiq.trim`) finds
+f0 999.6 kHz in the CI run, schematic). The production trim procedure (`python3 -m redbiq.trim`) finds
 each part's code at 27 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is **schematic** (xschem netlists of the leaf cells with kit devices,
+junction areas and estimated wire loads; nothing is drawn or extracted yet), from the CI run
+`signoff run signoff/redbiq.toml` in `.ci/run` on a clean clone (SIGNOFF OPEN: the only open
+item is row model_f0, whose model is not built yet). Trim rows run at 27 C at each process
+corner and each supply; the worst of the three supplies is shown. psrr is the worst of 10
+fixed-seed mismatch samples.
+
+| row | limit | tt | ss_cold (ss, 1.62 V, -40 C, R C high) | ff_hot (ff, 1.98 V, 85 C, R C low) | bench |
+|---|---|---|---|---|---|
+| 1 f0 after trim (f0_trimmed) | +-4% | -0.04 / +1.03 / +1.13% (codes 12, 13, 12 at 1.80, 1.62, 1.98 V) | -0.39 / +0.04 / +0.86% (codes 23-24) | +1.27 / -0.06 / -1.09% (codes 2-3) | trim |
+| 2 f0 at -40 C, 27 C code kept (f0_cold) | +-12% | -2.33% | -3.20% | -3.26% | trim |
+| 2 f0 at 85 C, 27 C code kept (f0_hot) | +-12% | +3.70% | +3.39% | +4.38% | trim |
+| 3 supply rejection at 100 kHz (psrr), mismatch | >= 40 dB | 53.9 dB | 50.7 dB | 55.5 dB | psrr |
+| 4 HD3, 200 mVpp diff, 100 kHz (hd3) | <= -40 dBc | -94.4 dBc | -94.9 dBc (code 31: -90.2) | -98.8 dBc | hd3 |
+| 5 output noise 10 kHz-2 MHz (noise) | <= 200 uVrms | 118.6 | 103.7 | 126.4 | noise |
+| 6 bias settled after a 10 us ramp (startup) | <= 20 us | 0.26 us | 2.99 us | 0 us | startup |
+| 6 CMFB loop 1 phase margin (cmfb1_pm), codes 12 / 0 / 31 | >= 45 deg | 83.2 / 83.6 / 82.6 | 84.1 / 84.5 / 83.6 | 82.0 / 82.5 / 81.1 | cmfb |
+| 6 CMFB loop 2 phase margin (cmfb2_pm), codes 12 / 0 / 31 | >= 45 deg | 77.6 / 78.5 / 76.3 | 79.2 / 80.0 / 78.2 | 75.5 / 76.7 / 74.0 | cmfb |
+| 7 supply current (idd) | <= 100 uA | 62.5 uA | (not a row: 41.5) | (not a row: 90.0) | idd |
+| function_tt, -3 dB at nominal code 12 | 950-1050 kHz | 999.6 kHz | (untrimmed 734.2) | (untrimmed 1351.3) | ac |
+| function_q, pole Q (fit) | 0.66-0.76 | 0.709 | 0.697 | 0.722 | ac |
+| q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.694 / 0.724 | 0.683 / 0.711 | 0.705 / 0.739 | ac |
+| model_f0, model vs transistors | +-2% | not built yet | | | model |
+| S f0 after trim on the model (stretch) | +-2% | not built yet | | | model |
+
+The supply currents at ss_cold and ff_hot are the ac bench's operating-point figure
+(idd_op_ua) in the same CI run; the idd row itself is at tt only.
+
+Datasheet curves (make plots; ac, noise and startup benches at tt, schematic):
+![response](docs/img/ac_response.png) ![noise density](docs/img/noise_density.png)
+![start-up](docs/img/startup.png)
 
 ## Commands
 
     make ac       # the main job: the whole filter's ac bench at tt (prints f0_khz and q)
     make test     # the Python package's tests (pytest)
+    make sim BENCH=psrr CORNER=ss_cold   # one bench at one corner while designing
     make check    # what CI runs: netlists from source, tests, then signoff run
     make plots    # the datasheet's plots, docs/img/*.png
     make schematics  # rewrite xschem/*.sch from their generators in xschem/gen/
