@@ -19,7 +19,11 @@ A back end is anything with measure(code, temp_c) -> f0 in Hz. Here:
                 mismatch fails; the run folder is cleared before each run, so no value is
                 ever reused; f0 comes from the deck's ac.dat through measure.f_3db.
   TablePlant    a synthetic monotone plant (f0 by code, scaled by temperature) for tests.
-(The stepped-tone back end for the model and the tester is not written yet.)
+(The stepped-tone back end for the model and the tester is not written yet. Its rule, from
+the second review of the plan, case 1 (doc/design_review.rst): the tone is at most 50 mVpp
+differential, since at 1 MHz each OTA1 pair sees 1.22 times the input and a full-scale tone
+compresses gm1 and reads f0 low; and on transistors a transient stepped tone at that level
+must read the AC sweep's -3 dB frequency within 0.5%.)
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (work folder), SIGNOFF_TEMP (must
 be 27), SIGNOFF_VDD (must match the header's .param vdd), SIGNOFF_CORNER (logged). The
