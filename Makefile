@@ -5,6 +5,8 @@
 #   make test       pytest on the Python package
 #   make check      what CI runs: netlists, tests, then signoff on every configuration
 #   make plots      the datasheet's plots (docs/img/*.png) from ac, noise and startup at tt
+#   make startup-long   design review R1's owed runs: a 1 ms supply ramp and a forced zero
+#                   state at full supply, whole filter, every corner (not in CI)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -52,6 +54,10 @@ plots: netlists
 	@for b in ac noise startup; do \
 	  signoff sim signoff/redbiq.toml $$b --corner tt --out build/plotrun/$$b || exit 1; done
 	$(PYTHON) docs/plots.py
+
+startup-long: netlists
+	@for b in startup_long startup_zero; do for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/redbiq.toml $$b --corner $$c --out build/$$b/$$c || exit 1; done; done
 
 clean:
 	rm -rf build

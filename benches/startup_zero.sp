@@ -1,0 +1,29 @@
+* Redbiq startup bench, forced zero state at full supply (design review R1's owed run)
+* As benches/startup.sp, but the supply stands at {vdd} from t = 0 while every node starts at
+* 0 V (uic): the zero-current state at full supply. Then a run of the same sample started on.
+* The post script prints settle_us from t = 0 (make startup-long).
+.param on=1
+.param code=12 sup_ac=0 sup_v0={on*vdd} sup_tr=10u in_ac=0 in_amp=0 in_f=100k cload=1p
+.include spice/redbiq_core.spice
+.include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 cm1 cm1 cm2 cm2 ibo ibi suo sui redbiq_core
+vib ibo ibi dc 0
+vsu suo sui dc 0
+vcms cms vcm dc 0
+* gear integration: trapezoidal integration rings on the start-up leg's gate node after a
+* uic start (the leg ammeter alternates +-15 nA point to point), which reads as a leg still on
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 40u uic
+let ib = i(vib)
+let ileg = i(vsu)
+wrdata startup_ramp.dat ib ileg
+reset
+tran 20n 40u
+let ib = i(vib)
+let ileg = i(vsu)
+wrdata startup_on.dat ib ileg
+.endc
+.end

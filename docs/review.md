@@ -7,7 +7,7 @@ Cases from the second review of the plan: doc/design_review.rst.
 
 | finding | test or run | result |
 |---|---|---|
-| R1 start-up bench blind to a dead or stuck bias | benches/startup.sp: ammeters between redbiq_core's ib_out/ib_in and su_out/su_in (a fourth probe pair, for the leg's current), a second run started on, the whole run length on a dead core, a leg still on or a final current off by > 1% (redbiq/post.py startup; tests/test_post_startup.py). Planted fault 1, tests/faults/startup_leg_cut.patch (`fails = "spec:startup"`). Forced zero state at full supply and a 1 ms ramp: benches/block/bias_core_zerostart.sp and bias_core_startup.sp (bias_core with trim_array, block level) | CI: startup 0.26 / 2.99 / 0 us after the ramp (tt / ss_cold / ff_hot), leg current at the end 0.5 pA at tt; fault startup_leg_cut caught (faults check passed: the row fails with it). Block level (bias_core and trim_array only): forced zero at full supply settles in 3.1 / 9.3 / 2.2 us, a 1 ms ramp settles during the ramp (821 / 930 / 798 us from its start). The whole filter on a 1 ms ramp and from a forced zero state: not run |
+| R1 start-up bench blind to a dead or stuck bias | benches/startup.sp: ammeters between redbiq_core's ib_out/ib_in and su_out/su_in (a fourth probe pair, for the leg's current), a second run started on, the whole run length on a dead core, a leg still on or a final current off by > 1% (redbiq/post.py startup; tests/test_post_startup.py). Planted fault 1, tests/faults/startup_leg_cut.patch (`fails = "spec:startup"`). Forced zero state at full supply and a 1 ms ramp: `make startup-long` (whole filter) and benches/block/bias_core_zerostart.sp, bias_core_startup.sp (bias_core with trim_array) | CI: startup 0.26 / 2.99 / 0 us after the ramp (tt / ss_cold / ff_hot), leg current at the end 0.5 pA at tt; fault startup_leg_cut caught (faults check passed: the row fails with it). Block level (bias_core and trim_array only): forced zero at full supply settles in 3.1 / 9.3 / 2.2 us, a 1 ms ramp settles during the ramp (821 / 930 / 798 us from its start). Whole filter (make startup-long: benches/startup_long.sp, startup_zero.sp, signoff sim, schematic): a 1 ms ramp is settled by the ramp's end at all three corners (settle_us 0, leg 0.2-1.2 pA after); a forced zero state at full supply settles in 2.7 / 6.6 / 2.0 us (tt / ss_cold / ff_hot) |
 | R2 model f0 and transistor f0 are different quantities | the model computes its own H(s)'s -3 dB point | not built yet (pending: model, redbiq:spec:model_f0) |
 | R3 the CMFB loops could not be broken | redbiq_core's port pairs cm1_drv/cm1_ctl, cm2_drv/cm2_ctl, joined in redbiq; benches/cmfb.sp puts Tian's probe in each (redbiq/post.py cmfb; tests/test_post_cmfb.py); rows cmfb1_pm, cmfb2_pm at every corner, project rows cmfb1_pm_code_ends, cmfb2_pm_code_ends at codes 0 and 31 | CI: loop 1 81.1-84.5 deg, loop 2 74.0-80.0 deg over the three corners and codes 0, 12, 31 |
 | R4 HD3 at ss_cold about -37 dBc | error-fed input pairs in ota; row hd3 at every corner; project row hd3_top_code (ss_cold, code 31); the curve of f0 against source CM error | CI: -94.4 / -94.9 / -98.8 dBc (tt / ss_cold / ff_hot); ss_cold code 31: -90.2 dBc; the CM-error curve is not built yet (pending: cm_error_curve) |
