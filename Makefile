@@ -7,6 +7,7 @@
 #   make plots      the datasheet's plots (docs/img/*.png) from ac, noise and startup at tt
 #   make startup-long   design review R1's owed runs: a 1 ms supply ramp and a forced zero
 #                   state at full supply, whole filter, every corner (not in CI)
+#   make cm-curve   f0 and Q against the source CM's offset from vcm, -50..+50 mV, every corner
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -58,6 +59,13 @@ plots: netlists
 startup-long: netlists
 	@for b in startup_long startup_zero; do for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/redbiq.toml $$b --corner $$c --out build/$$b/$$c || exit 1; done; done
+
+# A sweep past the +-25 mV window misses rows there by design: every corner runs, and the
+# target exits non-zero if any run missed or failed.
+cm-curve: netlists
+	@rc=0; for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/redbiq.toml ac --corner $$c --out build/cm_curve/$$c \
+	    --at cm_err=-0.05,-0.025,0,0.025,0.05 || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

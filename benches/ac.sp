@@ -1,11 +1,12 @@
 * Redbiq ac bench: differential low-pass response at the nominal code
 * Prints idd_op_ua (supply current at the operating point, the bias's health), then the post
 * script prints dc_gain_db, f0_khz (-3 dB) and q (pole Q from a fit over 0.3-3 f0, review L1).
-.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=1 in_amp=0 in_f=100k cload=1p
+* cm_err (0 here) offsets the source CM from the vcm pin: make cm-curve sweeps it (review R4, L5).
+.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=1 in_amp=0 in_f=100k cload=1p cm_err=0
 .include spice/redbiq.spice
 .include benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
-vcms cms vcm dc 0
+vcms cms vcm dc {cm_err}
 .control
 op
 let idd_op_ua = -i(vsup)*1e6
