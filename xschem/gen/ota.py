@@ -13,8 +13,8 @@ from schlib import Sheet, fet, wire, out_path  # noqa: E402
 LVT, NF = 'pfet_01v8_lvt', 'nfet_01v8'
 TAIL = (64, 2, 8)      # pair tails, 2 Iu: 2x the vbp unit (32/2)
 IN = (16, 1, 4)        # input devices = P1, the bias core's replica unit, at Iu
-SINKF = (16, 8, 4)     # fixed sinks on vbn, 2 Iu
-SINKC = (8, 8, 2)      # CMFB-steered sinks, 1 Iu nominal
+SINKF = (8, 8, 2)      # fixed sinks on vbn, 1 Iu (2x the tree's vbn unit 4/8)
+SINKC = (12, 6, 4)     # CMFB-steered sinks, 2 Iu nominal: 4 fingers of the cmfb diode's 3/6
 NCAS = (8, 1, 2)       # NMOS cascodes on vbnc, Iu
 PCAS = (8, 1, 2)       # PMOS cascodes on vbpc, Iu
 TOP = (32, 2, 4)       # top sources on vbp, Iu (the vbp unit)
@@ -32,11 +32,11 @@ DEVICES = [
     fet('MPB', LVT, 'fp', 'bp', 'sp', 'sp', *IN, 'P1 input bp (fed-back output): drain to the op side'),
     fet('MNA', LVT, 'fp', 'an', 'sn', 'sn', *IN, 'P1 input an: drain to the op side (opposite sense to ap)'),
     fet('MNB', LVT, 'fn', 'bn', 'sn', 'sn', *IN, 'P1 input bn: drain to the on side'),
-    fet('MSFP', NF, 'fp', 'vbn', 'vss', 'vss', *SINKF, 'fixed sink 2 Iu on vbn. W/L=1 (Vdsat ~0.15 V): low gm, so low thermal noise; L=8 area for flicker (nfet noia ~8x pfet)'),
-    fet('MSFN', NF, 'fn', 'vbn', 'vss', 'vss', *SINKF, 'fixed sink 2 Iu, on side'),
-    fet('MSCP', NF, 'fp', 'cmc', 'vss', 'vss', *SINKC, 'CMFB-steered sink 1 Iu nominal = 2x the cmfb diode (W=4 L=8 at Iu/2); range 0-2 Iu'),
+    fet('MSFP', NF, 'fp', 'vbn', 'vss', 'vss', *SINKF, 'fixed sink 1 Iu on vbn. W/L=1 (Vdsat ~0.15 V): low gm, so low thermal noise; L=8 area for flicker (nfet noia ~8x pfet)'),
+    fet('MSFN', NF, 'fn', 'vbn', 'vss', 'vss', *SINKF, 'fixed sink 1 Iu, on side'),
+    fet('MSCP', NF, 'fp', 'cmc', 'vss', 'vss', *SINKC, 'CMFB-steered sink 2 Iu nominal: four 3/6 fingers, 4x the cmfb diode (2.94/6 at Iu/2), range 0-4 Iu. It carries the two tail halves (2 Iu), so the tails\' drift from 2 Iu cancels in the CM balance; L=6, not 8: sink gate area sets the CM loop\'s second pole'),
     fet('MSCN', NF, 'fn', 'cmc', 'vss', 'vss', *SINKC, 'CMFB-steered sink, on side'),
-    fet('MNCP', NF, 'op', 'vbnc', 'fp', 'vss', *NCAS, 'NMOS cascode 1 Iu, weak inversion (gm ~58 uS); fold node at ~0.28 V keeps the L=8 sinks out of their high-Cgd edge: fp ~85 MHz'),
+    fet('MNCP', NF, 'op', 'vbnc', 'fp', 'vss', *NCAS, 'NMOS cascode 1 Iu, weak inversion (gm ~58 uS); fold node at ~0.28 V keeps the sinks out of their high-Cgd edge: fp ~100 MHz'),
     fet('MNCN', NF, 'on', 'vbnc', 'fn', 'vss', *NCAS, 'NMOS cascode, on side'),
     fet('MPCP', LVT, 'op', 'vbpc', 'tp', 'vdd', *PCAS, 'PMOS cascode 1 Iu; output high side has >0.6 V spare at 1.62 V'),
     fet('MPCN', LVT, 'on', 'vbpc', 'tn', 'vdd', *PCAS, 'PMOS cascode, on side'),

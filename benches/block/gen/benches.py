@@ -364,16 +364,23 @@ print a1 hd3_dbc
 """)
 
 # ---------------------------------------------------------------- cmfb: both loops at codes 0, 12, 31
+# each loop's systematic output CM offset: the CM of its integrator's outputs less vcm
+CMOFF = """let cm1_offset_mv = 1000*((v(n1p) + v(n1n))/2 - v(vcm))
+let cm2_offset_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+print cm1_offset_mv cm2_offset_mv
+"""
 for c in CORNERS:
     name = f'cmfb_{c}'
     body = []
     for code, ib in CODES:
-        body.append(f"* ---- trim code {code}: ib = {ib}\nalter iib dc={ib}\nop\necho \"code {code}\"\nprint v(vcm) v(outp) v(n1p) v(cm1_drv) v(cm2_drv)\n" + tian(1, f'_c{code}') + tian(2, f'_c{code}'))
+        body.append(f"* ---- trim code {code}: ib = {ib}\nalter iib dc={ib}\nop\necho \"code {code}\"\nprint v(vcm) v(outp) v(n1p) v(cm1_drv) v(cm2_drv)\n" + CMOFF + tian(1, f'_c{code}') + tian(2, f'_c{code}'))
     w(name, f"""* cmfb block bench, corner {c}, schematic: phase margin and gain crossover of both CM loops
 * (C1 loop: cmfb on n1p/n1n with 9.7 pF per side; C2 loop: on outp/outn with 3.6 pF MIM + 1 pF ADC
 * per side) in the signal path wired as in spice/redbiq_core.spice, at trim codes 0, 12 and 31
 * (ib = 3.1 uA x {BASE}/{DIV}, x1, x{BASE + 31}/{DIV}). Probe: series source cmK_drv -> cmK_ctl and shunt current
-* into cmK_drv (Tian / Middlebrook double injection); one loop broken at a time.
+* into cmK_drv (Tian / Middlebrook double injection); one loop broken at a time. Also prints each
+* loop's output CM offset from vcm at the operating point (cm1_offset_mv on n1p/n1n, cm2_offset_mv
+* on outp/outn).
 * {RUN.format(name=name)}
 {path(c)}.control
 set num_threads=1

@@ -95,3 +95,16 @@ simulations unless marked otherwise.
     mirror_tree. Cause: a device added ahead of the OTAs shifts ngspice's sequence of mismatch
     draws, so the same seed is another sample. Fix: each seeded figure is tied to the netlist
     it ran on, and seeds are compared only on the same netlist.
+27. **f0 against source CM error was off centre** (make cm-curve, whole filter): at a source CM
+    25 mV below vcm f0 fell 4.3% (tt), 6.9% (ss_cold), 2.8% (ff_hot), at 25 mV above only
+    0.1-1.3%. Cause: the CMFB left the outputs' CM 4-16 mV above vcm, which added to the
+    source's CM error at OTA1's pairs; the steered sink (1 Iu) followed the tails' -5 to +10%
+    drift once while each fold node needed it twice. Fix: steered sink 2 Iu (4x the CMFB diode,
+    12/6), fixed sink 1 Iu, diode 2.94/6 to centre the ratio: offset -1.2 to +1.1 mV (block
+    benches), -1.7 to +0.4 mV in the whole filter; the curve is now symmetric, +-25 mV costs
+    2.4% (tt), 4.1% (ss_cold), 1.4% (ff_hot), set by the input pairs' linearity.
+28. **Ratio 4 with L = 8 um sinks cut loop 2's phase margin to 51-58 deg.** Cause: the sink gate
+    area on cm_drv doubled while the crossover doubled. Fix: L = 6 um sinks (12/6), diode 3/6.
+29. **Ratio 4 at L = 4 um left -6 to -12 mV.** Cause: a 2 um diode against 4 um sink fingers
+    (narrow-width effect) and the diode/sink Vds difference at short L. Fix: L = 6 um, equal
+    finger widths, then the diode trimmed to 2.94 um for the sink's lower Vds.
