@@ -50,7 +50,7 @@ Q = sqrt(gm1 C2 / gm2 C1); gm1 = gm2 = 44.4 uS, C1 = 10 pF, C2 = 5 pF.
 | trim0..trim4 | in | static 1.8 V CMOS trim code, trim4 the MSB |
 
 **Nominal trim code: 12** (01100): it centres f0 at the typical corner (ac bench at tt:
-f0 999.6 kHz in the CI run, schematic). The production trim procedure (`python3 -m redbiq.trim`) finds
+f0 1001.7 kHz in the CI run, schematic). The production trim procedure (`python3 -m redbiq.trim`) finds
 each part's code at 27 C.
 
 ## Results
@@ -64,24 +64,26 @@ fixed-seed mismatch samples.
 
 | row | limit | tt | ss_cold (ss, 1.62 V, -40 C, R C high) | ff_hot (ff, 1.98 V, 85 C, R C low) | bench |
 |---|---|---|---|---|---|
-| 1 f0 after trim (f0_trimmed) | +-4% | -0.04 / +1.03 / +1.13% (codes 12, 13, 12 at 1.80, 1.62, 1.98 V) | -0.39 / +0.04 / +0.86% (codes 23-24) | +1.27 / -0.06 / -1.09% (codes 2-3) | trim |
-| 2 f0 at -40 C, 27 C code kept (f0_cold) | +-12% | -2.33% | -3.20% | -3.26% | trim |
-| 2 f0 at 85 C, 27 C code kept (f0_hot) | +-12% | +3.70% | +3.39% | +4.38% | trim |
-| 3 supply rejection at 100 kHz (psrr), mismatch | >= 40 dB | 53.9 dB | 50.7 dB | 55.5 dB | psrr |
-| 4 HD3, 200 mVpp diff, 100 kHz (hd3) | <= -40 dBc | -94.4 dBc | -94.9 dBc (code 31: -90.2) | -98.8 dBc | hd3 |
-| 5 output noise 10 kHz-2 MHz (noise) | <= 200 uVrms | 118.6 | 103.7 | 126.4 | noise |
+| 1 f0 after trim (f0_trimmed), at 1.80 / 1.62 / 1.98 V | +-4% | +0.17 / +1.13 / -1.04% (codes 12, 13, 11) | -0.31 / +0.03 / -0.84% (codes 23, 24, 22) | +1.67 / +0.21 / -0.49% (codes 3, 3, 2) | trim |
+| 2 f0 at -40 C, 27 C code kept (f0_cold), worst supply | +-12% | -2.62% | -3.04% | -2.07% | trim |
+| 2 f0 at 85 C, 27 C code kept (f0_hot), worst supply | +-12% | +3.71% | +2.80% | +4.59% | trim |
+| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 54.2 dB | 51.0 dB | 55.7 dB | psrr |
+| 4 HD3, 200 mVpp diff, 100 kHz (hd3) | <= -40 dBc | -93.0 dBc | -80.2 dBc (code 31: -95.4) | -105.9 dBc | hd3 |
+| 5 output noise 10 kHz-2 MHz (noise) | <= 200 uVrms | 119.6 | 104.8 | 127.4 | noise |
 | 6 bias settled after a 10 us ramp (startup) | <= 20 us | 0.26 us | 2.99 us | 0 us | startup |
-| 6 CMFB loop 1 phase margin (cmfb1_pm), codes 12 / 0 / 31 | >= 45 deg | 83.2 / 83.6 / 82.6 | 84.1 / 84.5 / 83.6 | 82.0 / 82.5 / 81.1 | cmfb |
-| 6 CMFB loop 2 phase margin (cmfb2_pm), codes 12 / 0 / 31 | >= 45 deg | 77.6 / 78.5 / 76.3 | 79.2 / 80.0 / 78.2 | 75.5 / 76.7 / 74.0 | cmfb |
-| 7 supply current (idd) | <= 100 uA | 62.5 uA | (not a row: 41.5) | (not a row: 90.0) | idd |
-| function_tt, -3 dB at nominal code 12 | 950-1050 kHz | 999.6 kHz | (untrimmed 734.2) | (untrimmed 1351.3) | ac |
+| 6 CMFB loop 1 phase margin, codes 12 / 0 / 31 | >= 45 deg | 76.0 / 76.9 / 74.8 | 77.7 / 78.5 / 76.7 | 73.7 / 74.8 / 72.2 | cmfb |
+| 6 CMFB loop 2 phase margin, codes 12 / 0 / 31 | >= 45 deg | 64.7 / 66.0 / 62.9 | 66.9 / 68.2 / 65.4 | 61.8 / 63.4 / 59.8 | cmfb |
+| 7 supply current (idd) | <= 100 uA | 62.6 uA | (not a row: 41.6) | (not a row: 90.0) | idd |
+| function_tt, -3 dB at nominal code 12 | 950-1050 kHz | 1001.7 kHz | (untrimmed 736.6) | (untrimmed 1353.2) | ac |
 | function_q, pole Q (fit) | 0.66-0.76 | 0.709 | 0.697 | 0.722 | ac |
-| q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.694 / 0.724 | 0.683 / 0.711 | 0.705 / 0.739 | ac |
+| q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.694 / 0.724 | 0.684 / 0.711 | 0.705 / 0.739 | ac |
 | model_f0, model vs transistors | +-2% | not built yet | | | model |
 | S f0 after trim on the model (stretch) | +-2% | not built yet | | | model |
 
 The supply currents at ss_cold and ff_hot are the ac bench's operating-point figure
-(idd_op_ua) in the same CI run; the idd row itself is at tt only.
+(idd_op_ua) in the same CI run; the idd row itself is at tt only. With the source CM off vcm
+by +-25 mV (the port's tolerance) f0 moves by -2.4% (tt), -4.1% (ss_cold), -1.4% (ff_hot)
+(`make cm-curve`, schematic); no row binds this, and it stands open in signoff/pending.
 
 Datasheet curves (make plots; ac, noise and startup benches at tt, schematic):
 ![response](docs/img/ac_response.png) ![noise density](docs/img/noise_density.png)
