@@ -16,7 +16,7 @@ Cases from the second review of the plan: doc/design_review.rst.
 | R7 noise budget left out flicker | NMOS sinks at L = 8 um; row noise at every corner; docs/img/noise_density.png (make plots) | CI: 119.6 / 104.8 / 127.4 uVrms; the density plot shows the flicker rise below ~100 kHz (tt) |
 | R8 trim command could pass cold and hot rows at 27 C, or reuse a stale f0 | redbiq/trim.py: one ngspice process per measurement and temperature, the temperature read back from ngspice's own log (a B-source V=temper), each run folder cleared first, exit 2 on anything missing; tests/test_trim.py: a garbled log, a missing figure, a wrong temperature, a stale ac.dat each fail | all pass (pytest); rows f0_cold, f0_hot CI: f0_cold -3.04 to -0.06%, f0_hot +1.23 to +4.59%, each from its own ngspice process whose log states the temperature |
 | L1 q read at -90 deg picks up excess phase | redbiq/measure.py fits the pole pair with one extra real pole over 0.3-3 f0; tests/test_post_ac.py: a pole Q of 0.714 with a 50 MHz extra pole fits 0.714 +- 0.002 (the -90 deg reading is 0.724 there, not the review's 0.734) | passes |
-| L2 function_q at ff_hot | fp of the OTA at ff_hot (benches/block/ota_ff_hot.sp: 75 MHz); row function_q at ff_hot | CI: 0.722 at ff_hot (limit 0.76) |
+| L2 function_q at ff_hot | fp of the OTA at ff_hot (benches/block/ota_ff_hot.sp: 89.7 MHz at code 12, 51.1 MHz at code 0); row function_q at ff_hot | CI: 0.722 at ff_hot (limit 0.76) |
 | L3 PSRR: vcm following vdd 1:1 | vcm = midpoint of replicas (DC supply gain 0.44), plus a 4000 um2 gate capacitor on vcm so that at 100 kHz it carries ~0.09 of the ripple; benches/psrr.sp prints vcm_gain; row psrr with 10 fixed-seed mismatch samples, with the source CM on vcm and held still | CI: worst sample 51.0 dB (ss_cold); vcm_gain 0.088 at 100 kHz; the held case is the worse one (second review of the plan, case 2) |
 | L4 1 pF ADC load is 20% of C2 | project row q_adc_load: q at 0.8 and 1.2 pF per side, every corner | CI: 0.684-0.739 over corners and both loads |
 | L5 input overload and source CM away from vcm | `make cm-curve` for f0 against CM error (see R4); overload recovery | f0 curve recorded (R4); overload recovery not built yet (pending: overload_recovery) |
