@@ -39,6 +39,18 @@ xc1n n1n  vss sky130_fd_pr__cap_mim_m3_1 W=69.44 L=69.44 MF=1 m=1
 xc2p outp vss sky130_fd_pr__cap_mim_m3_1 W=42.38 L=42.38 MF=1 m=1
 xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42.38 L=42.38 MF=1 m=1
 
+* neutralising capacitors (review of the first cut, F8: the stopband floor). Each OTA1 pair
+* has a device gated by the input (ap = inp) and one gated by the output (bp = outp) on one
+* common source; above f0 the source follows the input by about half, and the output
+* device's Cgs (~40 fF) feeds that to the output: an in-phase path that set a floor near
+* -47 dB above ~30 MHz at tt (-49 ss_cold, -45 ff_hot; ac bench, schematic). A kit MIM of the
+* same charge from the opposite input cancels it: W = L = 3 um, ~20 fF ((W+0.15)(L+0.15) x
+* 2 fF/um2); 15 / 20 / 25 fF gave -57 / -64 / -59 dB at 100 MHz at tt (ideal C, ac bench).
+* With them the response above 30 MHz stays below -64 (tt), -57 (ss_cold), -54 dB (ff_hot).
+* Top plate (c0) on the output, bottom plate on the input, which the source drives.
+xcnp outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xcnn outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+
 * estimated wire loads on the nets between blocks (schematic runs only; a drawn block's
 * extraction replaces its share): ~0.1 fF/um of metal2/3 over field at the macro's
 * ~200 um scale; signal nets also carry the MIM feed wires.

@@ -1,8 +1,10 @@
-"""The production trim procedure (design review R6, R8).
+"""The production trim procedure (design review R6, R8; review of the first cut, F2, F7).
 
 R6: the search on synthetic monotone plants with known answers. R8: a garbled log, a
 missing figure and a wrong temperature each fail; the AC back end on real ngspice runs of
-a behavioural stand-in `redbiq` (tests/cases/standin_redbiq.spice).
+a behavioural stand-in `redbiq` (tests/cases/standin_redbiq.spice). F2: the search runs at
+1.80 V whatever the row's supply, and the code is then measured at the row's supply. F7:
+the procedure runs from a project path with capitals.
 """
 import math
 import shutil
@@ -38,8 +40,8 @@ def test_binary_decisions_then_c_and_c1():
     code, f0 = trim.search(p, TARGET)
     assert (code, f0) == (12, 0.99e6)
     # five decisions 16, 8, 12, 14, 13 then c = 12 and c + 1 = 13 measured again
-    assert [c for c, _ in p.calls] == [16, 8, 12, 14, 13, 12, 13]
-    assert all(t == 27.0 for _, t in p.calls)
+    assert [c for c, *_ in p.calls] == [16, 8, 12, 14, 13, 12, 13]
+    assert all(t == 27.0 and v == 1.8 for _, t, v in p.calls)
 
 
 def test_nearer_is_c_plus_1():
@@ -62,7 +64,7 @@ def test_target_just_above_a_step():
     p = TablePlant(t)
     code, f0 = trim.search(p, t[13] * (1 + 1e-6))
     assert code == 13
-    assert [c for c, _ in p.calls][-2:] == [13, 14]  # c = 13 from the decisions
+    assert [c for c, *_ in p.calls][-2:] == [13, 14]  # c = 13 from the decisions
 
 
 def test_target_just_below_a_step():
@@ -70,7 +72,7 @@ def test_target_just_below_a_step():
     p = TablePlant(t)
     code, f0 = trim.search(p, t[13] * (1 - 1e-6))
     assert code == 13
-    assert [c for c, _ in p.calls][-2:] == [12, 13]  # c = 12, c + 1 nearer
+    assert [c for c, *_ in p.calls][-2:] == [12, 13]  # c = 12, c + 1 nearer
 
 
 @pytest.mark.parametrize("c", range(0, 31))
@@ -85,31 +87,56 @@ def test_every_code_found(c):
 def test_top_end_code_31():
     p = TablePlant(geometric(0.5e6, 1.01))  # f(31) = 0.68 MHz, all below target
     assert trim.search(p, TARGET)[0] == 31
-    assert [c for c, _ in p.calls] == [16, 24, 28, 30, 31, 31]  # no code 32
+    assert [c for c, *_ in p.calls] == [16, 24, 28, 30, 31, 31]  # no code 32
 
 
 def test_bottom_end_code_0():
     p = TablePlant(geometric(1.2e6, 1.01))  # all above target
     assert trim.search(p, TARGET)[0] == 0
-    assert [c for c, _ in p.calls] == [16, 8, 4, 2, 1, 0, 1]
+    assert [c for c, *_ in p.calls] == [16, 8, 4, 2, 1, 0, 1]
 
 
 def test_procedure_figures():
     gain = {27.0: 1.0, -40.0: 1.035, 85.0: 0.97}
     p = TablePlant(table_with(12, 0.99e6, 1.03e6), temp_gain=lambda t: gain[t])
-    fig = dict(trim.procedure(p, TARGET))
+    fig = dict(trim.procedure(p, 1.8, TARGET))
     assert fig["code"] == 12
     assert fig["f0_error_pct"] == pytest.approx(-1.0)
+    assert fig["search_error_pct"] == pytest.approx(-1.0)
     assert fig["cold_error_pct"] == pytest.approx(100 * (0.99 * 1.035 - 1))
     assert fig["hot_error_pct"] == pytest.approx(100 * (0.99 * 0.97 - 1))
-    assert p.calls[-2:] == [(12, -40.0), (12, 85.0)]
+    assert p.calls[-2:] == [(12, -40.0, 1.8), (12, 85.0, 1.8)]
+    assert len(p.calls) == 9  # the 27 C, 1.80 V figure is the search's own measurement
+
+
+VGAIN = {1.62: 0.97, 1.8: 1.0, 1.98: 1.04}
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.98])
+def test_search_at_1v80_whatever_the_row_supply(vdd):
+    # f0 moves with the supply; a re-trim at the row's supply would pick another code
+    gain = {27.0: 1.0, -40.0: 1.035, 85.0: 0.97}
+    p = TablePlant(table_with(12, 0.99e6, 1.03e6), temp_gain=lambda t: gain[t],
+                   vdd_gain=lambda v: VGAIN[v])
+    fig = dict(trim.procedure(p, vdd, TARGET))
+    assert fig["code"] == 12                      # the 1.80 V answer
+    assert all(v == 1.8 for _, _, v in p.calls[:7])
+    assert p.calls[7:] == [(12, 27.0, vdd), (12, -40.0, vdd), (12, 85.0, vdd)]
+    g = VGAIN[vdd]
+    assert fig["search_error_pct"] == pytest.approx(-1.0)
+    assert fig["f0_error_pct"] == pytest.approx(100 * (0.99 * g - 1))
+    assert fig["cold_error_pct"] == pytest.approx(100 * (0.99 * 1.035 * g - 1))
+    assert fig["hot_error_pct"] == pytest.approx(100 * (0.99 * 0.97 * g - 1))
+    # a search at the row's own supply would have given another code here
+    other = TablePlant(table_with(12, 0.99e6, 1.03e6), vdd_gain=lambda v: VGAIN[v])
+    assert trim.search(other, TARGET, 27.0, vdd)[0] != 12
 
 
 class Drifting(TablePlant):
     """Gives a lower f0 for code c + 1 than for c when they are measured again at the end."""
 
-    def measure(self, code, temp_c):
-        f = super().measure(code, temp_c)
+    def measure(self, code, temp_c, vdd):
+        f = super().measure(code, temp_c, vdd)
         return 0.95e6 if len(self.calls) == 7 else f
 
 
@@ -124,8 +151,8 @@ class Failing(TablePlant):
         super().__init__(geometric())
         self.bad_code, self.value = bad_code, value
 
-    def measure(self, code, temp_c):
-        f = super().measure(code, temp_c)
+    def measure(self, code, temp_c, vdd):
+        f = super().measure(code, temp_c, vdd)
         if code == self.bad_code:
             if isinstance(self.value, Exception):
                 raise self.value
@@ -136,7 +163,7 @@ class Failing(TablePlant):
 @pytest.mark.parametrize("value", [math.nan, 0.0, -1e6, None, TrimError("no ac.dat")])
 def test_failed_measurement_stops(value):
     with pytest.raises(TrimError):
-        trim.procedure(Failing(8, value), TARGET)
+        trim.procedure(Failing(8, value), 1.8, TARGET)
 
 
 # --- R8: the log check -----------------------------------------------------------------
@@ -160,6 +187,25 @@ def test_bad_logs_fail(case, match):
 def test_ok_log_wrong_expectation_fails():
     with pytest.raises(TrimError, match="ran at 27 C, expected 85 C"):
         trim.check_log((CASES / "trim_log_ok.log").read_text(), 85.0)
+
+
+def test_log_supply_checked():
+    log = (CASES / "trim_log_ok.log").read_text()
+    assert trim.check_log(log, 27.0, 1.8) == 27.0
+    with pytest.raises(TrimError, match="ran at 1.8 V, expected 1.62 V"):
+        trim.check_log(log, 27.0, 1.62)
+    with pytest.raises(TrimError, match="0 'vdd_v =' lines"):
+        trim.check_log(log.replace("vdd_v = 1.800000e+00\n", ""), 27.0, 1.8)
+    with pytest.raises(TrimError, match="garbled supply"):
+        trim.check_log(log.replace("vdd_v = 1.800000e+00", "vdd_v = 1.8x"), 27.0, 1.8)
+
+
+def test_header_supply_set():
+    h = (CASES / "header_27.spice").read_text()
+    h162 = trim.set_vdd(h, 1.62)
+    assert trim.header_vdd(h162) == 1.62 and trim.header_temp(h162) == 27.0
+    with pytest.raises(TrimError, match="2 '.param vdd=' lines"):
+        trim.set_vdd(h + ".param vdd=1.9\n", 1.8)
 
 
 def test_header_temperature_set_and_checked():
@@ -190,14 +236,16 @@ def test_fill_body_code():
 
 # --- R8: real ngspice runs of the AC back end on the stand-in --------------------------
 
-def standin_f0(code, temp):
-    """The stand-in's f0: 1.02 MHz ((15 + code)/27)^0.65 / (1 + 514e-6 (T - 27))."""
-    return 1.02e6 * ((15 + code) / 27) ** 0.65 / (1 + 514e-6 * (temp - 27))
+def standin_f0(code, temp, vdd=1.8):
+    """The stand-in's f0: 1.02 MHz ((15 + code)/27)^0.65 / (1 + 514e-6 (T - 27))
+    (1 + 0.25 (vdd - 1.8))."""
+    return (1.02e6 * ((15 + code) / 27) ** 0.65 / (1 + 514e-6 * (temp - 27))
+            * (1 + 0.25 * (vdd - 1.8)))
 
 
-def project_copy(tmp_path, template=None):
+def project_copy(tmp_path, template=None, name="root"):
     """A project root with the stand-in as spice/redbiq.spice and the real bench body."""
-    root = tmp_path / "root"
+    root = tmp_path / name
     (root / "spice").mkdir(parents=True)
     (root / "benches").mkdir()
     (root / "spice" / "redbiq_core.spice").write_text("* redbiq_core: not used by the stand-in\n")
@@ -229,8 +277,36 @@ def test_ac_backend_standin_known_answer(tmp_path):
     assert fig["cold_error_pct"] == pytest.approx(100 * (standin_f0(11, -40) / 1e6 - 1), abs=0.15)
     assert fig["hot_error_pct"] == pytest.approx(100 * (standin_f0(11, 85) / 1e6 - 1), abs=0.15)
     # one ngspice run folder per code and temperature, each with its own log
-    assert (work / "trim_T-40_c11" / "run.log").is_file()
-    assert (work / "trim_T85_c11" / "ac.dat").is_file()
+    assert (work / "trim_T-40_V1.8_c11" / "run.log").is_file()
+    assert (work / "trim_T85_V1.8_c11" / "ac.dat").is_file()
+
+
+def test_ac_backend_row_at_1v62_keeps_the_1v80_code(tmp_path):
+    # the stand-in's f0 falls 4.5% at 1.62 V: a re-trim there would pick code 13
+    root, work = project_copy(tmp_path)
+    p = run_module("redbiq.trim", [], cwd=root,
+                   env=trim_env(work, header="header_27_162.spice", SIGNOFF_VDD="1.62"))
+    assert p.returncode == 0, p.stderr
+    fig = figures(p.stdout)
+    assert fig["code"] == 11
+    assert fig["search_error_pct"] == pytest.approx(100 * (standin_f0(11, 27) / 1e6 - 1),
+                                                    abs=0.15)
+    for name, t in (("f0_error_pct", 27), ("cold_error_pct", -40), ("hot_error_pct", 85)):
+        assert fig[name] == pytest.approx(100 * (standin_f0(11, t, 1.62) / 1e6 - 1), abs=0.15)
+    # decisions 16, 8, 12, 10, 11, then 11 and 12 again: all at 1.80 V; only code 11 at 1.62 V
+    searched = sorted(d.name[-2:] for d in work.iterdir() if d.name.startswith("trim_T27_V1.8_"))
+    assert searched == ["08", "10", "11", "12", "16"]
+    assert sorted(d.name for d in work.iterdir() if "_V1.62_" in d.name) == [
+        "trim_T-40_V1.62_c11", "trim_T27_V1.62_c11", "trim_T85_V1.62_c11"]
+    assert "1.62" in (work / "trim_T85_V1.62_c11" / "deck.cir").read_text()
+
+
+def test_ac_backend_path_with_capitals(tmp_path):
+    # review of the first cut, F7: ngspice's `set` lowercases a sourcepath
+    root, work = project_copy(tmp_path, name="Redbiq_Project")
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode == 0, p.stderr
+    assert figures(p.stdout)["code"] == 11
 
 
 def test_ac_backend_wrong_temperature_fails(tmp_path):
@@ -245,12 +321,12 @@ def test_ac_backend_wrong_temperature_fails(tmp_path):
 def test_ac_backend_missing_figure_not_reused(tmp_path):
     # the deck writes no ac.dat; a stale one from an earlier run must not be read
     root, work = project_copy(tmp_path, template=lambda b: b.replace("wrdata ac.dat hre him\n", ""))
-    stale = work / "trim_T27_c16"
+    stale = work / "trim_T27_V1.8_c16"
     stale.mkdir()
     shutil.copy(CASES / "wrdata_few_rows.dat", stale / "ac.dat")
     p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
     assert p.returncode != 0
-    assert "trim_T27_c16: " in p.stderr and "ac.dat: missing" in p.stderr
+    assert "trim_T27_V1.8_c16: " in p.stderr and "ac.dat: missing" in p.stderr
     assert p.stdout.strip() == ""
 
 

@@ -1,7 +1,7 @@
 * Stand-in `redbiq` for the trim back-end tests: a behavioural gm-C biquad (a test
 * circuit, not product), with the product top's ports. Its gm follows the trim code read
 * from the pin levels and falls with temperature like the poly resistor:
-*   gm = gm0 ((15 + code)/27)^0.65 / (1 + 514e-6 (T - 27))
+*   gm = gm0 ((15 + code)/27)^0.65 / (1 + 514e-6 (T - 27)) (1 + 0.25 (vdd - 1.8))
 * C1 = 10 pF and C2 = 4 pF per side (+ the bench's 1 pF ADC load = 5 pF), so
 *   f0 = gm / (2 pi sqrt(C1 C2)), Q = sqrt(C2/C1) = 0.707 (the -3 dB point is f0);
 * gm0 = 45.318 uS puts code 12 at 1.02 MHz at 27 C.
@@ -11,6 +11,7 @@ bcode code vss v = u(v(trim0,vss)-0.5*v(vdd,vss)) + 2*u(v(trim1,vss)-0.5*v(vdd,v
 + + 4*u(v(trim2,vss)-0.5*v(vdd,vss)) + 8*u(v(trim3,vss)-0.5*v(vdd,vss))
 + + 16*u(v(trim4,vss)-0.5*v(vdd,vss))
 bgm gm vss v = 45.318e-6*pow((15+v(code,vss))/27, 0.65)/(1+514e-6*(temper-27))
++ *(1+0.25*(v(vdd,vss)-1.8))
 * integrator 1 per side: C1 s v1 = gm (vin - vout)
 b1p vss n1p i = v(gm,vss)*(v(inp)-v(outp))
 b1n vss n1n i = v(gm,vss)*(v(inn)-v(outn))
