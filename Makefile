@@ -31,6 +31,19 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ is not a .subckt $*"; exit 1; }
 
+# Drawn blocks: every layout/CELL.tcl, headless, writes build/layout/CELL.gds (run from the root).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(wildcard layout/*.tcl)
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	@for s in $(LAYOUTS); do c=$$(basename $$s .tcl); rm -f build/layout/$$c.gds; \
+	  echo "== magic $$s"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$s </dev/null >build/layout/$$c.log 2>&1; \
+	  grep -E "^$$c:|Error" build/layout/$$c.log; \
+	  test -s build/layout/$$c.gds || { echo "$$s wrote no build/layout/$$c.gds (log: build/layout/$$c.log)"; exit 1; }; \
+	done
+
 # The leaf schematics are written by their generators: rerun them after editing a script.
 schematics:
 	@for c in $(CELLS); do $(PYTHON) xschem/gen/$$c.py || exit 1; done
