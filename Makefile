@@ -8,6 +8,12 @@
 #   make startup-long   design review R1's owed runs: a 1 ms supply ramp and a forced zero
 #                   state at full supply, whole filter, every corner (not in CI)
 #   make cm-curve   f0 and Q against the source CM's offset from vcm, -50..+50 mV, every corner
+#   make layout     the drawn blocks: layout/CELL.tcl -> build/layout/CELL.gds (Magic, headless)
+#   make crossings  each block's shortest benches once at the crossings (benches/crossings.toml;
+#                   not in CI): slow and cold at 1.98 V, fast and hot at 1.62 V, passives
+#                   against transistors; results in build/crossings/, recorded in docs/crossings.md
+#   make mc         20 fixed-seed mismatch samples at tt and ss_cold of ac, trim, hd3, cmfb and
+#                   startup (not in CI); build/mc/summary.md, recorded in docs/mc.md
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -17,7 +23,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics ac test check signoff plots clean
+.PHONY: all netlists schematics ac test check signoff plots clean crossings mc
 
 all: netlists
 
@@ -59,10 +65,10 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 plots: netlists
 	@for b in ac noise startup; do \
@@ -79,6 +85,30 @@ cm-curve: netlists
 	@rc=0; for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/redbiq.toml ac --corner $$c --out build/cm_curve/$$c \
 	    --at cm_err=-0.05,-0.025,0,0.025,0.05 || rc=1; done; exit $$rc
+
+# Crossings: every run is made and the target fails if any row missed or a run failed
+# (a missed crossing is a finding to mend or list, not to hide).
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSS_BENCHES := ac cmfb startup hd3 trim
+crossings: netlists layout
+	@mkdir -p build/crossings; rc=0; for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$c/$$b \
+	    2>&1 | tee build/crossings/$$c.$$b.txt | grep -E "^(row|$$b )" || true; \
+	  grep -q "missed\|not measured\|exited" build/crossings/$$c.$$b.txt && rc=1; \
+	done; done; exit $$rc
+
+MC_SAMPLES := 20
+MC_BENCHES := ac trim hd3 cmfb startup
+mc: netlists layout
+	@mkdir -p build/mc; rc=0; for c in tt ss_cold; do for b in $(MC_BENCHES); do \
+	  echo "== $$b at $$c, $(MC_SAMPLES) samples"; \
+	  signoff sim signoff/redbiq.toml $$b --corner $$c --samples $(MC_SAMPLES) \
+	    --out build/mc/$$b.$$c > build/mc/$$b.$$c.txt 2>&1 || rc=1; \
+	  grep -E "mismatch|^row" build/mc/$$b.$$c.txt; \
+	done; done; \
+	$(PYTHON) -m redbiq.mcsum build/mc/*.tt build/mc/*.ss_cold > build/mc/summary.md || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf build
