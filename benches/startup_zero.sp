@@ -1,5 +1,6 @@
 * Redbiq startup bench, forced zero state at full supply (design review R1's owed run)
-* As benches/startup.sp, but the supply stands at {vdd} from t = 0 while every node starts at
+* As benches/startup.sp (ib, the leg, vcm and both integrators' output CM), but the supply
+* stands at {vdd} from t = 0 while every node starts at
 * 0 V (uic): the zero-current state at full supply. Then a run of the same sample started on.
 * The post script prints settle_us from t = 0 (make startup-long).
 .param on=1
@@ -13,6 +14,8 @@ vcms cms vcm dc 0
 * gear integration: trapezoidal integration rings on the start-up leg's gate node after a
 * uic start (the leg ammeter alternates +-15 nA point to point), which reads as a leg still on
 .options method=gear
+* saved: the two ammeters, vcm and both integrators' outputs (for their CM)
+.save i(vib) i(vsu) v(vcm) v(xdut.n1p) v(xdut.n1n) v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,10 +23,16 @@ tran 20n 40u uic
 let ib = i(vib)
 let ileg = i(vsu)
 wrdata startup_ramp.dat ib ileg
+let cm1 = (v(xdut.n1p) + v(xdut.n1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+wrdata startup_ramp_cm.dat vcm cm1 cm2
 reset
 tran 20n 40u
 let ib = i(vib)
 let ileg = i(vsu)
 wrdata startup_on.dat ib ileg
+let cm1 = (v(xdut.n1p) + v(xdut.n1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+wrdata startup_on_cm.dat vcm cm1 cm2
 .endc
 .end

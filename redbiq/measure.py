@@ -136,42 +136,82 @@ def dbc(amp, fund, floor=-200.0):
     return max(20.0 * math.log10(amp / fund), floor)
 
 
-# --- Start-up settling (design review R1) -------------------------------------------
+# --- Start-up settling (design review R1, review of the first cut F1) ---------------
+
+def settle_time(t, y, final, start, tol=0.01):
+    """Last time from `start` at which y lies outside +-tol |final| of `final`, with the
+    crossing interpolated; 0 if y is inside from `start` on. The last point must be inside
+    (the caller checks the final value first), else DataError."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    err = np.abs(y - final) - tol * abs(final)
+    if err[-1] > 0:
+        raise DataError(f"ends {y[-1]:.4g}, outside +-{tol:.3g} of {final:.4g}")
+    out = np.nonzero((t >= start) & (err > 0))[0]
+    if out.size == 0:
+        return 0.0
+    k = int(out[-1])  # last point outside; k+1 exists and is inside
+    frac = err[k] / (err[k] - err[k + 1])
+    return float(t[k] + frac * (t[k + 1] - t[k]) - start)
+
 
 def startup_settle(t_ramp, ib_ramp, ileg_ramp, ib_on, ileg_on, ramp_end,
-                   tol=0.01, leg_frac=1e-3, live=10e-9):
-    """Settling of the trimmed bias current after a supply ramp.
+                   v_ramp=None, v_on=None, tol=0.01, leg_frac=1e-3, live=10e-9,
+                   v_live=0.05):
+    """Settling of the trimmed bias current and of node voltages after a supply ramp.
 
-    The running value is the on-run's final ib. settle is the last time (from the end of
-    the ramp) at which the ramp run's ib lies outside +-tol of the running value, with the
-    crossing interpolated; the whole run length (ramp end to the run's end) if the ramp
-    run's final ib is off by more than tol, if the start-up leg still conducts at the end
-    of either run (|ileg| > leg_frac of the running ib), or if the running value is below
-    `live` (no live current). Returns (settle_s, ib_run, ileg_end, reason).
+    ib: the trimmed bias current; v_ramp / v_on: {name: array} of node voltages on the same
+    time points as ib (vcm and both integrators' output CM in the startup bench). Each
+    signal's running value is its final value in the on-run (started in the on state). Its
+    own settling time is the last time from the end of the ramp at which the ramp run lies
+    outside +-tol of that value (crossing interpolated); the whole run length (ramp end to
+    the run's end) if its ramp run ends off by more than tol or its running value is not
+    live (|ib| < `live`, |v| < `v_live`). settle is the latest of them, or the whole run
+    length if any is off, or if the start-up leg still conducts at the end of either run
+    (|ileg| > leg_frac of the running ib).
+
+    Returns a dict: settle (s), own ({'ib': s, name: s, ...}, in input order), ib_run,
+    v_run ({name: V}), ileg_end (A), reason (text).
     """
     t = np.asarray(t_ramp, float)
-    ib = np.asarray(ib_ramp, float)
-    i_run = float(ib_on[-1])
-    ileg_end = max(abs(float(ileg_ramp[-1])), abs(float(ileg_on[-1])))
+    v_ramp = dict(v_ramp or {})
+    v_on = dict(v_on or {})
+    if set(v_ramp) != set(v_on):
+        raise DataError(f"ramp run has voltages {sorted(v_ramp)}, on-run {sorted(v_on)}")
+    sigs = [("ib", np.asarray(ib_ramp, float), float(ib_on[-1]), live, "A")]
+    for name in v_ramp:
+        if name == "ib":
+            raise DataError("a voltage may not be named ib")
+        sigs.append((name, np.asarray(v_ramp[name], float), float(v_on[name][-1]), v_live, "V"))
+    for name, y, _, _, _ in sigs:
+        if y.shape != t.shape:
+            raise DataError(f"{name} has {y.size} points, the ramp run's time {t.size}")
     if t[-1] <= ramp_end:
         raise DataError(f"ramp run ends at {t[-1]:.4g} s, before the ramp end {ramp_end:.4g} s")
     whole = float(t[-1] - ramp_end)
-    if abs(i_run) < live:
-        return whole, i_run, ileg_end, f"running current {i_run:.3g} A is not live"
-    if abs(ib[-1] - i_run) > tol * abs(i_run):
-        return whole, i_run, ileg_end, (f"ramp run ends at {ib[-1]:.4g} A, running value "
-                                        f"{i_run:.4g} A")
+    i_run = sigs[0][2]
+    ileg_end = max(abs(float(ileg_ramp[-1])), abs(float(ileg_on[-1])))
+    own, faults = {}, []
+    for name, y, run, floor, unit in sigs:
+        if abs(run) < floor:
+            own[name] = whole
+            faults.append(f"running {name} {run:.3g} {unit} is not live")
+        elif abs(y[-1] - run) > tol * abs(run):
+            own[name] = whole
+            faults.append(f"{name}: ramp run ends at {y[-1]:.4g} {unit}, running value "
+                          f"{run:.4g} {unit}")
+        else:
+            own[name] = settle_time(t, y, run, ramp_end, tol)
     if ileg_end > leg_frac * abs(i_run):
-        return whole, i_run, ileg_end, f"start-up leg still conducts {ileg_end:.3g} A"
-    err = np.abs(ib - i_run) - tol * abs(i_run)
-    after = t >= ramp_end
-    out = np.nonzero(after & (err > 0))[0]
-    if out.size == 0:
-        return 0.0, i_run, ileg_end, "inside from the ramp end"
-    k = int(out[-1])  # last point outside; k+1 exists and is inside (final value checked)
-    frac = err[k] / (err[k] - err[k + 1])
-    t_cross = t[k] + frac * (t[k + 1] - t[k])
-    return float(t_cross - ramp_end), i_run, ileg_end, "settled"
+        faults.append(f"start-up leg still conducts {ileg_end:.3g} A")
+    if faults:
+        settle, reason = whole, "; ".join(faults)
+    else:
+        last = max(own, key=own.get)
+        settle, reason = own[last], f"settled (last: {last})"
+    return {"settle": settle, "own": own, "ib_run": i_run,
+            "v_run": {name: run for name, _, run, _, _ in sigs[1:]},
+            "ileg_end": ileg_end, "reason": reason}
 
 
 # --- Loop gain by Tian's method (design review R3) ----------------------------------

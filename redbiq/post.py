@@ -12,10 +12,16 @@ KINDs, files and columns:
            real pole, so excess phase does not read as Q)
   hd3      hd3.dat: time vod   (vod = v(outp) - v(outn));  --freq HZ --periods N
            prints hd3_dbc, hd2_dbc (DFT of the last N whole periods, resampled uniformly)
-  startup  startup_ramp.dat and startup_on.dat: time ib ileg;  --ramp-end-us US (10)
+  startup  startup_ramp.dat and startup_on.dat: time ib ileg;
+           startup_ramp_cm.dat and startup_on_cm.dat: time vcm cm1 cm2 (same time points);
+           --ramp-end-us US (10)
            ib through an ammeter `vib ib_out ib_in dc 0` (let ib = i(vib)), ileg through
-           `vleg su_out su_in dc 0` (let ileg = i(vleg)); the on-run is started in the on
-           state. Prints settle_us, ib_run_ua, ileg_end_na.
+           `vleg su_out su_in dc 0` (let ileg = i(vleg)); vcm = v(vcm), cm1 and cm2 the
+           output CM of integrators 1 and 2 ((v(n1p) + v(n1n))/2, (v(outp) + v(outn))/2);
+           the on-run is started in the on state. Each signal settles within 1% of its
+           on-run final value; prints settle_us (the latest of the four, or the whole run
+           on a dead core, a leg still on or a final value off by > 1%), settle_ib_us,
+           settle_vcm_us, settle_cm1_us, settle_cm2_us, ib_run_ua, vcm_run_v, ileg_end_na.
   cmfb     cmfbK_v.dat: frequency drv_re drv_im ctl_re ctl_im
            cmfbK_i.dat: frequency ip_re ip_im;  --loop K (1 or 2)
            prints pmK_deg, ugfK_khz (loop gain by Tian's method)
@@ -88,16 +94,29 @@ def post_hd3(d, args):
     return [("hd3_dbc", measure.dbc(a[3], a[1])), ("hd2_dbc", measure.dbc(a[2], a[1]))]
 
 
+STARTUP_V = ["vcm", "cm1", "cm2"]  # vcm, CM of (n1p, n1n), CM of (outp, outn)
+
+
 def post_startup(d, args):
     names = ["time", "ib", "ileg"]
+    vnames = ["time"] + STARTUP_V
     ramp = wrdata.read(d / "startup_ramp.dat", names, min_rows=10)
     on = wrdata.read(d / "startup_on.dat", names, min_rows=2)
-    settle, i_run, ileg_end, reason = measure.startup_settle(
+    ramp_v = wrdata.read(d / "startup_ramp_cm.dat", vnames, min_rows=10)
+    on_v = wrdata.read(d / "startup_on_cm.dat", vnames, min_rows=2)
+    for run, cur, volt in (("startup_ramp", ramp, ramp_v), ("startup_on", on, on_v)):
+        if cur["time"].shape != volt["time"].shape or not np.allclose(
+                cur["time"], volt["time"], rtol=1e-9, atol=0):
+            raise DataError(f"{run}.dat and {run}_cm.dat have different time points")
+    r = measure.startup_settle(
         ramp["time"], ramp["ib"], ramp["ileg"], on["ib"], on["ileg"],
-        args.ramp_end_us * 1e-6)
-    print(f"# startup: {reason}", file=sys.stderr)
-    return [("settle_us", settle * 1e6), ("ib_run_ua", i_run * 1e6),
-            ("ileg_end_na", ileg_end * 1e9)]
+        args.ramp_end_us * 1e-6,
+        v_ramp={n: ramp_v[n] for n in STARTUP_V}, v_on={n: on_v[n] for n in STARTUP_V})
+    print(f"# startup: {r['reason']}", file=sys.stderr)
+    return ([("settle_us", r["settle"] * 1e6)]
+            + [(f"settle_{n}_us", r["own"][n] * 1e6) for n in ["ib"] + STARTUP_V]
+            + [("ib_run_ua", r["ib_run"] * 1e6), ("vcm_run_v", r["v_run"]["vcm"]),
+               ("ileg_end_na", r["ileg_end"] * 1e9)])
 
 
 def post_cmfb(d, args):

@@ -24,10 +24,26 @@ RT = (0.35, 80)        # ceiling: tail headroom Iu/2 R ~0.15 V
 RM1 = (0.35, 540)      # vcm divider, upper half
 RM2 = (0.35, 490)      # vcm divider, lower half: 10% shorter than RM1
 MCV = (20, 20, 1, 10)  # vcm filter capacitor: nfet_01v8_lvt gate, W, L, fingers, mult
+# vcm start-up path: a follower drives vcm (with MCV) to the divider midpoint vm, which is off
+# vcm until a timer started by the bias current releases it (MSW joins vm to vcm, follower off)
+QTAIL = (64, 2, 8)     # follower tail, 2 Iu (unit W=32 L=2 at Iu)
+QEN = (4, 1, 1)        # follower tail switch (pfet_01v8, not lvt)
+QIN = (16, 2, 2)       # follower input pair, each side
+QLD = (4, 8, 1)        # follower mirror load
+SW = (0.42, 0.15, 1)   # midpoint switch vm -> vcm
+TSNK = (0.42, 16, 1)   # timer sink: ~Iu/35 from the ib diode (unit W=8 L=8 nf=2 at Iu)
+TSW = (0.42, 1, 1)     # timer sink switch
+TMIR = (1, 2, 1)       # timer PMOS mirror, 1:1
+TCAP = (16, 16, 1, 1)  # timer capacitor: nfet_01v8_lvt gate, ~2 pF
+INVP = (0.42, 1, 1)    # release inverters, PMOS
+INVN = (0.42, 1, 1)    # release inverter 2, NMOS
+INV1N = (0.42, 4, 1)   # release inverter 1, NMOS: weak, so its threshold sits near vdd/2
 
 HEADER = ('mirror_tree: ib (3.1 uA nominal) -> vbp, vbpc, vbn, vbnc for both OTAs and CMFBs, and vcm. '
           'Every branch carries Iu/2 except the input. vcm = midpoint of a PMOS-ceiling replica and an '
-          'NMOS-floor replica (supply gain 0.5).')
+          'NMOS-floor replica (supply gain 0.5), filtered by MCV. Start-up: the midpoint vm is held off '
+          'vcm and a follower drives vcm (with MCV) to it until a timer started by the bias current '
+          'releases it (rel high): then MSW joins vm to vcm and the follower and timer draw no current.')
 PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('ib', 'ipin'), ('vbp', 'opin'), ('vbpc', 'opin'),
          ('vbn', 'opin'), ('vbnc', 'opin'), ('vcm', 'opin')]
 DEVICES = [
@@ -52,12 +68,39 @@ DEVICES = [
     fet('MS6', NF, 'n6', 'vbn', 'vss', 'vss', *SINKH, 'Iu/2 pull for the ceiling replica'),
     fet('MF', NF, 'vdd', 't4', 'flr', 'vss', *NCASH, 'floor follower at cascode density: flr = fold replica + Iu/2 ROFF'),
     fet('MS7', NF, 'flr', 'vbn', 'vss', 'vss', *SINKU, 'Iu pull for the floor follower: exceeds the divider current at 1.98 V'),
-    res('RM1', 'ceil', 'vcm', 'vss', *RM1, 'midpoint divider, upper half'),
-    res('RM2', 'vcm', 'flr', 'vss', *RM2, 'midpoint divider, lower half; 10% shorter than RM1 so the supply gain stays < 0.5'),
+    res('RM1', 'ceil', 'vm', 'vss', *RM1, 'midpoint divider, upper half'),
+    res('RM2', 'vm', 'flr', 'vss', *RM2, 'midpoint divider, lower half; 10% shorter than RM1 so the supply gain stays < 0.5'),
     wire('CWBP', 'vbp', 'vss', '20f', 'wire load estimate (bias line to both OTAs)'),
     wire('CWBN', 'vbn', 'vss', '20f', 'wire load estimate (bias line to both OTAs)'),
     wire('CWBPC', 'vbpc', 'vss', '15f'), wire('CWBNC', 'vbnc', 'vss', '15f'),
     wire('CWCM', 'vcm', 'vss', '20f', 'wire load estimate (to both CMFBs and the pin)'),
+]
+# vcm start-up path (design review of the first cut, F1): until release the divider midpoint vm
+# (no MCV on it) settles in well under 1 us and a follower drives vcm with MCV to it in 1-4 us;
+# at release MSW joins vm to vcm and the follower turns off, so once running vcm is the
+# divider's midpoint filtered by MCV, as before.
+START = [
+    fet('MSW', NF, 'vm', 'rel', 'vcm', 'vss', *SW, 'joins the divider midpoint vm to vcm once released (rel = vdd); a few kohm in series with ~250 kohm; minimum size, little channel charge'),
+    fet('MQT', LVT, 'qt', 'vbp', 'vdd', 'vdd', *QTAIL, 'follower tail, 2 Iu: slews vcm with MCV (~30 pF) at ~0.2 V/us, above its 0.07-0.09 V/us during a 10 us ramp; vcm within 1% 1-4 us after the bias runs'),
+    fet('MQE', 'pfet_01v8', 'qs', 'rld', 'qt', 'vdd', *QEN, 'tail switch: off once released, so the follower draws no current; regular Vt: an lvt 4/0.35 leaked ~0.2 uA into MCV through MQ2 at ff_hot and lifted vcm 55 mV'),
+    fet('MQ1', LVT, 'qd', 'vm', 'qs', 'qs', *QIN, 'follower input (+) on the divider midpoint vm (~0.1 pF: settles in well under 1 us); lvt, well on source: vcm 0.52 V at ss_cold leaves the tail ~0.3 V'),
+    fet('MQ2', LVT, 'vcm', 'vcm', 'qs', 'qs', *QIN, 'follower input (-) on its output vcm; 64 um2 per side: offset sigma ~1 mV (0.2% of vcm)'),
+    fet('MQ3', NF, 'qd', 'qd', 'vss', 'vss', *QLD, 'mirror load diode; L = 8 keeps the Vds error (qd ~0.7 V against vcm) under 0.5 mV of offset'),
+    fet('MQ4', NF, 'vcm', 'qd', 'vss', 'vss', *QLD, 'mirror load output'),
+    fet('MQC', NF, 'qd', 'rld', 'vss', 'vss', *TSW, 'clamps the mirror gate at release: left to decay, MQ4 drew ~0.15 pC (-0.6% of vcm) from MCV'),
+    fet('MTN', NF, 'tk', 'ib', 'vss', 'vss', *TSNK, 'timer sink, ~0.1 uA (Iu/30-40) from the ib diode: no current, so no timing, until the bias chain runs'),
+    fet('MTS', NF, 'tp', 'rlb', 'tk', 'vss', *TSW, 'timer switch: opens at release, so the timer draws no current after'),
+    fet('MTD', LVT, 'tp', 'tp', 'vdd', 'vdd', *TMIR, 'timer mirror diode; its own node is ~10 fF, so it follows the supply ramp with a few nA'),
+    fet('MTI', LVT, 'tn', 'tp', 'vdd', 'vdd', *TMIR, 'timer current ~0.1 uA (tt) into MTC: release 8-10 us after the bias chain runs (~2 pF at ~0.1 uA: +30 fF of wiring moves it ~1.5%)'),
+    fet('MTF', 'pfet_01v8', 'tn', 'rlb', 'vdd', 'vdd', *INVP, 'positive feedback: once released it pulls tn to vdd (a fast edge, and tn held at vdd with no current)'),
+    fet('MI1P', 'pfet_01v8', 'ra', 'tn', 'vdd', 'vdd', *INVP, 'release inverter 1 (tn -> ra)'),
+    fet('MI1N', NF, 'ra', 'tn', 'vss', 'vss', *INV1N, 'release inverter 1'),
+    fet('MI2P', 'pfet_01v8', 'rel', 'ra', 'vdd', 'vdd', *INVP, 'release inverter 2: rel = vdd once released (MSW on)'),
+    fet('MI2N', NF, 'rel', 'ra', 'vss', 'vss', *INVN, 'release inverter 2'),
+    fet('MI3P', 'pfet_01v8', 'rlb', 'rel', 'vdd', 'vdd', *INVP, 'release inverter 3: rlb low once released (timer off and latched)'),
+    fet('MI3N', NF, 'rlb', 'rel', 'vss', 'vss', *INVN, 'release inverter 3'),
+    fet('MI4P', 'pfet_01v8', 'rld', 'rlb', 'vdd', 'vdd', *INVP, 'release inverter 4: rld turns the follower off two gate delays after MSW is on, so MQ1\'s gate charge (qs falls) lands on MCV through MSW, not on vm alone'),
+    fet('MI4N', NF, 'rld', 'rlb', 'vss', 'vss', *INVN, 'release inverter 4'),
 ]
 # vcm filter capacitor, below the table; its note keeps its own line breaks
 W, L, NFING, M = MCV
@@ -67,12 +110,19 @@ VCM_FILTER = fet('MCV', NLVT, 'vss', 'vcm', 'vss', 'vss', W, L, NFING, mult=M, o
     "supply ripple, not 0.44. Without it a source whose CM holds still (AC-coupled, biased from",
     "vcm) sees the outputs' CM move, and OTA1's pair-to-pair gm mismatch turns that into",
     "differential output: psrr 37.6 dB at ss_cold mismatch sample 3 (psrr bench, held case);",
-    "with it 52 dB. Sits under the C1 MIM in layout (4000 um2)."])
+    "with it 52 dB. Sits under the C1 MIM in layout (4000 um2). Until release the divider",
+    "(vm) is off vcm and the follower MQ1-MQ4 drives vcm and MCV to vm; then MSW joins them."])
+W, L, NFING, M = TCAP
+TIMER_CAP = fet('MTC', NLVT, 'vss', 'tn', 'vss', 'vss', W, L, NFING, mult=M, order='GDSB', note=[
+    "timer capacitor: 16/16 nfet_01v8_lvt gate, ~2 pF in inversion; with ~0.1 uA it sets the",
+    "release 8-10 us after the bias chain runs: 17.6 / 19.9 / 15.8 us from the start of a 10 us",
+    "supply ramp at tt / ss_cold / ff_hot (startup bench, schematic), after the ramp has ended."])
 
 s = Sheet('mirror_tree', 'grid', gen_at=(-400, -620))
 s.header(HEADER, -400, -560)
 for i, (net, kind) in enumerate(PORTS):
     s.pin(kind, net, -400, -300 + 20 * i)
-s.grid(DEVICES)
-s.add(VCM_FILTER, 40, 2240)
+s.grid(DEVICES + START)
+s.add(VCM_FILTER, 40, 320 * ((len(DEVICES + START) + 3) // 4) + 320)
+s.add(TIMER_CAP, 1160, 320 * ((len(DEVICES + START) + 3) // 4) + 320)
 s.write(out_path('mirror_tree', sys.argv))

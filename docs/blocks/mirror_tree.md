@@ -14,7 +14,7 @@ until then its schematic is what is simulated).
 | vbpc | out | PMOS cascode gates |
 | vbn | out | NMOS fixed-sink gates |
 | vbnc | out | NMOS cascode gates |
-| vcm | out | CM reference for both CMFBs and for the source in front; drives no DC load |
+| vcm | out | CM reference for both CMFBs and for the source in front; drives no DC load (MCV on it) |
 
 ## Branches (Iu = ib; every branch but the input carries Iu/2)
 
@@ -27,7 +27,7 @@ until then its schematic is what is simulated).
 | vbnc | MP4 + MPC4 push through ROFF into MA nfet 4/1 diode over MB nfet 0.42/4 in triode | y = vbnc - Vgs(cascode) = the OTA fold node, ~0.28 V; a MOS and not a resistor so it follows Vdsat rather than I R at high codes |
 | ceiling | RT (res_high_po 0.35/80) feeds MR lvt 8/1 nf=2 (half P1, well on source), pulled by MC6/MS6 | ceil = vdd - Iu/2 RT - Vsg(P1 density): the highest input CM that leaves the tails ~0.12 V |
 | floor | MF nfet 4/1 follower, gate t4 = vbnc + Iu/2 ROFF, pulled by MS7 nfet 8/8 (1 Iu) | flr = fold node + ~0.1 V (cascode Vdsat + swing) |
-| midpoint | RM1 res_high_po 0.35/540 (ceil -> vcm), RM2 0.35/490 (vcm -> flr) | vcm = midpoint, supply gain < 0.5; RM2 10% shorter keeps the gain under 0.5 |
+| midpoint | RM1 res_high_po 0.35/540 (ceil -> vm), RM2 0.35/490 (vm -> flr); MSW joins vm to vcm once released | vm = midpoint, supply gain < 0.5; RM2 10% shorter keeps the gain under 0.5 |
 
 MS7 carries a whole Iu: the divider draws up to ~1 uA at 1.98 V, and with an Iu/2 pull the
 follower switched off at ff_hot, which left vcm following the supply with a gain of 0.94.
@@ -40,6 +40,46 @@ With the divider's ~250 kohm it puts a ~25 kHz pole on vcm, so at 100 kHz vcm ca
 the supply ripple (benches/block/mirror_tree_tt.sp after MCV: 0.083 at code 12). It was added
 after the psrr bench's held-CM case read 37.6 dB at ss_cold (docs/failures.md, entry 6). It sits
 under the C1 MIM in layout.
+
+## vcm start-up path (review of the first cut, F1)
+
+The divider (~250 kohm) charging MCV alone left vcm, and the outputs' CM with it, 1-2% low 20 us
+after a 10 us supply ramp (tau ~8 us). Until release the divider midpoint vm is held off vcm, so
+it settles with only ~0.1 pF on it, and a follower drives vcm with MCV to vm; once released MSW
+joins vm to vcm and the follower stops, so running vcm is the filtered midpoint as before.
+
+| devices | does |
+|---|---|
+| MSW nfet 0.42/0.15, gate rel | joins vm to vcm once released; a few kohm in series with ~250 kohm |
+| MQT lvt 64/2 nf=8 (2 Iu from vbp), MQE pfet_01v8 4/1 (gate rld) | follower tail, off once released; MQE of regular Vt (an lvt switch leaked ~0.2 uA into vcm at ff_hot) |
+| MQ1, MQ2 lvt 16/2 nf=2, well on source; MQ3, MQ4 nfet 4/8 mirror; MQC nfet 0.42/1 | 5-transistor follower, vcm -> vm; slews MCV at ~0.2 V/us; MQC clamps the mirror gate at release (left to decay, MQ4 drew -0.6% of vcm from MCV) |
+| MTN nfet 0.42/16 (gate ib), MTS 0.42/1, MTD/MTI lvt 1/2 mirror, MTC nfet_01v8_lvt 16/16 (~2 pF) | timer: ~0.1 uA from the ib diode charges MTC, so nothing is timed until the bias chain runs; ~2 pF at ~0.1 uA (+30 fF of wiring: ~1.5%) |
+| MI1-MI4 inverters (MI1N 0.42/4, weak; others 0.42/1), MTF pfet 0.42/1 | tn -> ra -> rel -> rlb -> rld; MTF latches tn at vdd; MSW turns on (rel) two gate delays before the follower turns off (rld), so the follower's turn-off charge lands on MCV |
+
+Once released the path draws no current but leakage: the tree's supply current moved +0.03 nA
+(tt), +0.01 nA (ss_cold), +2.4 nA (ff_hot), and vcm -0.6 mV at ff_hot (MQ4 leakage), block
+operating point at code 12 (`benches/block/mirror_tree_<corner>.sp` run with the old and new
+netlists, schematic). vcm's supply gain at 100 kHz, same runs: 0.081 / 0.082 / 0.087
+(tt / ss_cold / ff_hot; 0.083 / 0.086 / 0.089 before).
+
+Release (startup bench, 10 us ramp, schematic, with bias_core as committed at the time): 17.6 /
+19.9 / 15.8 us from the ramp's start (tt / ss_cold / ff_hot), 8-10 us after the bias chain runs and
+always after the ramp's end. The step at release is -0.25 to -0.3% of vcm (MQ2's gate charge as
+the tail stops), and the follower's error before it +0.06 / +0.42 / -0.14% (systematic, no
+mismatch); both decay with MCV's tau afterwards.
+
+Whole filter, `signoff sim signoff/redbiq.toml startup --corner C --out build/vcm/after_C`
+(schematic, with bias_core as in the checkout then, under rework): settle_us 3.87 / 5.29 / 2.95 us
+(tt / ss_cold / ff_hot); own times ib 0.94 / 1.46 / 0.83, vcm 3.63 / 4.97 / 2.76, cm1 3.87 / 5.29
+/ 2.95, cm2 3.73 / 5.10 / 2.84 us. Before (first cut, same bench): 30 (whole run: vcm still 1.0%
+low at the end) / 25.6 / 29.2 us. psrr (`--samples 10`): worst psrr_100k_db = psrr_held_db 51.1 /
+48.3 / 52.5 dB (the added devices also move the mismatch draws, failures entry 26).
+`make startup-long` benches at ss_cold: 1 ms ramp 1.28 us after its end, forced zero 6.16 us.
+
+Limit: the release is timed from the bias start, not from the supply reaching its value. A ramp
+long enough that the release comes well before its end, yet short against MCV's tau, leaves vcm
+lagging: a 100 us ramp settles 18.6 us after its end at tt (30 us: 0.97 us; 1 ms: settled),
+proto runs of the startup deck with sup_tr changed (build/vcm/proto/ramp*, schematic).
 
 ## Block figures (deck `benches/block/mirror_tree_<corner>.sp`, schematic, ideal ib)
 
@@ -68,7 +108,7 @@ smallest, `mirror_tree_margins_ff_lowvdd.sp` (ff at 1.62 V) 131 mV and 153 mV; s
 
 ## Not run
 
-Start-up of the tree from a supply ramp (only operating points from a cold start were run; each
-branch is fed from ib or from vbp, and no branch depends on vbnc for its own current, so there is
-no zero-current state by construction, but no transient shows it); the tree fed by the real trim
-array; mismatch; noise of vcm alone (it reaches the filter only as CM); extracted layout.
+Start-up under mismatch samples, and the timer with wiring capacitance added on tn; start-up of
+the tree alone (the whole filter's startup bench runs it from a supply ramp); the tree fed by
+the real trim array at block level; mismatch of the DC figures; noise of vcm alone (it reaches
+the filter only as CM); extracted layout.
