@@ -4,7 +4,7 @@
 *   2. supply PWL 0 -> vdd in 10 us, tran with uic from all nodes at 0 V
 *   3. supply PWL 0 -> vdd in 1 ms, tran with uic
 * (the run held at zero with full supply is bias_core_zerostart.sp)
-* Core current: I(P1), read as the current of a bench-side P1 copy (same device, gate on pg,
+* Core current: I(P1), read as the current of 32 bench-side copies of the pg diode unit (gate on pg,
 * drain held at v(pg) by a unity VCVS), so that no device probe is needed.
 * settle_us: last time the core current is outside +-1% of the value at the run's end;
 * end_vs_op_pct: that end value against the op's; leg_end_na: the leg's current at the end.
@@ -32,8 +32,8 @@ rt1 t1 0 1k
 rt2 t2 va 1k
 rt3 t3 va 1k
 rt4 t4 0 1k
-* core-current monitor: a P1 copy at P1's own Vsd
-xmon dmon pg va va sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=3.48 as=5.8 pd=9.16 ps=15.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+* core-current monitor: 32 copies of the pg diode unit at its own Vsd (= I(P1) through the same-L copy)
+xmon dmon pg va va sky130_fd_pr__pfet_01v8_lvt L=5 W=3.245 nf=1 ad=0.941 as=0.941 pd=7.07 ps=7.07 nrd=0.089 nrs=0.089 sa=0 sb=0 sd=0 mult=1 m=32
 emon dm0 0 pg 0 1
 vmon dm0 dmon 0
 * gear integration: trapezoidal rings point to point on the leg's gate after start-up

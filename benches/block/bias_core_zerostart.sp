@@ -2,7 +2,7 @@
 * Full supply from t = 0; .ic puts every core node at the zero-current state (P side and the
 * resistor string at vdd, pc at vdd, NMOS side and the stack top at 0), with the start-up
 * sensing node x low and the leg's gate xb high, i.e. the leg initially off; tran with uic.
-* Core current: I(P1) through a bench-side P1 copy (gate on pg, drain held at v(pg)).
+* Core current: I(P1) through 32 bench-side copies of the pg diode unit (gate on pg, drain held at v(pg)).
 * Prints the op value, the value after 20 us, settle_us (last exit from +-1% of the end
 * value), and the leg's current (ammeter between su_leg and su_core) at the end.
 * Run from the project root after
@@ -28,10 +28,10 @@ rt1 t1 0 1k
 rt2 t2 va 1k
 rt3 t3 va 1k
 rt4 t4 0 1k
-xmon dmon pg va va sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=3.48 as=5.8 pd=9.16 ps=15.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xmon dmon pg va va sky130_fd_pr__pfet_01v8_lvt L=5 W=3.245 nf=1 ad=0.941 as=0.941 pd=7.07 ps=7.07 nrd=0.089 nrs=0.089 sa=0 sb=0 sd=0 mult=1 m=32
 emon dm0 0 pg 0 1
 vmon dm0 dmon 0
-.ic v(va)={vdd} v(pg)={vdd} v(xbias.nr)={vdd} v(xbias.r1)={vdd} v(xbias.r2)={vdd} v(xbias.r3)={vdd}
+.ic v(va)={vdd} v(pg)={vdd} v(xbias.pp)={vdd} v(xbias.nr)={vdd} v(xbias.r1)={vdd} v(xbias.r2)={vdd} v(xbias.r3)={vdd}
 + v(xbias.dk)={vdd} v(pc)={vdd} v(xbias.ng)=0 v(xbias.n1d)=0 v(su_core)=0 v(su_leg)=0
 + v(xbias.x)=0 v(xbias.xb)={vdd} v(dmon)={vdd}
 .option method=gear

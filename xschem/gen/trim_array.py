@@ -12,7 +12,7 @@ from schlib import Sheet, fet, out_path  # noqa: E402
 
 BASE = 20              # always-on units
 BITS = 5               # trim0..trim4
-UW = 3.245             # unit pfet_01v8_lvt W (um): tuned for ib = I(P1) at the nominal code
+UW = 3.245             # unit pfet_01v8_lvt W (um): the same constant as bias_core's pg diode units (TU)
 UL = 5                 # unit L (um)
 CAS = (2, 0.5)         # unit cascode pfet_01v8 W, L (one per unit, by mult)
 SW = 0.42              # switch and inverter W (um)
@@ -29,8 +29,8 @@ for i, (kind, net) in enumerate(pins):
 for i, line in enumerate([
         f"trim_array: ib = Iu ({BASE} + code), code = trim0 + 2 trim1 + 4 trim2 + 8 trim3 + 16 trim4 "
         "(trimK at vdd adds 2^K units).",
-        f"Every unit is a separate pfet_01v8_lvt W={UW} L={UL} instance, source and well at vdd, gate on pg "
-        "(the bias_core replica line):",
+        f"Every unit is a separate pfet_01v8_lvt W={UW} L={UL} instance, source and well at vdd, gate on pg: "
+        "bias_core's diode of 16 identical units, each at I(P1)/32, so the ratio is same-L and geometric:",
         f"Iu = I(P1)/{DIV} = 0.097 uA at tt, so ib = I(P1) = 3.1 uA at the nominal code {NOM}; code 0 gives "
         f"x{BASE}/{DIV}, code 31 x{BASE + 31}/{DIV}. Each group drains into its own pfet_01v8 cascode (gate pc).",
         "A bit is off when its cascode gate is pulled to vdd; on, a transmission gate passes pc. "
@@ -38,8 +38,9 @@ for i, line in enumerate([
         "Figures: benches/block/trim_array_*.sp, docs/blocks/trim_array.md (schematic)."]):
     s.header(line, -400, -900 + 30 * i)
 
-unit_note = (f"unit: W={UW} L={UL} lvt, Iu = I(P1)/{DIV} at tt: W tuned for ib = I(P1) at code {NOM} "
-             "(3.46 by the W/L ratio gave 1.047: narrow-width effect); area "
+unit_note = (f"unit: W={UW} L={UL} lvt, Iu = I(P1)/{DIV}: a copy of bias_core's pg diode unit (same W, L, well, "
+             "and Vsd through the cascode), so ib(12)/I(P1) = 0.999 / 0.988 / 0.998 at tt / ss_cold / ff_hot "
+             "(benches/block/bias_ratio.sp, schematic; 1.000 / 0.964 / 1.043 from the L=1 P1 before); area "
              f"{UW * UL:.1f} um2 gives sigma(Iu) ~3.2 pct (schematic, seeded mismatch), "
              "so the worst transition, 15 -> 16 (31 units, nominal step one unit), has sigma 0.18 unit")
 

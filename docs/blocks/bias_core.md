@@ -1,139 +1,190 @@
-# bias_core — constant-gm bias core with start-up leg
+# bias_core — constant-gm bias core, same-L copy to the trim units, start-up leg
 
-Leaf cell, xschem: `xschem/bias_core.sch` (netlist `build/xschem/bias_core.spice` by
-`make build/xschem/bias_core.spice`). Every figure on this page is **schematic** (xschem
-netlist, junction areas from the kit symbols, no wire load), ngspice 45 with
-`set ngbehavior=hsa` in the start-up file (as the kit's spinit; without it the same netlist
-gives I(P1) 3.20 uA instead of 3.10 uA at tt).
+Leaf cell, xschem: `xschem/bias_core.sch` (written by `xschem/gen/bias_core.py`; netlist
+`build/xschem/bias_core.spice` by `make build/xschem/bias_core.spice`). Every figure on this
+page is **schematic** (xschem netlist, junction areas from the kit symbols, no wire load),
+ngspice 45 with `set ngbehavior=hsa` in the start-up file (as the kit's spinit). Commands are
+run from the project root; `build/bias/...` names the run folder that holds each figure.
 
 ## Ports (subckt order)
 
 | port | dir | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.62-1.98 V rail, analog ground |
-| pg | out | gate line of the replica P1; a pfet_01v8_lvt with source at vdd and gate on pg copies I(P1) by its size ratio |
-| pc | out | PMOS cascode gate (vdd - 1.3 V) for trim_array's unit cascodes |
+| pg | out | gate line of the trim units: the gate of a diode of 16 trim-unit copies (pfet_01v8_lvt W=3.245 L=5) each at I(P1)/32; a unit on pg with its source at vdd and Vsd = Vsg copies I(P1)/32 |
+| pc | out | std-Vt PMOS cascode gate for trim_array's unit cascodes: pg - Vsg(cascode) from a replica |
 | su_leg | out | end of the start-up leg: all the current the leg injects leaves here |
 | su_core | in | the core node the leg feeds (top of the NMOS cascode-gate stack); the product joins su_leg to su_core |
 
+The ports are those of the first cut; pg now carries the trim units' own diode (L=5) instead
+of P1's gate (L=1). Nothing else uses pg.
+
 ## Circuit
 
-Beta multiplier on the OTA's input device. P1 (pfet_01v8_lvt W=16 L=1 nf=4, well to source)
-is diode-connected from vdd; K = 4 separate instances of the same device (PK1-PK4, wells to
-their common source nr) see the same gate through the res_high_po string R. An NMOS mirror
-sinks I(P1) = 2 I(MN2), MN2 carrying the K branch plus the 90 nA cascode-gate feed. In the
-weak/moderate-inversion region the operating point satisfies
-Vsg(P1) - Vsg(PK) = I(PK) R, so gm(P1) = k / R with k = gm R ~ 4.0, independent of mobility
-and threshold.
+Beta multiplier on the OTA's input device. P1 (pfet_01v8_lvt W=16 L=1 nf=4, well to source) is
+diode-connected from vdd on the internal line pp; K = 8 separate instances of the same device
+(PK1-PK8, wells to their common source nr) see pp through the res_high_po string R
+(4 x W=1 L=225, 294 kohm at tt). An NMOS mirror of like units (nfet_01v8 W=8 L=16: MN2 the
+diode, MN1A-D the P1 sink) sets I(P1) = 4 I(PK); the density ratio P1 : PK is 32 (the first
+cut: K = 4, 1:2, ratio 8). Vsg(P1) - Vsg(PK) = I(PK) R, so gm(P1) = k/R with k = gm R = 12.9
+(R the whole string; tt).
 
-Supply rejection: the K branch is cascoded by PKC (gate pc), and the P1 sink by MN1C whose
-gate is the top of a two-diode stack (MNE over MN2, fed by PE), so that MN1's drain sits at
-MN2's Vds. Without these two cascodes I(P1) moved 6.7 % from 1.62 to 1.98 V (tt); with them
-0.5-0.8 %.
+Same-L copy (design review F6): MNT1-MNT2, two more MN units, carry I(P1)/2 (ratio 2:4 of
+like devices) through the cascode MNTC into the pg diode UD1-UD16, 16 separate copies of the
+trim unit, each at Iu = I(P1)/32. trim_array's 32 units at code 12 copy them 2:1. Every ratio
+from P1 to ib is now between devices of one L, one type and one well: P1 -> MN1 (series, no
+ratio), MN1 : MNT (L=16), UD : trim unit (L=5). pc is made by a replica (UR1-UR2, two more unit
+copies as a diode at ~2 Iu, above CR, a copy of the trim cascode as a diode) so that the trim
+units sit at Vsd = Vsg(unit), the pg diode's own Vsd. At ss_cold, 1.62 V, the std-Vt
+cascode's Vsg (~1.0 V) exceeds pg and pc bottoms out near 0 V; the units then sit at 0.62 V
+against the diode's 0.69 V (ib/I(P1) 0.988 there).
 
-Start-up leg (design review R1): acts at DC.
-- PQ (pfet_01v8, source pg, gate su_core) conducts only while pg - su_core exceeds its
-  threshold: about 1.6 V with the core off, -0.47 to +0.44 V when running (all corners).
-- PM1-PM3 (three pfet_01v8_lvt W=0.42 L=20 in series, gate pg) copy ~I(P1)/2300 into the
-  diode MND; MNM (4 x MND) pulls x low only once P1 itself conducts. (A first version gated
-  MNM from the mirror node ng; the leg's own injection lifted ng and released the leg before
-  P1 conducted; kept as a design failure.)
-- x drives an inverter (PI/NI) whose output gates PS, a pfet_01v8 from vdd into su_leg:
-  12-35 uA into the stack top while the core is off, Vsg = 0 once running.
-- Zero current is therefore not an operating point: with the core off pg is near vdd and
-  su_core near 0, PQ holds x high and PS injects. Once running, PS, PQ and PI sit at
-  leakage, and the only standing sense current is the PM copy (0.03-0.06 % of I(P1)).
+Cascode gates: the K branch is cascoded by PKC (lvt W=8 L=1), gate pk from two lvt diodes fed
+~I(PK)/4 by MNK: PKD2 at PKC's current density (W/L 2/1) tracks PKC's Vsg, PKD1 (0.42/2) sets
+Vsd(PK) = Vsg(PKD1) - I(PK)R (design review F4: PKC's gate came from the std-Vt pc diode and
+PKC was in triode at ff, 85 C, 1.62 V). The P1 sink is cascoded by MNPC (W=16 L=1) whose gate is
+the top of a two-diode stack (MNE over MN2, fed ~90 nA by PE), so MN1's drain sits at MN2's Vds;
+MNTC does the same for MNT.
+
+Start-up leg (design review R1, F5): acts at DC.
+- PQ (pfet_01v8, source pp, gate su_core) conducts only while pp - su_core exceeds its
+  threshold, i.e. with the core off.
+- PMS (pfet_01v8_lvt W=0.42 L=4, gate pp) copies ~I(P1)/200 (12 nA at ss_cold, 22 nA at tt,
+  37 nA at ff_hot) into the diode MND; MNM (4 x MND) pulls x low once P1 conducts. The first
+  cut's copy was 0.6-1.8 nA (three W=0.42 L=20 in series): 30 fF on ym and x held the leg on
+  for 16 us at ss_cold.
+- x drives an inverter (PI/NI) whose output gates PS, a pfet_01v8 from vdd into su_leg.
+- Zero current is not an operating point: with the core off pp is near vdd and su_core near 0,
+  PQ holds x high and PS injects. Once running, PS, PQ and PI sit at leakage; the standing
+  sense current is PMS's copy (0.5-0.9 % of I(P1), in the cell's supply, not in the leg).
 
 ## Sizes
 
 | device | type | W / L (um) | why |
 |---|---|---|---|
-| P1 | pfet_01v8_lvt | 16 / 1, nf=4 | the shared unit: OTA input device, replica; diode |
-| PK1-PK4 | pfet_01v8_lvt | 16 / 1, nf=4 each | K = 4 separate instances for a common-centroid 1:4 array; wells at nr |
-| R1-R4 | res_high_po | W=1, L=69.5 each, in series | R = 91.8 kohm at tt: I(P1) = 3.10 uA |
-| PKC | pfet_01v8_lvt | 8 / 1 | K-branch cascode on pc; Vsd(PK) 0.5-0.8 V at any vdd |
-| MN2 | nfet_01v8 | 8 / 4 | mirror diode, Vgs ~0.6 V for headroom under the stack |
-| MN1A, MN1B | nfet_01v8 | 8 / 4 each | 2 x MN2 (separate instances): I(P1) = 2 I(MN2) keeps the cell inside 6 uA |
-| MN1C | nfet_01v8 | 16 / 1 | P1-sink cascode, gate at su_core |
-| PE | pfet_01v8_lvt | 2 / 4 | 90 nA feed of the stack; L=4 keeps its DIBL out of the mirror ratio |
-| MNE | nfet_01v8 | 0.42 / 1 | stack top diode at MN1C's current density |
-| MNC | nfet_01v8 | 2 / 4 | 0.3 uA sink for the pc diode |
-| PCD | pfet_01v8 | 0.42 / 8 | pc diode in strong inversion: trim units keep Vsd 0.24-0.48 V |
+| P1 | pfet_01v8_lvt | 16 / 1, nf=4 | the shared unit: OTA input device, replica; diode on pp |
+| PK1-PK8 | pfet_01v8_lvt | 16 / 1, nf=4 each | K = 8 separate instances; wells at nr; with the 1:4 mirror the density ratio 32 raises I(PK)R, so the P1-PK threshold mismatch moves I(P1) less |
+| R1-R4 | res_high_po | W=1, L=225 each, in series | 294 kohm at tt: I(P1) = 3.10 uA, f0 at code 12 ~1005 kHz |
+| MN2, MN1A-D, MNT1-2 | nfet_01v8 | 8 / 16 each | one unit at I(P1)/4: 128 um2 and W/L 0.5 (low gm/I) so MN2-MN1 mismatch, which passes into I(P1) whole, is 0.6 % |
+| MNPC | nfet_01v8 | 16 / 1 | P1-sink cascode, gate su_core |
+| MNTC | nfet_01v8 | 8 / 1 | copy cascode at MNPC's density |
+| UD1-UD16 | pfet_01v8_lvt | 3.245 / 5 each | pg diode: trim-unit copies at Iu |
+| UR1-UR2, CR | lvt 3.245 / 5; pfet_01v8 2 / 0.5 mult 2 | pc replica: pc = pg - Vsg(trim cascode) |
+| MNC | nfet_01v8 | 2 / 16 | ~0.2 uA for the pc replica |
+| PKC | pfet_01v8_lvt | 8 / 1 | K-branch cascode on pk |
+| PKD1, PKD2 | pfet_01v8_lvt | 0.42 / 2, 2 / 1 | pk = vdd - Vsg(PKD1) - Vsg(PKD2); PKD2 at PKC's density |
+| MNK | nfet_01v8 | 2 / 16 | ~I(PK)/4 for the pk stack |
+| PE | pfet_01v8_lvt | 2 / 4 | 90 nA feed of the stack |
+| MNE | nfet_01v8 | 0.42 / 1 | stack top diode |
 | PQ | pfet_01v8 | 0.42 / 1 | off-detector, well at vdd |
-| PM1-PM3 | pfet_01v8_lvt | 0.42 / 20 each, series | P1 sense copy ~I(P1)/2300 |
-| MND / MNM | nfet_01v8 | 0.42 / 2, 0.42 / 0.5 | small gate area so the nA copy moves ym in ~1-2 us |
+| PMS | pfet_01v8_lvt | 0.42 / 4 | release copy, tens of nA |
+| MND / MNM | nfet_01v8 | 0.42 / 2, 0.42 / 0.5 | release diode and its 4x copy |
 | PI / NI | pfet / nfet_01v8 | 0.42 / 1 | inverter, input at a rail in both states |
 | PS | pfet_01v8 | 1 / 1 | the leg |
 
 ## Operating point — `benches/block/bias_core_op.sp` (schematic)
 
 Committed deck at tt; ss_cold and ff_hot by swapping its `.lib`/`.temp`/`.param vdd` lines for
-the sign-off corner headers (ss: -40 C, 1.62 V, res/cap high; ff: 85 C, 1.98 V, res/cap low).
+a corner header (run folder build/bias/bcop_*.sp).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| I(P1), core current of the 1x replica (uA) | 3.098 | 2.253 | 4.160 |
-| gm of P1 (uS) | 44.0 | 39.7 | 49.3 |
-| R, bench copy of the string (kohm) | 91.8 | 100.5 | 81.8 |
-| gm R | 4.04 | 3.98 | 4.03 |
-| leg current once running, su_leg -> su_core (pA) | 0.51 | 0.21 | 1.20 |
-| leg current / I(P1) (ppm) | 0.16 | 0.09 | 0.29 |
-| sense branches once running, PM3 + PQ + PI (nA) | 1.16 | 0.63 | 2.09 |
-| sense branches / I(P1) (ppm; limit 1000) | 374 | 278 | 503 |
-| cell supply current (uA; budget 6 at tt) | 4.96 | 3.58 | 6.70 |
-| pg (V) | 1.306 | 0.937 | 1.646 |
-| pc (V) | 0.476 | 0.314 | 0.641 |
-| su_core (V) | 1.294 | 1.409 | 1.205 |
-| I(P1) change 1.62 -> 1.98 V at the corner's process and temperature (%) | +0.52 | +0.79 | +0.73 |
+| I(P1) (uA) | 3.099 | 2.453 | 3.943 |
+| gm of P1 (uS) | 44.0 | 42.7 | 47.3 |
+| R, bench copy of the string (kohm) | 293.9 | 321.5 | 261.7 |
+| gm R | 12.94 | 13.72 | 12.38 |
+| leg current once running (pA) | 0.47 | 0.18 | 1.17 |
+| sense branches once running, PMS + PQ + PI (nA) | 22.2 | 12.3 | 36.8 |
+| cell supply current (uA) | 5.76 | 4.44 | 7.37 |
+| pg (V) | 1.306 | 0.933 | 1.653 |
+| pc (V) | 0.368 | 0.007 | 0.866 |
+| I(P1) change 1.62 -> 1.98 V (%) | +0.65 | +1.11 | +0.61 |
 
-Same deck, tt process at 1.8 V: -40 C: I(P1) 2.69 uA, gm 45.6 uS, gm R 4.07; 85 C: 3.36 uA,
-43.0 uS, gm R 4.07. gm(P1) follows 1/R: +3.7 % at -40 C, -2.4 % at 85 C.
+tt process at 1.8 V, -40 / 85 C: gm(P1) 47.6 / 42.4 uS (+8.0 / -3.7 % from 27 C; the first
+cut: +3.7 / -2.4 %, gm R flat at 4.07). The new core's k = gm R rises 5 % at -40 C.
 
-## Start-up — `benches/block/bias_core_startup.sp`, `benches/block/bias_core_zerostart.sp` (schematic)
+## Bias chain ratios — `benches/block/bias_ratio.sp` (schematic, whole filter, code 12)
 
-Loaded by its real neighbour: trim_array at code 12 (its 51 unit gates put ~830 um2 of gate on
-pg), ib's node at 0.65 V. Core current read through a bench-side P1 copy (gate pg, drain held at v(pg));
-leg current through the ammeter between su_leg and su_core. settle = last time the core current
-is outside ±1 % of its end value, counted from t = 0 (ramp start); gear integration.
+`ngspice -b benches/block/bias_ratio.sp` (tt); ss_cold and ff_hot with the header line swapped
+(build/bias/ratio_before_*.sp on the first cut, build/bias/ratio_after_*.sp).
 
-| figure | tt | ss_cold | ff_hot |
+
+| ratio | before tt / ss_cold / ff_hot | after tt / ss_cold / ff_hot |
+|---|---|---|
+| ib / I(P1) | 1.000 / 0.964 / 1.043 | 0.999 / 0.988 / 0.998 |
+| vbp diode / ib (mirror_tree) | 0.509 / 0.500 / 0.512 | 0.509 / 0.500 / 0.513 |
+| tail / vbp diode (mirror_tree, ota) | 4.031 / 3.847 / 4.131 | 4.031 / 3.843 / 4.144 |
+| OTA input device / I(P1) | 1.025 / 0.927 / 1.104 | 1.024 / 0.949 / 1.061 |
+
+What is left is in mirror_tree and ota: the tails (L=2, uncascoded, Vsd set by vcm) against the
+vbp diode (Vsd = Vsg).
+
+## Saturation margins — `benches/block/bias_margins.sp` (schematic)
+
+`margin_<device>_v` = |Vds| - |Vdsat| (V), worst instance of each group, trim_array at code 31
+into the real mirror_tree; `ngspice -b benches/block/bias_margins.sp` (tt), other columns with a
+corner header and `.param vrun` swapped in (build/bias/margins_*.sp). Print names: margin_pkc_v, margin_pk_v, margin_mnpc_v, margin_mn1_v,
+margin_mnt_v, margin_mntc_v, margin_ud_v, margin_mnk_v, margin_tu_v, margin_tcas_v.
+
+| margin (V) | tt | ss_cold | ff_hot | ff, 85 C, 1.62 V | ss, -40 C, 1.98 V |
+|---|---|---|---|---|---|
+| pkc | 0.532 | 0.162 | 0.863 | 0.510 | 0.512 |
+| pk | 0.323 | 0.527 | 0.144 | 0.136 | 0.538 |
+| mnpc | 0.616 | 0.210 | 0.980 | 0.623 | 0.566 |
+| mn1 | 0.517 | 0.595 | 0.449 | 0.447 | 0.599 |
+| mnt | 0.517 | 0.594 | 0.449 | 0.447 | 0.598 |
+| mntc | 0.616 | 0.211 | 0.983 | 0.626 | 0.566 |
+| ud | 0.406 | 0.625 | 0.212 | 0.212 | 0.625 |
+| mnk | 0.671 | 0.142 | 1.143 | 0.787 | 0.497 |
+| tu | 0.381 | 0.433 | 0.196 | 0.193 | 0.594 |
+| tcas | 0.544 | 0.329 | 0.875 | 0.519 | 0.526 |
+
+First cut at ff, 85 C, 1.62 V: PKC Vsd 96 mV against Vdsat 144 mV (design review F4).
+
+## Mismatch (tt, 20 fixed seeds)
+
+f0 at code 12, `signoff sim signoff/redbiq.toml ac --corner tt --samples 20 --schematic`:
+sigma 68 kHz (6.8 %, 864-1140 kHz) before (build/bias/ac_mm_before), **27.2 kHz (2.7 %,
+980-1078 kHz)** after (build/bias/ac_mm_after).
+
+Contributors, from `bias_ratio.sp` with MC_MM_SWITCH=1 and `.option seed=1..20` (own draws,
+not the ac bench's samples), regression of each stage's log-current on the threshold
+differences of its pairs (build/bias/mm/analyse.py on dgb_* and dga_*):
+
+| stage / pair | before sigma (%) | share of var(ln I_in) | after sigma (%) | share |
+|---|---|---|---|---|
+| I(P1): P1 against PK | 3.57 | 20 % | 2.86 | 84 % |
+| I(P1): MN2 against MN1 | 2.50 | 10 % | 0.62 | 4 % |
+| ib/I(P1): P1 (L=1) against the 32 units | 5.02 (the stage) | 39 % | - | - |
+| ib/I(P1): MNT against MN1 | - | - | 0.36 | 1 % |
+| ib/I(P1): pg diode UD against the units | - | - | 1.02 | 11 % |
+| I_in/ib: MS0 against MS2 (mirror_tree) | 0.85 | 1 % | 0.72 | 5 % |
+| I_in/ib: MP2 against the tails (mirror_tree, ota) | 2.45 | 9 % | 2.11 | 45 % |
+| OTA input current, total | 8.01 | | 3.12 | |
+
+(Shares are of 20 draws and add to more than 100 % where stages correlate by chance.)
+
+## Start-up — whole filter, `signoff sim signoff/redbiq.toml startup --corner C --schematic`
+
+settle_ib_us (the trimmed bias current; settle_us also covers vcm and the outputs' CM, which
+mirror_tree owns). "+30 fF": 30 fF from each of the release nodes ym and x to vss added to a
+scratch copy of the netlist (build/bias/copies/*), never the product.
+
+| run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply 0 -> vdd in 10 us: settled at (us) | 10.3 | 13.0 | 8.2 |
-| 10 us ramp: end value against the op (%) | 0.000 | 0.000 | 0.000 |
-| 10 us ramp: leg at the end (pA) | 0.51 | 0.21 | 1.20 |
-| supply 0 -> vdd in 1 ms: settled at (us) | 821 | 930 | 798 |
-| held at zero (.ic), full supply from t = 0: settled at (us) | 3.1 | 9.3 | 2.2 |
-| held at zero: leg peak (uA) | 23.1 | 12.8 | 34.6 |
+| before | 0.26 | 2.99 | 0 |
+| before, +30 fF | 0 | 16.1 | 0 |
+| after | 0.94 | 1.46 | 0.83 |
+| after, +30 fF | 1.03 | 3.67 | 0.66 |
 
-On the 1 ms ramp the core is within 1 % of its final value from the moment the supply passes
-~1.48 V (tt), 1.51 V (ss_cold), 1.58 V (ff_hot); it tracks the ramp before that.
+After: settle_us 3.87 / 5.29 / 2.95 us, leg at the end 0.47 / 0.18 / 1.17 pA (< 0.1 % of the
+core by 6 orders). Planted fault 1 (tests/faults/startup_leg_cut.patch, PS's gate on vdd) in
+build/bias/faultcopy: settle_us = 30 (the whole run) at tt and ss_cold.
 
-The table is from the trim array of base 20 (51 units). The crossings, mismatch and cut-leg runs
-below were made with the earlier array of base 15 (46 units of W=4.1, ~940 um2 of gate on pg),
-whose load moved the settling times of the table by 0.1 us; they were not rerun.
-
-Crossings (same three decks, scratch headers: ss and ff at -40 and 85 C with 1.62 and 1.98 V,
-tt at -40 C 1.62 V and 85 C 1.98 V, ss with res/cap low at -40 C 1.62 V, ff with res/cap high
-at 85 C 1.98 V): every case starts; 10 us ramp settled at 8.3-13.1 us (worst ss, -40 C,
-1.62 V); held-at-zero settled at 2.0-9.4 us; leg once running 0.2-1.2 pA; sense branches at
-most 601 ppm of I(P1) (ff, 85 C, res high); gm R 3.93-4.17.
-
-Mismatch (tt_mm, seeds 2 and 6, scratch): 10 us ramp settled at 10.5 and 10.4 us.
-
-With the leg cut (su_leg left open, scratch): the core held at zero stays at zero at tt and
-ss_cold (8 pA and 0 after 20 us) and creeps up on leakage at ff_hot (6 nA after 20 us); on the
-10 us ramp it does not start at tt or ss_cold within 40 us, but does start at ff_hot (12.3 us)
-on subthreshold leakage of the lvt devices. A cut leg is therefore visible at tt and ss_cold,
-not at ff_hot. Note that `.op` finds the running point even with the leg cut, at all three
-corners: the leg only shows in transient.
-
-## Mismatch of the core current (scratch, tt_mm seeds 2-9 through trim_array_mm.sp)
-
-I(P1) spread over 8 seeds: sigma ~4 % (the P1/PK threshold mismatch over I(PK)R ~ 0.14 V).
-It is removed by the 27 C trim with the rest of the R.C spread.
+Block benches: `bias_core_startup.sp` (10 us ramp) settles at 11.0 us (tt), 11.8 us (ss_cold)
+from t = 0; `bias_core_zerostart.sp` and the crossings were not rerun on this revision.
 
 ## Not run
 
-Noise of the bias current, supply rejection in ac, supply steps and ripple, layout and
-extraction, mismatch beyond 8 seeds, a full temperature sweep (only -40, 27, 85 C), and the
-start-up with mirror_tree and the rest of the filter attached.
+Noise of the bias current, supply rejection in ac, layout and extraction, mismatch beyond
+20 seeds, the forced-zero and 1 ms start-up runs and the start-up crossings on this revision.

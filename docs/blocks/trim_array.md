@@ -40,31 +40,40 @@ W=0.42 L=1 on the local inverter's output tbK) passes pc when trimK is high; a p
 Vsd = 0. The inverter (W=0.42 L=0.5 each) and the switches carry no static current with the
 trim pins at the rails.
 
-Unit size: the current ratio to P1 (L=1) is set by W/L at L=5. By the plain W/L ratio the new
-Iu wants W = 4.1 x 27/32 = 3.46; that gave ib(12)/I(P1) = 1.047 at tt (narrow-width effect:
-the current per um of width rises as W shrinks), and W was tuned to 3.245 (ib(12)/I(P1) =
-1.000; 3.24 gave 0.999, 3.25 1.001). L=5 because the kit's lvt PMOS threshold mismatch is large:
-at 16.2 um2 a unit's current has sigma ~3.2 % (below), so the worst binary transition,
-15 -> 16 (31 units involved, nominal step one unit), has sigma ~0.18 unit and stays positive
-beyond 5 sigma. The pg line carries 51 unit gates (~830 um2 of gate, 46 x 20.5 = 943 um2 in
-the first cut).
+Unit size: every unit is a copy of bias_core's pg diode unit (UD1-UD16, same W, L, well, gate,
+and Vsd through the cascode), each of which carries I(P1)/32 by same-L NMOS ratios (design
+review F6). ib(12)/I(P1) is therefore geometric: 0.999 / 0.988 / 0.998 at tt / ss_cold /
+ff_hot (benches/block/bias_ratio.sp, schematic; 1.000 / 0.964 / 1.043 in the first cut, whose
+pg was P1's L=1 gate and whose unit W was tuned against the narrow-width effect). W = 3.245 is
+kept so the layout is unchanged. L=5 because the kit's lvt PMOS threshold mismatch is large:
+at 16.2 um2 a unit's current has sigma ~3.2 % (below), so the worst binary transition, 15 -> 16
+(31 units involved, nominal step one unit), has sigma ~0.18 unit. The pg line carries 51 unit
+gates here and 16 + 2 in bias_core.
 
-Cascode: standard-Vt pfet_01v8 so that an off bit leaks pA at ff, 85 C (an lvt cascode would
-leak ~6 nA/um there, 5 % of a unit). pc from bias_core keeps the units at Vsd 0.38 V (tt),
-0.25 V (ss_cold), 0.49 V (ff_hot); the cascode itself sees 0.72-0.84 V with ib's node at
-0.65 V (code 12, scratch op of the same circuit, schematic).
+Cascode: standard-Vt pfet_01v8 so that an off bit leaks pA at ff, 85 C. pc comes from a
+replica in bias_core (two unit copies as a diode over a copy of this cascode) so that the
+units sit at Vsd = Vsg(unit), the pg diode's own Vsd; at ss_cold 1.62 V the cascode's Vsg
+(~1.0 V) exceeds pg, pc bottoms out near 0 V and the units sit at 0.62 V against 0.69 V.
+Margins (benches/block/bias_margins.sp, code 31): units >= 0.19 V, cascodes >= 0.33 V at tt,
+ss_cold, ff_hot and ff, 85 C, 1.62 V (docs/blocks/bias_core.md).
 
 ## Sizes
 
 | device | type | W / L (um) | count | why |
 |---|---|---|---|---|
-| UB1-UB20, U0_1 ... U4_16 | pfet_01v8_lvt | 3.245 / 5 | 51 instances | unit, Iu = I(P1)/32; W tuned for narrow-width effect; matching |
+| UB1-UB20, U0_1 ... U4_16 | pfet_01v8_lvt | 3.245 / 5 | 51 instances | unit, Iu = I(P1)/32: copies of bias_core's pg diode unit; matching |
 | CB, C0-C4 | pfet_01v8 | 2 / 0.5, mult 20, 1, 2, 4, 8, 16 | 6 | group cascodes on pc / cgK |
 | IPK, INK | pfet / nfet_01v8 | 0.42 / 0.5 | 5 + 5 | local inverters trimK -> tbK |
 | GNK, GPK | nfet 0.42 / 0.5, pfet 0.42 / 1 | | 5 + 5 | transmission gates pc -> cgK (NMOS for low pc, PMOS for high pc) |
 | PUK | pfet_01v8 | 0.42 / 1 | 5 | cgK to vdd when trimK is low; L=1 keeps its off leakage into pc at pA |
 
 ## All codes — `benches/block/trim_array_codes.sp` (schematic)
+
+With the same-L pg diode (this revision), tt: steps 2.00-5.00 % in ib, largest f0 step 4.29 %,
+monotonic, ib(12)/I(P1) = 0.9987, ib(0)/ib(12) = 0.625, ib(31)/ib(12) = 1.594, trim_array
+supply at code 12 3.095 uA (`ngspice -b benches/block/trim_array_codes.sp`). The per-code table
+below and the ss_cold / ff_hot columns are from the first cut's chain (pg = P1's gate) and were
+not rerun; the steps are geometric and unchanged.
 
 bias_core feeds pg and pc; ib's node held at 0.65 V; trim pins through 1 kohm from 0 or vdd.
 Committed deck at tt; ss_cold and ff_hot by swapping its `.lib`/`.temp`/`.param vdd` lines for
@@ -139,7 +148,7 @@ Crossings (scratch headers: ss at 85 C 1.62 V, ff at 85 C 1.62 V): at most 0.023
 at >= 1.28 V (ff, 85 C, 1.62 V). The two res/cap crossings of the first cut (ss with res/cap
 low at -40 C, ff with res/cap high at 85 C 1.98 V) were not rerun.
 
-## Mismatch — `benches/block/trim_array_mm.sp` (schematic)
+## Mismatch — `benches/block/trim_array_mm.sp` (schematic; the first cut's chain, not rerun)
 
 tt_mm models, seed 2 committed; seeds 3-9 from the scratch folder with tt_mm_seedN headers
 (`corner_headers/tt_mm_seed2.spice` with the seed changed). sigma of one unit's current is
@@ -168,14 +177,22 @@ all of it is removed by the 27 C trim, and it uses trim range. The largest step 
 0.86, above the 4.5 % budget; it matters only where the trim lands at code 0-1, and the search
 that keeps the nearer of c and c+1 still leaves at most half that step (2.3 %).
 
-## Neighbours (scratch runs, not this block's benches)
+## Neighbours (scratch runs of the first cut, not this block's benches)
 
 bias_core's start-up with this load (`bias_core_startup.sp` and `bias_core_zerostart.sp`, copied
 unchanged to the scratch folder, the new trim_array at code 12 on pg, schematic): 10 us ramp
 settled at 10.3 us (tt), 13.0 us (ss_cold), 8.2 us (ff_hot); 1 ms ramp at 821 / 930 / 798 us;
 held at zero, ss_cold: 9.3 us; end value against the op within 0.0002 %.
 
-Whole filter, the production trim procedure at tt
+Whole filter, the production trim procedure, this revision (`signoff sim signoff/redbiq.toml trim
+--corner tt --schematic --out build/bias/trim_after_tt`, and ss_cold): code 12 at tt (9-13
+over 30 mismatch samples), code 22 at ss_cold; f0_trimmed -1.02..+1.82 % (tt), -1.50..+1.47 %
+(ss_cold); cold_error +3.6..+8.0 % (tt), +2.7..+7.8 % (ss_cold), worst sample +9.2 %; hot_error
+-3.1..-0.6 % (tt), -3.3..-0.8 % (ss_cold). The cold error grew: the first cut's L=1/L=5 ratio
+fell 3.9 % at -40 C and cancelled most of gm(P1)'s rise; the same-L chain no longer does, and
+the K = 8, 1:4 core's gm rises 8 % at -40 C (4 % before).
+
+First cut, the production trim procedure at tt
 (`signoff sim signoff/redbiq.toml trim --corner tt`, schematic of every cell, not a sign-off):
 
 | vdd (V) | code | f0_error_pct | cold_error_pct | hot_error_pct |
