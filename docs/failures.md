@@ -108,3 +108,67 @@ simulations unless marked otherwise.
 29. **Ratio 4 at L = 4 um left -6 to -12 mV.** Cause: a 2 um diode against 4 um sink fingers
     (narrow-width effect) and the diode/sink Vds difference at short L. Fix: L = 6 um, equal
     finger widths, then the diode trimmed to 2.94 um for the sink's lower Vds.
+
+## Repairs after the first cut's review (F1-F8)
+
+Schematic simulations unless marked; runs named as in docs/review.md.
+
+30. **vcm settled ~30 us after the ramp, not seen by the start-up row** (F1). Cause: the ~257 kohm
+    midpoint divider charging the ~25-33 pF vcm filter (tau ~8 us); settle_us timed the bias
+    current alone. Fix: settle_us is the latest of the bias current, vcm and both output CMs;
+    the divider midpoint is split from vcm and a follower drives vcm until a local detector
+    (timed by ~2 pF at ~0.1 uA, started by the bias current) closes the midpoint onto vcm.
+31. **vcm 9.7% low after the follower let go** (tt). Cause: the timer fired 2.5 us after the
+    bias started, before the follower had caught up (ib overshoots at start-up; the MOS timing
+    capacitor is depleted below Vt; an Iu/16 timer current was too fast). Fix: a sink of about
+    Iu/35 and a weak first inverter (nfet 0.42/4).
+32. **vcm 55 mV high at ff_hot in the run started on.** Cause: the follower's lvt 4/0.35 tail
+    switch leaked ~0.2 uA through the follower's output device. Fix: pfet_01v8 4/1.
+33. **vcm fell 0.6% after release.** Cause: the follower's mirror gate decayed slowly and its
+    output device kept drawing ~0.15 pC from the filter capacitor. Fix: a clamp (MQC) on that gate
+    at release.
+34. **An 8% dip of vcm for ~15 ns at release** (ss_cold). Cause: with the switch on the capacitor
+    side, the pair's common source fell when the tail stopped and coupled through ~180 fF of Cgs
+    into the lightly loaded node. Fix: switch the divider side (the capacitor always on vcm), and
+    close the switch two gate delays before the follower turns off.
+35. **f0 moved +-1.4% over 1.62-1.98 V at a fixed code** (F2; operating-point deck, tt, code 12).
+    Cause: not the bias core (I(P1) and ib move +-0.3%) but the uncascoded L = 2 um OTA tails,
+    whose Vsd follows vdd by ~0.56 while the vbp diode sits at Vsd = Vsg (-1.95 / +1.84% in tail
+    current), ~1.6% of it from the tree's uncascoded vbp pull (MS2), whose drain vbp follows vdd
+    one to one. Fix: see docs/review.md, F2.
+36. **The stopband flattened at about -47 dB above ~30 MHz** (F8; ac bench, tt; -49 ss_cold, -45
+    ff_hot). Cause: each OTA1 pair's common source follows the input above f0, and the output
+    device's Cgs feeds it to the output in phase. Fix: two 3 x 3 um MIMs (~20 fF) from each input
+    to the opposite output: below -64 / -57 / -54 dB above 30 MHz.
+37. **Bias core cell: "device already exists".** Cause: a new mirror unit MN1C took the old
+    cascode's name. Fix: the cascode renamed MNPC.
+38. **I(P1) fell to 3.27 uA at ff_hot and PK's margin to -0.02 V.** Cause: the PKC gate line (vdd
+    minus two lvt diodes W=2 L=1) left too little Vsd for PK at ff, 85 C (lvt Vsg ~0.24 V there).
+    Fix: the upper diode PKD1 at 0.42/2.
+39. **The pg diode's cascode had 23 mV Vsd at ff, 85 C, 1.62 V.** Cause: an lvt L = 5 um unit has
+    only 0.31 V of Vsg there, too little for the unit's and a cascode's Vdsat. Fix: a plain pg
+    diode of trim-unit copies and a pc replica, so the trim units sit at Vsd = Vsg.
+40. **pc near 0 V at ss_cold, 1.62 V; ib/I(P1) 0.988.** Cause: the std-Vt cascode's Vsg (~1.0 V)
+    exceeds pg (0.93 V), so the units run at 0.62 V against the diode's 0.69 V. Accepted: the
+    1.2% is inside the 27 C trim; MNC goes into triode there but sets no current.
+41. **f0's drift with temperature at a fixed code grew** (tt, code 12: +5.7% at -40 C, -2.3% at
+    85 C; first cut -1.5% / +2.8%). Cause: the first cut's L = 1 to L = 5 um ratio fell 3.9% at
+    -40 C and cancelled most of gm's rise with R; the same-L chain (F6) removes that, and the
+    K = 8 core's gm R rises 5% at -40 C. Open: rows f0_cold / f0_hot still hold (worst +9.2%
+    against +-12% over mismatch samples at tt); a resistor temperature-coefficient correction is
+    the next step.
+
+## Layout (trim_array, mirror_tree, bias_core)
+
+42. **LVS: "port pg lacks 6 gates", 153 nets against 26.** Cause: with only a top gate contact
+    (botc 0) the generator shifts the device 0.18 um (pfet) / 0.155 um (nfet) below the cell
+    origin, so the gate wires missed the contacts. Fix: the script measures the offset from the
+    drawn diffusion contacts.
+43. **Drain and source wires misplaced.** Cause: Tcl's `$l/2` with l = 5 is 2. Fix: `/2.0`.
+44. **112 x LU.3 in sign-off DRC** (p-diffusion over 15 um from an n-tap). Cause: taps only at the
+    ends of 80 um rows; the script's own Magic check does not run that rule. Fix: n-tap strips in
+    the channels between PMOS rows.
+45. **n-well errors from the GDS, none in memory.** Cause: the n-tap cell had no n-well of its own.
+    Fix: the tap cell carries its n-well.
+46. **Via and metal1 slivers.** Cause: row lines on a 2.5 nm grid; wires overlapping device
+    contacts. Fix: origins, rows and tracks on 10 nm; wires touch only the metal1 rim; vias last.
