@@ -66,3 +66,57 @@ written (a Tcl error stops the script before `gds write`). GDS is never committe
 
 trim_array: 134 x 91 um, trim_array.area_um2 = 12203, trim_array.wiring_fF = 1847 (sum over all
 nets; pg 204 fF, ib 133 fF, pc 87 fF, vdd 1222 fF).
+
+## mirror_tree
+
+    signoff extract signoff/mirror_tree.toml mirror_tree
+    signoff run signoff/mirror_tree.toml                 # DRC (KLayout, Magic), LVS, tree_ratio_err
+    $PYTHON_EXE docs/layout_png.py mirror_tree           # docs/img/layout_mirror_tree.png
+
+Built as trim_array.tcl, with two tables at the top: `DEVICES` (every device of the
+schematic: type, W, L, nf, m, D G S B) and `ROWS` (each row a list of tokens: a device name
+is one finger of it, `d:DEV` a dummy of DEV's finger size, `T` a tap, `W=NET` starts an n-well
+island on NET, `|` a gap between islands; a resistor row names RSEG segments and `rd` dummy
+stripes). A device of W and nf is drawn as nf one-finger devices of W/nf; the script checks that
+every device has nf x m fingers, that every resistor's stripes add up to its L, and that a PMOS
+sits in a well on its body net. Adding a device is one table line and its name in a row.
+The schematic's wire-load capacitors (CW*) are dropped for LVS by `make lvsnets`
+(build/xschem/mirror_tree.lvs.spice) until the schematic loses them.
+
+Matching used:
+- Each mirror group is mirror-symmetric about its centre (1-D common centroid), dummies at
+  both ends: the ib group `d MS0 MS2 T MS5 MS0 d`; the vbp diode and its copies `d MP2 MP3 MP4
+  MP2 T MP2 MP4 MP3 d`; the vbn diode and its copies `d MS3 MS7 MS3 T MS6 MS7 d`; the input and
+  vbp-pull cascodes `d MC0 MC2 MC0 MC0 MC2 MC0 d`; the follower pair `d MQ1 MQ2 MQ2 MQ1 d` and
+  load `d MQ3 T MQ4 d`; MR `d MR MR d`. A tap sits at a group's centre where the row is long
+  (LU.2, below). MQT (2 Iu, follower tail, L=2) has its own row of 8 fingers.
+- PMOS on another body than vdd get their own n-well island tied to it (MQ1/MQ2 on qs, MR on
+  a6), 1.6 um from the next island; dummies in an island are tied to its net.
+- res_high_po as 10 um stripes (the generator's 0.35 um stripe at its own 0.83 um pitch) in
+  series, ends joined on metal1 above or below the heads; two rows of 61-62 stripes with a
+  dummy stripe (both ends on vss) at each end. RM1 and RM2 are each split over both rows and
+  cross (row A: RT, RM1a 27, RM2a 25; row B: RM2b 24, RM1b 27, ROFF), so the divider's halves
+  share a centroid. The generator has no dummy option.
+- MCV (10 x 20/20) and MTC (16/16) in three rows at the bottom with a p-tap between every two;
+  these rows run on under the metal3 spines (only vss, vcm and tn reach them).
+
+Traps met:
+- **LU.2** (Magic's full rules): n-diffusion farther than 15 um from a p-tap. Six 8.58 um wide
+  L=8 devices between two end taps gave 10 errors; a tap at each group's centre cleared them.
+  The script's own `drc check` reported 0 (default style, as LU.3 in trim_array).
+- **Minimum-length device** (MSW, L=0.15): its stripes are 0.44 um apart, so a 0.38 um via
+  pad beside the neighbour's 0.23 um run would leave 0.105 um of metal1; runs are 0.17 um wide here.
+- **A wide row under the spines**: a track must reach from its leftmost terminal to the spine or
+  to its rightmost terminal, whichever is farther.
+- **Bench on the loads' own devices**: copies of the OTA's vbp devices at fixed sizes went stale
+  when the OTA's vbp devices went to L=4 (the row read 22.8 % at ss_cold; 4.4 % on the OTA's own
+  devices, both extracted). The bench reads the OTA's and CMFB's devices by name
+  (`@m.xota1.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]`): they are the deck's cells, not the
+  extracted block, so their names hold.
+
+Figures (signoff run signoff/mirror_tree.toml, extraction): 88.4 x 216.6 um,
+mirror_tree.area_um2 = 19274, mirror_tree.wiring_fF = 1397 (sum over all nets; vss 700, vdd 355,
+vcm 179, vbp 94, tn 79, ib 69, vbn 59, vbnc 55, vbpc 43 fF). tree_ratio_err (largest error of OTA
+tail, top-source, CMFB-tail and sink currents against 2 ib, ib, ib/2, ib; max 10 %): 2.45 / 4.44 /
+2.53 % extracted, 2.41 / 5.30 / 3.25 % schematic (tt / ss_cold / ff_hot). MP2 drawn 1.5 x wide
+would read 34.8 % (schematic, tt).
