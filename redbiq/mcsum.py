@@ -1,8 +1,9 @@
 """Mismatch-run summary: python3 -m redbiq.mcsum RUN [RUN ...]
 
 A RUN is the output folder of `signoff sim CONFIG BENCH --corner C --samples N --out RUN`:
-RUN/spec/BENCH/<where>_sample_<k>/ holds one fixed-seed sample's run.log (ngspice) and, for a
-bench with a post script, post.log. Every `name = number` line of those logs is a figure of
+RUN/spec/BENCH/<where>_sample_<k>/ holds one fixed-seed sample's run.log (ngspice), or
+command.log for a command bench (the trim procedure), and, for a bench with a post script,
+post.log. Every `name = number` line of those logs is a figure of
 that sample (ngspice's `print` and the post script's output; meas lines with from/to are
 not). For each (bench, where, figure) this prints one Markdown table row:
 
@@ -54,11 +55,11 @@ def samples(run):
             if not m:
                 continue
             figs = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 if (d / log).is_file():
                     figs.update(figures((d / log).read_text(errors="replace")))
             if not figs:
-                raise DataError(f"{d}: no figure in run.log or post.log")
+                raise DataError(f"{d}: no figure in run.log, post.log or command.log")
             found.setdefault((bench_dir.name, m.group("where")), {})[int(m.group("k"))] = figs
     if not found:
         raise DataError(f"{run}: no sample folders")

@@ -64,3 +64,14 @@ def test_command_line(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| cmfb | tt | pm1_deg | 2 | 70 (1) | 71 | 72 (2) |" in out
     assert mcsum.main([str(tmp_path / "none")]) == 2
+
+
+def test_command_bench_log(tmp_path):
+    # a command bench (the trim procedure) writes its figures to command.log
+    for k, code in ((1, 12), (2, 11)):
+        d = tmp_path / "spec" / "trim" / f"tt_temp_27_vdd_1.8_sample_{k}"
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(f"# trim: decision\nf0_error_pct = {k - 1.5}\ncode = {code}\n")
+    rows = {r[2]: r for r in mcsum.summarise(mcsum.samples(tmp_path))}
+    assert rows["code"][4] == (11.0, 2) and rows["code"][6] == (12.0, 1)
+    assert rows["f0_error_pct"][4] == (-0.5, 1)
