@@ -120,3 +120,53 @@ vcm 179, vbp 94, tn 79, ib 69, vbn 59, vbnc 55, vbpc 43 fF). tree_ratio_err (lar
 tail, top-source, CMFB-tail and sink currents against 2 ib, ib, ib/2, ib; max 10 %): 2.45 / 4.44 /
 2.53 % extracted, 2.41 / 5.30 / 3.25 % schematic (tt / ss_cold / ff_hot). MP2 drawn 1.5 x wide
 would read 34.8 % (schematic, tt).
+
+## bias_core
+
+`layout/bias_core.tcl` follows trim_array's model (rows of generator cells, metal1 runs to
+metal2 tracks in the channels, metal3 spines on the right) with a device table
+(`DEVICES`: the schematic's 55 devices as name, type, W, L, nf, m, D G S B; `m` gathers
+PK1-PK8, UD1-UD16, UR1-UR2, MN1A-D, MNT1-2) and a row map (`ROWS`) of tokens: `W=NET` opens
+an n-well island on NET, `N`/`P` an n-/p-tap, `|` a gap, `d:DEV` a dummy of DEV's finger,
+`RES` the resistor string, `rd` a dummy stripe, `>` a row aligned to the right end. The
+script checks every device's finger count and every resistor's drawn length against the
+table, and that each PMOS sits in an island on its body net, before drawing.
+
+- **K array**: P1 and PK1-PK8 (pfet_01v8_lvt 16/1, four one-finger devices each) in a 3 x 3
+  of islands, P1 at the centre; every island is identical (tap, dummy finger, the unit's four
+  fingers, dummy finger, tap), P1's on vdd, each K unit's on nr, and a ring of 16 dummy
+  islands (on vdd) surrounds them, so the nine units see the same well edges and neighbours.
+- **pg diode and pc replica**: UD1-UD16 and UR1-UR2 (W=3.245 drawn 3.25) in a 3 x 6 map in
+  one vdd well, point-symmetric with UR at the centre, a dummy column at each end and a dummy
+  row above and below; taps every four units (LU.3).
+- **R1-R4**: 16 res_high_po stripes of 56.25 um (kit PCell, w = 1, four a resistor) in one
+  serpentine, a dummy stripe at each end (heads on vss), standing as a column beside the
+  trim-unit copies (`COLUMN`, `COLROWS`): its heads rise to the channel above the first of
+  those rows, its feet to the channel below the last.
+- **NMOS mirror**: MN2, MN1A-D, MNT1-2 (nfet 8/16) in a 3 x 3, MN2 at the centre, MN1 at the
+  corners, MNT above and below MN2, dummies beside MN2 and at both ends of each row; a p-tap
+  between every two devices (the 16.6 um long devices need one within 15 um).
+- **Start-up devices** (PMS PQ PI PS; MND MNM NI) at the right end of two short rows next to
+  the spines, so x, ym and xb stay short; these nets come first after the ports in the track
+  and spine order.
+- Labels: every named net on its spine (pp nr ng pk dk k1 pr n1d nt x ym xb as well as the
+  six ports vdd vss pg pc su_leg su_core, which are made ports).
+
+Traps met here:
+- **Release-node capacitance (design review F5).** The first placement put the start-up
+  devices in a row next to the 75 um stripes: their runs were ~40 um of metal1 and x, ym, xb
+  carried 72, 60 and 56 fF. At ss_cold the extracted core did not start within the 40 us run
+  (ib 2e-6 uA; x sat at 0.60 V, ym 0.42 V, the leg off). Moved to two short rows at the right
+  end: 21, 17, 18 fF, and the core starts at every corner.
+- **Head resistance of split stripes**: each res_high_po carries one head (~0.3 kohm) and
+  0.25 um of extra body in the kit model, so 16 stripes for 4 resistors add ~1.5 % to R; the
+  extracted bias current is 1.5-2.2 % below the schematic's (LVS compares summed lengths only).
+- **MNPC** (16/1) is drawn as two fingers of 8 (`DRAWNF`), so its row is as tall as MNTC's.
+
+Figures (signoff run signoff/bias_core.toml, extraction): bias_core 105.4 x 140.2 um,
+bias_core.area_um2 = 14667, bias_core.wiring_fF = 1013 (sum over all nets; vdd 432 fF,
+vss 606, nr 188, dk 126, pp 122, ng 111, pg 108, pk 38, su_core 29, pc 25, x 21, xb 18,
+ym 17 fF; a coupling capacitor counts on both its nets). Row bias_current (bias_block.ib_ua,
+2.25-4.25 uA), extracted / schematic (`signoff sim signoff/bias_core.toml bias_block
+--corner C [--schematic]`): tt 3.041 / 3.099, ss_cold 2.417 / 2.453, ff_hot 3.858 / 3.943 uA;
+settle_us 11.05 / 10.87, 13.92 / 11.99, 10.85 / 10.80.
