@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schlib import Sheet, fet, wire, out_path  # noqa: E402
 
 LVT, NF = 'pfet_01v8_lvt', 'nfet_01v8'
-CTAIL = (16, 2, 2)     # tails, Iu/2 each: half the vbp unit
+CTAIL = (32, 4, 2)     # tails, Iu/2 each: half the vbp unit (64/4), same L as the vbp diode
 SENSE = (4, 1, 1)      # sense pairs, Iu/4: P1's current density
 CDIODE = (2.94, 6, 1)  # cm_drv diode and its dummy, Iu/2: a quarter of the OTA's steered sink
                        # (4 fingers of 3/6); 2% narrower than a sink finger, for the sink's lower Vds
@@ -22,7 +22,7 @@ HEADER = ('cmfb: continuous-time CM sense, two PMOS pairs against vcm, tails Iu/
 PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('op', 'ipin'), ('on', 'ipin'), ('vcm', 'ipin'),
          ('vbp', 'ipin'), ('cm_drv', 'opin')]
 DEVICES = [
-    fet('MTA', LVT, 'ta', 'vbp', 'vdd', 'vdd', *CTAIL, 'tail Iu/2 (half of vbp unit)'),
+    fet('MTA', LVT, 'ta', 'vbp', 'vdd', 'vdd', *CTAIL, 'tail Iu/2 (half of the vbp unit W=64 L=4): same L as the vbp diode, as every vbp device'),
     fet('MTB', LVT, 'tb', 'vbp', 'vdd', 'vdd', *CTAIL, 'tail Iu/2, second pair'),
     fet('M1', LVT, 'dd', 'op', 'ta', 'ta', *SENSE, 'senses op; W=4 L=1 = P1 density at Iu/4: same Vsg, same tail headroom'),
     fet('M2', LVT, 'cm_drv', 'vcm', 'ta', 'ta', *SENSE, 'reference side'),

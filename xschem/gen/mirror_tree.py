@@ -13,7 +13,8 @@ from schlib import Sheet, fet, res, wire, out_path  # noqa: E402
 LVT, NF, NLVT = 'pfet_01v8_lvt', 'nfet_01v8', 'nfet_01v8_lvt'
 SINKU = (8, 8, 2)      # OTA sink unit at Iu (input diode, floor pull)
 SINKH = (4, 8, 1)      # half sink unit, Iu/2
-TOPH = (16, 2, 2)      # half vbp unit (unit W=32 L=2 at Iu)
+TOPH = (32, 4, 2)      # half vbp unit (unit W=64 L=4 at Iu; L = 4 halves the tails' drain-voltage error)
+SCASH = (20, 0.5, 2)   # ib-gated cascode (lvt, weak inversion) over a half sink unit, Iu/2 (MC2); MC0 at Iu is 40/0.5 nf=4
 PCASH = (4, 1, 1)      # PMOS cascode at the OTA cascode density, Iu/2
 NCASH = (4, 1, 1)      # NMOS cascode at the OTA cascode density, Iu/2
 INH = (8, 1, 2)        # half P1 (ceiling replica)
@@ -47,9 +48,11 @@ HEADER = ('mirror_tree: ib (3.1 uA nominal) -> vbp, vbpc, vbn, vbnc for both OTA
 PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('ib', 'ipin'), ('vbp', 'opin'), ('vbpc', 'opin'),
          ('vbn', 'opin'), ('vbnc', 'opin'), ('vcm', 'opin')]
 DEVICES = [
-    fet('MS0', NF, 'ib', 'ib', 'vss', 'vss', *SINKU, 'input diode = OTA sink unit (W=8 L=8 at Iu); ib node = Vgs: 0.78 V at ss, -40 C, top code (limit 0.95 V)'),
-    fet('MS2', NF, 'vbp', 'ib', 'vss', 'vss', *SINKH, 'Iu/2 pull for the vbp diode, gate on ib: not cascoded, so no branch waits on vbnc (no zero-current state)'),
-    fet('MP2', LVT, 'vbp', 'vbp', 'vdd', 'vdd', *TOPH, 'vbp diode, half unit (unit W=32 L=2 at Iu); plain diode: Vsd = Vsg (0.53 V tt) is near the tails Vsd (0.6 V), so the tails copy Iu within ~4%'),
+    fet('MC0', NLVT, 'ib', 'ib', 'n0', 'vss', 2 * SCASH[0], SCASH[1], 2 * SCASH[2], 'cascode of the input diode, gate on ib (2x MC2): MS0 sits at Vds = n0 (~0.21 V tt), which MC2 copies to MS2, so the vbp pull matches MS0 at any supply'),
+    fet('MS0', NF, 'n0', 'ib', 'vss', 'vss', *SINKU, 'input diode = OTA sink unit (W=8 L=8 at Iu); ib node = Vgs: 0.78 V at ss, -40 C, top code (limit 0.95 V)'),
+    fet('MC2', NLVT, 'vbp', 'ib', 'm2', 'vss', *SCASH, 'cascode of the vbp pull, gate on ib like MC0: m2 = n0, so MS2 copies MS0 at equal Vds. Uncascoded, MS2\'s drain (vbp) followed vdd 1:1: MS2/MS0 moved -0.5/+0.5% over 1.62-1.98 V and ran 1.7-2.6% high; now -0.03/+0.03%, 0.496-0.504 at every corner and code (supply deck, schematic). Gate on ib: no branch waits on another'),
+    fet('MS2', NF, 'm2', 'ib', 'vss', 'vss', *SINKH, 'Iu/2 pull for the vbp diode, gate on ib, Vds = n0 as MS0\'s (self-cascode with MC2: no branch waits on vbnc, no zero-current state)'),
+    fet('MP2', LVT, 'vbp', 'vbp', 'vdd', 'vdd', *TOPH, 'vbp diode, half unit (unit W=64 L=4 at Iu); plain diode: Vsd = Vsg (0.52 V tt) is near the tails Vsd (0.6 V at 1.80 V, following vdd by 0.56), so the tails copy 2 Iu within ~3% over the corners. L = 4 as every vbp device'),
     fet('MP3', LVT, 'p3', 'vbp', 'vdd', 'vdd', *TOPH, 'Iu/2 source for the vbn diode'),
     fet('MPC3', LVT, 'vbn', 'vbpc', 'p3', 'vdd', *PCASH, 'cascode'),
     fet('MC3', NF, 'vbn', 'vbnc', 'n3', 'vss', *NCASH, 'low-voltage cascode of the vbn diode'),
@@ -61,7 +64,7 @@ DEVICES = [
     fet('MB', NF, 'y', 'vbnc', 'vss', 'vss', *MB, 'triode: y = vbnc - Vgs(cascode) = OTA fold-node voltage (0.28 V tt); a MOS, not a resistor, so it tracks Vdsat and not I R at high codes'),
     fet('MPB', LVT, 'z', 'vbpc', 'vdd', 'vdd', *MPB, 'triode: vdd - z = top-source Vsd replica'),
     fet('MPA', LVT, 'vbpc', 'vbpc', 'z', 'vdd', *PCASH, 'vbpc diode at the OTA PMOS-cascode density'),
-    fet('MS5', NF, 'vbpc', 'ib', 'vss', 'vss', *SINKH, 'Iu/2 pull for the vbpc generator (ib-fed: no zero state)'),
+    fet('MS5', NF, 'vbpc', 'ib', 'vss', 'vss', *SINKH, 'Iu/2 pull for the vbpc generator (ib-fed: no zero state); not cascoded: at Vds = vbpc (~0.96 V) against MS0\'s ~0.21 V it runs ~3% above Iu/2, which moves vbpc by ~6 mV (the cascode gate only)'),
     res('RT', 'vdd', 'a6', 'vss', *RT, 'ceiling: tail headroom replica Iu/2 R ~ 0.15 V'),
     fet('MR', LVT, 'ceil', 'ceil', 'a6', 'a6', *INH, 'ceiling replica: half P1 (W=8 L=1 nf=2) at Iu/2, well on source'),
     fet('MC6', NF, 'ceil', 'vbnc', 'n6', 'vss', *NCASH, 'cascode'),

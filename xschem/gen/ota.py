@@ -11,13 +11,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schlib import Sheet, fet, wire, out_path  # noqa: E402
 
 LVT, NF = 'pfet_01v8_lvt', 'nfet_01v8'
-TAIL = (64, 2, 8)      # pair tails, 2 Iu: 2x the vbp unit (32/2)
+TAIL = (128, 4, 8)     # pair tails, 2 Iu: 2x the vbp unit (64/4); L = 4 for supply rejection
 IN = (16, 1, 4)        # input devices = P1, the bias core's replica unit, at Iu
 SINKF = (8, 8, 2)      # fixed sinks on vbn, 1 Iu (2x the tree's vbn unit 4/8)
 SINKC = (12, 6, 4)     # CMFB-steered sinks, 2 Iu nominal: 4 fingers of the cmfb diode's 3/6
 NCAS = (8, 1, 2)       # NMOS cascodes on vbnc, Iu
 PCAS = (8, 1, 2)       # PMOS cascodes on vbpc, Iu
-TOP = (32, 2, 4)       # top sources on vbp, Iu (the vbp unit)
+TOP = (64, 4, 4)       # top sources on vbp, Iu (the vbp unit, 64/4)
 
 HEADER = ('ota: fully differential PMOS-input folded cascode with error-fed (differential-difference) '
           'pairs. i(op) = +gm/2 ((ap-bp)-(an-bn)), i(on) = -i(op); gm = gm of one input device. '
@@ -26,7 +26,7 @@ PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('ap', 'ipin'), ('bp', 'ipin'), ('a
          ('bn', 'ipin'), ('op', 'opin'), ('on', 'opin'), ('vbp', 'ipin'), ('vbpc', 'ipin'),
          ('vbn', 'ipin'), ('vbnc', 'ipin'), ('cmc', 'ipin')]
 DEVICES = [
-    fet('MTP', LVT, 'sp', 'vbp', 'vdd', 'vdd', *TAIL, 'pair P tail 2 Iu = 2x vbp unit (W=32 L=2); Vdsat ~0.10 V at tt so 0.15 V headroom suffices; not cascoded'),
+    fet('MTP', LVT, 'sp', 'vbp', 'vdd', 'vdd', *TAIL, 'pair P tail 2 Iu = 2x vbp unit (W=64 L=4); Vdsat ~0.10 V at tt so 0.15 V headroom suffices; not cascoded, so its Vsd follows vdd by ~0.56 (vcm takes 0.44): L = 4, not 2, halves the drain-voltage error, f0 at code 12 moves -0.7/+0.6% over 1.62-1.98 V, not -1.5/+1.3% (ac bench, tt, schematic; with the tree\'s cascoded vbp pull). Every vbp device has L = 4'),
     fet('MTN', LVT, 'sn', 'vbp', 'vdd', 'vdd', *TAIL, 'pair N tail 2 Iu; separate instance from MTP'),
     fet('MPA', LVT, 'fn', 'ap', 'sp', 'sp', *IN, 'P1 input ap: drain folds to the on side; well on its source'),
     fet('MPB', LVT, 'fp', 'bp', 'sp', 'sp', *IN, 'P1 input bp (fed-back output): drain to the op side'),
@@ -40,7 +40,7 @@ DEVICES = [
     fet('MNCN', NF, 'on', 'vbnc', 'fn', 'vss', *NCAS, 'NMOS cascode, on side'),
     fet('MPCP', LVT, 'op', 'vbpc', 'tp', 'vdd', *PCAS, 'PMOS cascode 1 Iu; output high side has >0.6 V spare at 1.62 V'),
     fet('MPCN', LVT, 'on', 'vbpc', 'tn', 'vdd', *PCAS, 'PMOS cascode, on side'),
-    fet('MPTP', LVT, 'tp', 'vbp', 'vdd', 'vdd', *TOP, 'top source 1 Iu = vbp unit W=32 L=2 (Vsd ~0.24 V set by the tree replica)'),
+    fet('MPTP', LVT, 'tp', 'vbp', 'vdd', 'vdd', *TOP, 'top source 1 Iu = vbp unit W=64 L=4 (Vsd ~0.24 V set by the tree replica); same L as the vbp diode'),
     fet('MPTN', LVT, 'tn', 'vbp', 'vdd', 'vdd', *TOP, 'top source, on side'),
     wire('CWSP', 'sp', 'vss', '4f'), wire('CWSN', 'sn', 'vss', '4f'),
     wire('CWFP', 'fp', 'vss', '5f'), wire('CWFN', 'fn', 'vss', '5f'),

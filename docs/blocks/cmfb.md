@@ -21,7 +21,7 @@ in the OTA -> output CM down.
 
 | devices | size (W/L um, fingers) | current (nominal) | why |
 |---|---|---|---|
-| MTA, MTB (tails) | pfet_01v8_lvt 16/2, nf=2 | Iu/2 each | half the vbp unit |
+| MTA, MTB (tails) | pfet_01v8_lvt 32/4, nf=2 | Iu/2 each | half the vbp unit (64/4): L = 4 as every vbp device (`ota.md`, f0 against the supply) |
 | M1-M4 (sense) | pfet_01v8_lvt 4/1 | Iu/4 | P1's density (16/1 at Iu): same Vsg, so the same tail headroom as the OTA's pairs |
 | MD (cm_drv diode) | nfet_01v8 2.94/6 | Iu/2 | the OTA's steered sink (12/6, four 3 um fingers) is 4x: 2 Iu per side at balance, 0-4 Iu range. 2.94 and not 3.00 um: see "CM balance" |
 | MDD (dummy diode) | nfet_01v8 2.94/6 | Iu/2 | equal drain voltages in each pair |

@@ -20,10 +20,10 @@ until then its schematic is what is simulated).
 
 | branch | devices | does |
 |---|---|---|
-| input | MS0 nfet 8/8 nf=2, diode | ib node = Vgs of the sink unit: 0.69 V tt, 0.78 V at ss, -40 C, top code (limit 0.95 V) |
-| vbp | MS2 nfet 4/8 (gate ib) pulls MP2 pfet_01v8_lvt 16/2 nf=2, diode | a plain diode: its Vsd (= Vsg) is near the uncascoded tails' Vsd, so the tails copy Iu within a few percent; no cascode, so no branch waits on vbnc (no zero-current state) |
-| vbpc | MS5 nfet 4/8 (gate ib) pulls MPA lvt 4/1 diode over MPB lvt 1/2 in triode | vdd - z replicates the top sources' Vsd (~0.24 V); MPA is the PMOS cascode at its density |
-| vbn | MP3 16/2 + MPC3 4/1 push into MC3 nfet 4/1 + MS3 nfet 4/8 (LV-cascoded diode) | MS3's drain sits at the fold-node voltage, as the OTA sinks' do |
+| input | MS0 nfet 8/8 nf=2 under MC0 nfet_01v8_lvt 40/0.5 nf=4, both gates on ib (a self-cascoded diode) | ib node = Vgs of the sink unit: 0.69 V tt, 0.75 V at ss, -40 C, top code (limit 0.95 V); MS0 at Vds = n0 = 0.18-0.30 V (Vdsat 0.09-0.24 V over the corners and codes 0-31) |
+| vbp | MS2 nfet 4/8 under MC2 nfet_01v8_lvt 20/0.5 nf=2 (both gates on ib, half of MS0/MC0) pulls MP2 pfet_01v8_lvt 32/4 nf=2, diode | a plain diode: its Vsd (= Vsg) is near the uncascoded tails' Vsd, so the tails copy Iu within a few percent; L = 4 as every vbp device. MS2's Vds equals MS0's (m2 = n0), not vbp, which follows vdd; the cascode's gate is ib, so no branch waits on vbnc (no zero-current state) |
+| vbpc | MS5 nfet 4/8 (gate ib, uncascoded: ~3% above Iu/2 against the cascoded input diode, vbpc ~6 mV lower) pulls MPA lvt 4/1 diode over MPB lvt 1/2 in triode | vdd - z replicates the top sources' Vsd (~0.24 V); MPA is the PMOS cascode at its density |
+| vbn | MP3 32/4 + MPC3 4/1 push into MC3 nfet 4/1 + MS3 nfet 4/8 (LV-cascoded diode) | MS3's drain sits at the fold-node voltage, as the OTA sinks' do |
 | vbnc | MP4 + MPC4 push through ROFF into MA nfet 4/1 diode over MB nfet 0.42/4 in triode | y = vbnc - Vgs(cascode) = the OTA fold node, ~0.28 V; a MOS and not a resistor so it follows Vdsat rather than I R at high codes |
 | ceiling | RT (res_high_po 0.35/80) feeds MR lvt 8/1 nf=2 (half P1, well on source), pulled by MC6/MS6 | ceil = vdd - Iu/2 RT - Vsg(P1 density): the highest input CM that leaves the tails ~0.12 V |
 | floor | MF nfet 4/1 follower, gate t4 = vbnc + Iu/2 ROFF, pulled by MS7 nfet 8/8 (1 Iu) | flr = fold node + ~0.1 V (cascode Vdsat + swing) |
@@ -32,6 +32,19 @@ until then its schematic is what is simulated).
 MS7 carries a whole Iu: the divider draws up to ~1 uA at 1.98 V, and with an Iu/2 pull the
 follower switched off at ff_hot, which left vcm following the supply with a gain of 0.94.
 Resistor area: ~1200 um of 0.35 um res_high_po in all (RT, ROFF, RM1, RM2).
+
+## vbp pull and supply rejection (review of the first cut, F2)
+
+Uncascoded, MS2's drain was vbp, which follows vdd one to one, while MS0 sits at Vds = Vgs: the
+vbp current moved -0.51 / +0.50% against the input's over 1.62-1.98 V (tt) and ran 1.7% (tt) to
+2.6% (ff_hot) above Iu/2. MC0 over MS0 and MC2 over MS2, both gated by ib and at one density
+(weak inversion, lvt, W/L 40 at Iu/2), put both sinks at the same Vds (n0 = m2 within 2-12 mV):
+MS2/MS0 now moves -0.03 / +0.03% (tt) and is 0.496-0.504 at every corner and code (whole
+filter, supply deck build/supply/sup.sp, runs build/supply/after/sup_C and supc_C, schematic).
+ib's voltage rises 1-3 mV. MS5 and the timer sink MTN stay uncascoded on ib; MS5 runs ~3%
+above Iu/2, which only sets the cascode gate vbpc. MP2-MP4 went to L = 4 with the OTA's vbp
+devices (`ota.md`). MQT (the start-up follower's tail) stays 64/2: its current carries no
+ratio. Whole-filter figures before/after: `ota.md`, "f0 against the supply".
 
 ## vcm filter capacitor
 

@@ -25,12 +25,12 @@ which is the design's linearity without source degeneration.
 | devices | size (W/L um, fingers) | current | why |
 |---|---|---|---|
 | MPA MPB (pair P), MNA MNB (pair N) | pfet_01v8_lvt 16/1, nf=4, four instances | Iu each | the bias core's replica unit P1 at the same density: gm = k/R. Wells on each pair's common source (no body effect, lower CM window floor) |
-| MTP, MTN (tails, one per pair) | pfet_01v8_lvt 64/2, nf=8 | 2 Iu | 2x the vbp unit (32/2). Vdsat ~0.10 V: 0.15 V of headroom is enough; not cascoded |
+| MTP, MTN (tails, one per pair) | pfet_01v8_lvt 128/4, nf=8 | 2 Iu | 2x the vbp unit (64/4). Vdsat ~0.10 V: 0.15 V of headroom is enough; not cascoded, so L = 4 (not 2) for supply rejection, below |
 | MSFP, MSFN (fixed sinks, vbn) | nfet_01v8 8/8, nf=2 | Iu | W/L = 1 puts Vdsat at ~0.15 V: low gm, so low thermal noise (the sinks dominate the noise); 64 um2 for flicker; 2x the tree's vbn unit (4/8) |
 | MSCP, MSCN (steered sinks, cmc) | nfet_01v8 12/6, nf=4 | 2 Iu nominal, 0-4 Iu range | 4x the cmfb diode (2.94/6): the steered share is the two tail halves, so the tails' drift from 2 Iu cancels in the CM balance (`cmfb.md`, "CM balance"). Same density as the fixed sink (Vdsat 0.15 V); L = 6 and not 8 keeps the gate area on cm_drv, the CM loops' second pole, at the earlier 1 Iu sink's |
 | MNCP, MNCN (NMOS cascodes, vbnc) | nfet_01v8 8/1, nf=2 | Iu | weak inversion, gm ~60 uS. The fold node sits at ~0.28 V so the sinks (L = 8 and 6) are well into saturation (at 0.17-0.22 V their Cgd was 53 fF and fp fell to 66 MHz) |
 | MPCP, MPCN (PMOS cascodes, vbpc) | pfet_01v8_lvt 8/1, nf=2 | Iu | >0.3 V to spare above the output at 1.62 V |
-| MPTP, MPTN (top sources, vbp) | pfet_01v8_lvt 32/2, nf=4 | Iu | the vbp unit; Vsd ~0.24 V set by the tree's replica |
+| MPTP, MPTN (top sources, vbp) | pfet_01v8_lvt 64/4, nf=4 | Iu | the vbp unit; Vsd ~0.24 V set by the tree's replica. Every vbp device has L = 4 |
 | CW* | 2-5 fF | — | wire load estimates on sp, sn, fold, top and output nodes |
 
 All PMOS are the low-Vt device: pfet_01v8's |Vt| is ~1.0 V, which leaves no headroom at 1.62 V.
@@ -43,11 +43,52 @@ top source 3.02 uA; common source 1.20 V; fold node 0.279 V; cm_drv 0.700 V; out
 below vcm (0.716 V). The earlier cut (fixed sink 16/8 at 2 Iu, steered 8/8 at 1 Iu) had the
 output CM 10 mV above vcm here and 2.95-3.40 uA in the fed-back pair's devices.
 
+## f0 against the supply at a fixed code (review of the first cut, F2)
+
+The part keeps its 27 C, 1.80 V code on 1.62-1.98 V, so f0's movement at a fixed code comes on
+top of half a trim step. Cause, from an operating-point deck of the whole filter
+(`build/supply/sup.sp`, a scratch copy of the supply deck; schematic): the uncascoded tails'
+Vsd follows vdd by ~0.56 (vcm takes 0.44) while the vbp diode sits at Vsd = Vsg, and the tree's
+vbp pull MS2 had its drain on vbp, which follows vdd one to one. Fixes: every vbp-gated PMOS
+at L = 4 and the same W/L (tails 128/4, top sources 64/4 here; CMFB tails 32/4; tree MP2-MP4
+32/4), so every ratio on vbp stays between devices of equal L; MS2 cascoded by an ib-gated
+device matched to one over the input diode (`mirror_tree.md`).
+
+f0 (kHz) at code 12, whole filter, ac bench at 1.62 / 1.80 / 1.98 V (`signoff sim CONFIG ac
+--corner C --schematic --at vdd=1.62,1.8,1.98`, runs build/supply/before/ac_C and
+build/supply/after/ac_C, the same bias_core and trim_array in both):
+
+| corner | before | change | now | change |
+|---|---|---|---|---|
+| tt | 989.8 / 1005.0 / 1018.2 | -1.51 / +1.31% | 982.8 / 989.8 / 995.5 | -0.71 / +0.58% |
+| ss_cold (-40 C) | 814.4 / 840.3 / 857.9 | -3.08 / +2.09% | 823.9 / 839.9 / 847.8 | -1.91 / +0.94% |
+| ff_hot (85 C) | 1235.7 / 1251.2 / 1265.1 | -1.24 / +1.11% | 1217.3 / 1224.8 / 1231.1 | -0.61 / +0.51% |
+
+What is left (supply deck, now, change at 1.62 / 1.98 V against 1.80 V): at tt I(P1) -0.38 /
++0.27%, the tree's input current -0.40 / +0.28%, tail -1.02 / +0.86% (tail against the vbp
+pull -0.59 / +0.55%: the L = 4 tails' own drain-voltage error), input gm -0.63 / +0.51%. At
+ss_cold the bias chain moves most of it: I(P1) -0.74 / +0.36% and the trim array's output
+-1.54 / +0.60%, against a tail of -2.40 / +1.40%. L = 6 gave -0.56 / +0.44% at tt (scratch
+netlists) but nine times L = 2's vbp gate area, slewed by MS2's Iu/2, left vcm unsettled at
+the end of the startup bench at ss_cold (30 us); at L = 4 settle_us is 6.4 / 9.6 us (tt /
+ss_cold), 3.9 / 5.3 us before.
+
+The vbp pull now copies the input diode exactly (MS2/MS0 0.5006 at tt, 0.5086 before), and
+the tail over the tree's input current is 2.011 at tt (2.050 before), 2.053 at ff_hot (2.127),
+1.946 at ss_cold (1.922): f0 at code 12 reads 989.8 kHz at tt (1005.0 before), 1224.8 at
+ff_hot (1251.2), 839.9 at ss_cold (840.3). That ratio's spread over the corners (code 12, corner supplies) halved, 1.922-2.127 to
+1.946-2.053 (F6). Block bench (`benches/block/ota_C.sp` on
+these netlists): fp at code 0 58.9 MHz (tt), 49.7 MHz at ff_hot (51.1 before: the cascode
+current fell with the pull's error; gm fell with it, so f0/fp holds), A0 +1.1 to +1.3 dB
+(the longer top sources).
+
 ## Block figures (deck `benches/block/ota_<corner>.sp`, schematic, OTA + tree + CMFB, ideal ib)
 
 gm is measured with each pair driven differentially (±0.25 V), outputs held at vcm;
 fp = 1 MHz / tan(-phase of gm at 1 MHz); A0 = gm / go per side. Trim codes 0, 12, 31 are
 ib = 3.1 uA x 20/32, x1, x51/32 (trim array of base 20, Iu = I(P1)/32).
+
+These figures predate the L = 4 vbp devices (above for the runs after).
 
 | corner | code | ib uA | I(input) uA | gm uS | phase at 1 MHz | fp MHz | A0 dB | I(ota) uA |
 |---|---|---|---|---|---|---|---|---|
