@@ -40,14 +40,8 @@ build/xschem/%.spice: xschem/%.sch
 # Drawn blocks: every layout/CELL.tcl, headless, writes build/layout/CELL.gds (run from the root).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
-.PHONY: layout lvsnets
-# LVS copies of drawn blocks' netlists while their schematics still carry wire-load estimates
-# (C elements named CW*, which LVS refuses): mirror_tree's configuration points at this copy.
-lvsnets: build/xschem/mirror_tree.lvs.spice
-build/xschem/mirror_tree.lvs.spice: build/xschem/mirror_tree.spice
-	sed '/^[Cc][Ww]/d' $< > $@
-
-layout: lvsnets
+.PHONY: layout
+layout:
 	@mkdir -p build/layout
 	@for s in $(LAYOUTS); do c=$$(basename $$s .tcl); rm -f build/layout/$$c.gds; \
 	  echo "== magic $$s"; \

@@ -67,4 +67,11 @@ cwop  outp    vss 40f
 cwon  outn    vss 40f
 cwinp inp     vss 20f
 cwinn inn     vss 20f
+* bias lines and vcm from the drawn mirror_tree to both OTAs, both CMFBs and the pin (the
+* block's own wiring is in its extraction; these are the runs between blocks)
+cwbp  vbp     vss 20f
+cwbn  vbn     vss 20f
+cwbpc vbpc    vss 15f
+cwbnc vbnc    vss 15f
+cwcm  vcm     vss 20f
 .ends redbiq_core

@@ -73,10 +73,8 @@ DEVICES = [
     fet('MS7', NF, 'flr', 'vbn', 'vss', 'vss', *SINKU, 'Iu pull for the floor follower: exceeds the divider current at 1.98 V'),
     res('RM1', 'ceil', 'vm', 'vss', *RM1, 'midpoint divider, upper half'),
     res('RM2', 'vm', 'flr', 'vss', *RM2, 'midpoint divider, lower half; 10% shorter than RM1 so the supply gain stays < 0.5'),
-    wire('CWBP', 'vbp', 'vss', '20f', 'wire load estimate (bias line to both OTAs)'),
-    wire('CWBN', 'vbn', 'vss', '20f', 'wire load estimate (bias line to both OTAs)'),
-    wire('CWBPC', 'vbpc', 'vss', '15f'), wire('CWBNC', 'vbnc', 'vss', '15f'),
-    wire('CWCM', 'vcm', 'vss', '20f', 'wire load estimate (to both CMFBs and the pin)'),
+    # (drawn block: its wire-load estimates CWBP, CWBN, CWBPC, CWBNC, CWCM left the cell;
+    #  the lines' runs to the OTAs and CMFBs are estimated in spice/redbiq_core.spice)
 ]
 # vcm start-up path (design review of the first cut, F1): until release the divider midpoint vm
 # (no MCV on it) settles in well under 1 us and a follower drives vcm with MCV to it in 1-4 us;
