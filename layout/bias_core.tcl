@@ -36,10 +36,10 @@ set DEVICES {
     MND  nfet_01v8      0.42 2    1 1  ym      ym      vss     vss
     MNM  nfet_01v8      0.42 0.5  1 1  x       ym      vss     vss
     NI   nfet_01v8      0.42 1    1 1  xb      x       vss     vss
-    R1   res_high_po    1    225  - -  vdd     -       _r1     -
-    R2   res_high_po    1    225  - -  _r1     -       _r2     -
-    R3   res_high_po    1    225  - -  _r2     -       _r3     -
-    R4   res_high_po    1    225  - -  _r3     -       nr      -
+    R1   res_high_po    1    219.6 - -  vdd     -       _r1     -
+    R2   res_high_po    1    219.6 - -  _r1     -       _r2     -
+    R3   res_high_po    1    219.6 - -  _r2     -       _r3     -
+    R4   res_high_po    1    219.6 - -  _r3     -       nr      -
 }
 # schematic instances behind the m column: PK = PK1-PK8, UD = UD1-UD16, UR = UR1-UR2,
 # MN1 = MN1A-MN1D, MNT = MNT1-MNT2, CR = CR (mult 2). UD/UR: W=3.245 drawn as 3.25 (5 nm
@@ -51,12 +51,12 @@ set DRAWNF {MNPC 2}
 set PORTS {vdd vss pg pc su_leg su_core}
 set FIRST {x ym xb}    ;# the start-up nets: first after the ports (tracks nearest, spines nearest)
 
-# --- the resistor string: R1-R4 in series, each RSPLIT stripes of 225/RSPLIT um, one
+# --- the resistor string: R1-R4 in series, each RSPLIT stripes of 219.6/RSPLIT um, one
 # serpentine of parallel stripes (neighbours joined at alternate ends on metal1). Each stripe
-# is a kit res_high_po of l = RSTRIPE; LVS adds series stripes back to 4 x 225 um. Every extra
+# is a kit res_high_po of l = RSTRIPE; LVS adds series stripes back to 4 x 219.6 um. Every extra
 # stripe adds one head (~0.3 kohm) and 0.25 um of body: 4 a resistor add ~1.5 % to R.
 set RSPLIT  4
-set RSTRIPE [expr {225.0 / $RSPLIT}]
+set RSTRIPE [expr {219.6 / $RSPLIT}]
 
 # --- rows, top to bottom. W=NET starts a well island on NET (W=- none), N an n-tap of the
 # current island, P a p-tap (vss), | a gap between islands or kinds, d:DEV a dummy of DEV's

@@ -16,7 +16,7 @@ UNIT = (16, 1, 4)      # P1 = OTA input device: pfet_01v8_lvt W, L, fingers (sha
 K = 8                  # PK units against the 1x P1
 M1 = 4                 # NMOS mirror ratio: I(P1) = M1 I(MN2); K x M1 = 32 sets the density ratio
 NR = 4                 # res_high_po W=1 segments of the degeneration string
-RL = 225.0             # length of each segment (um)
+RL = 219.6             # length of each segment (um): 225 gave f0 975 kHz at code 12 on the extracted core (each drawn stripe adds a head), so 2.4% shorter
 MN = (8, 16)           # NMOS mirror unit at I(P1)/4 (MN2, MN1A-D, MNT1-2), W, L
 TU = (3.245, 5)        # trim unit: pfet_01v8_lvt W, L (the same constant as trim_array's unit)
 ND = 16                # trim-unit copies in the pg diode, each at Iu = I(P1)/32

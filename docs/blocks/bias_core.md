@@ -24,7 +24,7 @@ of P1's gate (L=1). Nothing else uses pg.
 Beta multiplier on the OTA's input device. P1 (pfet_01v8_lvt W=16 L=1 nf=4, well to source) is
 diode-connected from vdd on the internal line pp; K = 8 separate instances of the same device
 (PK1-PK8, wells to their common source nr) see pp through the res_high_po string R
-(4 x W=1 L=225, 294 kohm at tt). An NMOS mirror of like units (nfet_01v8 W=8 L=16: MN2 the
+(4 x W=1 L=219.6, ~287 kohm at tt; 225 gave 975 kHz at code 12 on the extracted core, whose drawn stripes add a head each). An NMOS mirror of like units (nfet_01v8 W=8 L=16: MN2 the
 diode, MN1A-D the P1 sink) sets I(P1) = 4 I(PK); the density ratio P1 : PK is 32 (the first
 cut: K = 4, 1:2, ratio 8). Vsg(P1) - Vsg(PK) = I(PK) R, so gm(P1) = k/R with k = gm R = 12.9
 (R the whole string; tt).
@@ -64,7 +64,7 @@ Start-up leg (design review R1, F5): acts at DC.
 |---|---|---|---|
 | P1 | pfet_01v8_lvt | 16 / 1, nf=4 | the shared unit: OTA input device, replica; diode on pp |
 | PK1-PK8 | pfet_01v8_lvt | 16 / 1, nf=4 each | K = 8 separate instances; wells at nr; with the 1:4 mirror the density ratio 32 raises I(PK)R, so the P1-PK threshold mismatch moves I(P1) less |
-| R1-R4 | res_high_po | W=1, L=225 each, in series | 294 kohm at tt: I(P1) = 3.10 uA, f0 at code 12 ~1005 kHz |
+| R1-R4 | res_high_po | W=1, L=219.6 each, in series (drawn as 16 stripes of 54.9 um) | ~287 kohm at tt: f0 at code 12 997 kHz on the extracted core (ac bench, build/me/rc_ac) |
 | MN2, MN1A-D, MNT1-2 | nfet_01v8 | 8 / 16 each | one unit at I(P1)/4: 128 um2 and W/L 0.5 (low gm/I) so MN2-MN1 mismatch, which passes into I(P1) whole, is 0.6 % |
 | MNPC | nfet_01v8 | 16 / 1 | P1-sink cascode, gate su_core |
 | MNTC | nfet_01v8 | 8 / 1 | copy cascode at MNPC's density |
