@@ -1,11 +1,12 @@
 """Datasheet plots of Redbiq: generator of docs/img/*.png (the PNGs are generated files).
 
 Reads the data files that the ac, noise and startup benches write in a `signoff sim` run
-at tt (schematic), as `make plots` makes them:
+at tt (the drawn core extracted, ota and cmfb schematic), as `make plots` makes them:
     build/plotrun/ac/spec/ac/tt/ac.dat                 frequency hre him
     build/plotrun/noise/spec/noise/tt/noise.dat        frequency onoise_spectrum
     build/plotrun/startup/spec/startup/tt/startup_ramp.dat   time ib ileg
-Each plot's title names the bench, the corner and "schematic".
+    build/plotrun/startup/spec/startup/tt/startup_ramp_cm.dat  time vcm cm1 cm2
+Each plot's title names the bench, the corner and "extracted core".
 """
 import math
 import sys
@@ -35,7 +36,7 @@ def ac_response():
     ax.axvline(f0, color="grey", ls=":", label=f"-3 dB at {f0 / 1e3:.1f} kHz")
     ax.axhline(20 * math.log10(abs(h[0])) - 3.01, color="grey", ls="--", lw=0.8)
     ax.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-80, 5),
-           title="Redbiq response, ac bench, tt, code 12 (schematic)")
+           title="Redbiq response, ac bench, tt, code 12 (extracted core)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(loc="lower left", fontsize=8)
     fig.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
@@ -50,7 +51,7 @@ def noise_density():
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.loglog(f, vn * 1e9)
     ax.set(xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)",
-           title="Redbiq differential output noise, noise bench, tt (schematic)")
+           title="Redbiq differential output noise, noise bench, tt (extracted core)")
     ax.grid(True, which="both", lw=0.3)
     fig.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
     fig.tight_layout()
@@ -60,15 +61,23 @@ def noise_density():
 def startup():
     d = wrdata.read(RUN / "startup/spec/startup/tt/startup_ramp.dat", ["time", "ib", "ileg"],
                     min_rows=50)
+    v = wrdata.read(RUN / "startup/spec/startup/tt/startup_ramp_cm.dat",
+                    ["time", "vcm", "cm1", "cm2"], min_rows=50)
     t = d["time"] * 1e6
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True)
     ax.plot(t, d["ib"] * 1e6, label="trimmed bias current ib")
     ax.plot(t, d["ileg"] * 1e6, label="start-up leg current")
-    ax.axvline(10, color="grey", ls=":", label="end of the 10 us supply ramp")
-    ax.set(xlabel="time (us)", ylabel="current (uA)",
-           title="Redbiq start-up, startup bench, tt (schematic)")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
+    ax.set(ylabel="current (uA)",
+           title="Redbiq start-up, startup bench, tt (extracted core)")
+    tv = v["time"] * 1e6
+    bx.plot(tv, v["vcm"], label="vcm")
+    bx.plot(tv, v["cm1"], ls="--", label="integrator 1 output CM")
+    bx.plot(tv, v["cm2"], ls=":", label="integrator 2 output CM")
+    bx.set(xlabel="time (us)", ylabel="voltage (V)")
+    for a in (ax, bx):
+        a.axvline(10, color="grey", ls=":", label="end of the 10 us supply ramp")
+        a.grid(True, lw=0.3)
+        a.legend(fontsize=7)
     fig.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
     fig.tight_layout()
     fig.savefig(OUT / "startup.png", dpi=90)
