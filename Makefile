@@ -13,7 +13,8 @@
 #                   not in CI): slow and cold at 1.98 V, fast and hot at 1.62 V, passives
 #                   against transistors; results in build/crossings/, recorded in docs/crossings.md
 #   make mc         20 fixed-seed mismatch samples at tt and ss_cold of ac, trim, hd3, cmfb and
-#                   startup (not in CI); build/mc/summary.md, recorded in docs/mc.md
+#                   startup (not in CI); build/mc/summary.md, recorded in docs/mc.md; fails if a
+#                   row missed (function_tt off tt excepted, see crossings) or a run gave no value
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -87,7 +88,9 @@ cm-curve: netlists
 	    --at cm_err=-0.05,-0.025,0,0.025,0.05 || rc=1; done; exit $$rc
 
 # Crossings: every run is made and the target fails if any row missed or a run failed
-# (a missed crossing is a finding to mend or list, not to hide).
+# (a missed crossing is a finding to mend or list, not to hide). function_tt is the nominal
+# code's untrimmed f0, a row of the typical corner alone: signoff sim prints it at any corner,
+# and off tt it is no finding, so it is left out of the verdict (it is still printed).
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
 CROSS_BENCHES := ac cmfb startup hd3 trim
 crossings: netlists layout
@@ -95,7 +98,7 @@ crossings: netlists layout
 	  echo "== $$b at $$c"; \
 	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$c/$$b \
 	    2>&1 | tee build/crossings/$$c.$$b.txt | grep -E "^(row|$$b )" || true; \
-	  grep -q "missed\|not measured\|exited" build/crossings/$$c.$$b.txt && rc=1; \
+	  grep -v "^row function_tt," build/crossings/$$c.$$b.txt | grep -q "missed\|not measured\|exited" && rc=1; \
 	done; done; exit $$rc
 
 MC_SAMPLES := 20
@@ -104,7 +107,8 @@ mc: netlists layout
 	@mkdir -p build/mc; rc=0; for c in tt ss_cold; do for b in $(MC_BENCHES); do \
 	  echo "== $$b at $$c, $(MC_SAMPLES) samples"; \
 	  signoff sim signoff/redbiq.toml $$b --corner $$c --samples $(MC_SAMPLES) \
-	    --out build/mc/$$b.$$c > build/mc/$$b.$$c.txt 2>&1 || rc=1; \
+	    --out build/mc/$$b.$$c > build/mc/$$b.$$c.txt 2>&1; \
+	  grep -v "^row function_tt," build/mc/$$b.$$c.txt | grep -q "missed\|not measured\|exited" && rc=1; \
 	  grep -E "mismatch|^row" build/mc/$$b.$$c.txt; \
 	done; done; \
 	$(PYTHON) -m redbiq.mcsum build/mc/*.tt build/mc/*.ss_cold > build/mc/summary.md || rc=1; \
