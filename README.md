@@ -53,44 +53,59 @@ Q = sqrt(gm1 C2 / gm2 C1); gm1 = gm2 = 44.4 uS, C1 = 10 pF, C2 = 5 pF.
 | trim0..trim4 | in | static 1.8 V CMOS trim code, trim4 the MSB |
 
 **Nominal trim code: 12** (01100): it centres f0 at the typical corner (ac bench at tt:
-f0 1001.7 kHz in the CI run, schematic). The production trim procedure (`python3 -m redbiq.trim`) finds
-each part's code at 27 C.
+f0 997.1 kHz in the CI run, extracted core). The production trim procedure (`python3 -m redbiq.trim`) finds
+each part's code at 27 C and 1.80 V, the tester's conditions; the part keeps that code over
+1.62-1.98 V and -40..85 C, and rows f0_trimmed, f0_cold and f0_hot read it there.
 
 ## Results
 
-Every figure below is **schematic** (xschem netlists of the leaf cells with kit devices,
-junction areas and estimated wire loads; nothing is drawn or extracted yet), from the CI run
-`signoff run signoff/redbiq.toml` in `.ci/run` on a clean clone (SIGNOFF OPEN: the only open
-item is row model_f0, whose model is not built yet). Trim rows run at 27 C at each process
-corner and each supply; the worst of the three supplies is shown. psrr is the worst of 10
-fixed-seed mismatch samples.
+Every figure below is from the CI run `signoff run signoff/redbiq.toml` in `.ci/run` on a clean
+clone, and is on the **extracted core**: bias_core, trim_array and mirror_tree are simulated
+from the extraction of their layouts (layout/*.tcl, DRC clean, LVS matched), ota and cmfb from
+their xschem schematics (kit devices, junction areas, estimated wire loads). SIGNOFF OPEN: the
+only open item is row model_f0, whose model is not built yet. The trim procedure searches at
+27 C and 1.80 V (the tester's supply) and the trim rows read that code at the row's own
+supply; the worst of the three supplies is shown for f0_cold and f0_hot. psrr and the *_mm rows
+are the worst of 10 fixed-seed mismatch samples.
 
 | row | limit | tt | ss_cold (ss, 1.62 V, -40 C, R C high) | ff_hot (ff, 1.98 V, 85 C, R C low) | bench |
 |---|---|---|---|---|---|
-| 1 f0 after trim (f0_trimmed), at 1.80 / 1.62 / 1.98 V | +-4% | +0.17 / +1.13 / -1.04% (codes 12, 13, 11) | -0.31 / +0.03 / -0.84% (codes 23, 24, 22) | +1.67 / +0.21 / -0.49% (codes 3, 3, 2) | trim |
-| 2 f0 at -40 C, 27 C code kept (f0_cold), worst supply | +-12% | -2.62% | -3.04% | -2.07% | trim |
-| 2 f0 at 85 C, 27 C code kept (f0_hot), worst supply | +-12% | +3.71% | +2.80% | +4.59% | trim |
-| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 54.2 dB | 51.0 dB | 55.7 dB | psrr |
-| 4 HD3, 200 mVpp diff, 100 kHz (hd3) | <= -40 dBc | -93.0 dBc | -80.2 dBc (code 31: -95.4) | -105.9 dBc | hd3 |
-| 5 output noise 10 kHz-2 MHz (noise) | <= 200 uVrms | 119.6 | 104.8 | 127.4 | noise |
-| 6 bias settled after a 10 us ramp (startup) | <= 20 us | 0.26 us | 2.99 us | 0 us | startup |
-| 6 CMFB loop 1 phase margin, codes 12 / 0 / 31 | >= 45 deg | 76.0 / 76.9 / 74.8 | 77.7 / 78.5 / 76.7 | 73.7 / 74.8 / 72.2 | cmfb |
-| 6 CMFB loop 2 phase margin, codes 12 / 0 / 31 | >= 45 deg | 64.7 / 66.0 / 62.9 | 66.9 / 68.2 / 65.4 | 61.8 / 63.4 / 59.8 | cmfb |
-| 7 supply current (idd) | <= 100 uA | 62.6 uA | (not a row: 41.6) | (not a row: 90.0) | idd |
-| function_tt, -3 dB at nominal code 12 | 950-1050 kHz | 1001.7 kHz | (untrimmed 736.6) | (untrimmed 1353.2) | ac |
-| function_q, pole Q (fit) | 0.66-0.76 | 0.709 | 0.697 | 0.722 | ac |
-| q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.694 / 0.724 | 0.684 / 0.711 | 0.705 / 0.739 | ac |
+| 1 f0 after trim (f0_trimmed), at 1.62 / 1.80 / 1.98 V | +-4% | -1.01 / -0.29 / +0.26% (code 12) | -1.72 / -0.89 / -0.27% (code 21) | -0.11 / +0.50 / +1.00% (code 4) | trim |
+| 1 the same on 10 mismatch samples (f0_trimmed_mm, project row) | +-4% | -1.91 to +1.62% | -1.55 to +1.46% | -1.16 to +1.63% | trim |
+| 2 f0 at -40 C, 27 C code kept (f0_cold), worst supply | +-12% | +6.87% | +6.84% | +6.83% | trim |
+| 2 the same on 10 samples (f0_cold_mm) | +-12% | +8.72% | +9.59% | +7.44% | trim |
+| 2 f0 at 85 C, 27 C code kept (f0_hot), worst supply | +-12% | -3.60% | -4.15% | -2.74% | trim |
+| 2 the same on 10 samples (f0_hot_mm) | +-12% | -4.28% | -4.54% | -4.11% | trim |
+| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 54.8 dB | 51.3 dB | 56.6 dB | psrr |
+| 4 HD3, 200 mVpp diff, 100 kHz (hd3) | <= -40 dBc | -92.5 dBc | -84.0 dBc (code 31: -100.7) | -101.8 dBc | hd3 |
+| 5 output noise 10 kHz-2 MHz (noise) | <= 200 uVrms | 119.4 | 102.1 | 131.4 | noise |
+| 6 settled after a 10 us ramp: bias current, vcm, both output CMs (startup) | <= 20 us | 10.0 us | 12.8 us | 8.0 us | startup |
+| 6 CMFB loop 1 phase margin, codes 12 / 0 / 31 | >= 45 deg | 76.0 / 76.9 / 74.7 | 77.3 / 78.2 / 76.3 | 74.0 / 75.0 / 72.6 | cmfb |
+| 6 CMFB loop 2 phase margin, codes 12 / 0 / 31 | >= 45 deg | 64.5 / 65.9 / 62.7 | 66.3 / 67.7 / 64.7 | 62.2 / 63.6 / 60.1 | cmfb |
+| 7 supply current (idd) | <= 100 uA | 63.3 uA | | | idd |
+| function_tt, -3 dB at nominal code 12 | 950-1050 kHz | 997.1 kHz | | | ac |
+| function_q, pole Q (fit) | 0.66-0.76 | 0.702 | 0.691 | 0.716 | ac |
+| q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.687 / 0.717 | 0.677 / 0.705 | 0.699 / 0.732 | ac |
+| saturation margins, top code (margins_r5 at ss_cold -40 / 85 C; margins_fast_hot_lv at ff_hot, 1.62 V) | >= 60 mV | | 141.0 / 146.7 mV | 168.9 mV | margins |
 | model_f0, model vs transistors | +-2% | not built yet | | | model |
 | S f0 after trim on the model (stretch) | +-2% | not built yet | | | model |
 
-The supply currents at ss_cold and ff_hot are the ac bench's operating-point figure
-(idd_op_ua) in the same CI run; the idd row itself is at tt only. With the source CM off vcm
-by +-25 mV (the port's tolerance) f0 moves by -2.4% (tt), -4.1% (ss_cold), -1.4% (ff_hot)
-(`make cm-curve`, schematic); no row binds this, and it stands open in signoff/pending.
+The drawn blocks' own configurations (same CI run): bias_core 105 x 140 um, trim_array 134 x
+91 um, mirror_tree 88 x 217 um, each DRC 0 (KLayout and Magic), LVS match and its block row met
+at the three corners (bias current 2.25-4.25 uA; trim steps <= 5.25%; tree ratios within 10%).
+Planted faults: 1 (start-up leg cut, schematic and layout alike) fails row startup; 3 (a trim
+unit drawn short) fails trim_array's lvs.
 
-Datasheet curves (make plots; ac, noise and startup benches at tt, schematic):
+Not rows, recorded elsewhere: 20-sample mismatch runs at tt and ss_cold (docs/mc.md: untrimmed
+f0 sigma 2.3% at tt; start-up up to 18.4 us at ss_cold), the crossings (docs/crossings.md), and
+f0 against the source CM's offset (first cut: -2.4% at tt for 25 mV; pending cm_window_f0).
+
+Datasheet curves (make plots; ac, noise and startup benches at tt, extracted core):
 ![response](docs/img/ac_response.png) ![noise density](docs/img/noise_density.png)
 ![start-up](docs/img/startup.png)
+
+Layouts (docs/layout_png.py): ![bias_core](docs/img/layout_bias_core.png)
+![trim_array](docs/img/layout_trim_array.png) ![mirror_tree](docs/img/layout_mirror_tree.png)
 
 ## Commands
 
