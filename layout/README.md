@@ -8,6 +8,10 @@ One short Magic Tcl script per drawn block, run headless from the project root:
     signoff run signoff/trim_array.toml                  # DRC (KLayout, Magic), LVS, the block's row, fault 3
     $PYTHON_EXE docs/layout_png.py trim_array            # docs/img/layout_trim_array.png
 
+Each script stands alone: the architecture asks for no generator library of the project's, so
+the few helper procedures (snapping to the grid, drawing a track, a via, a tap) are repeated in
+each script rather than shared.
+
 A script prints the cell's size and its Magic DRC count; `make layout` fails if no GDS was
 written (a Tcl error stops the script before `gds write`). GDS is never committed.
 
