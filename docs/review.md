@@ -33,10 +33,10 @@ figures are in the README's results table.
 
 | finding | change | test or run | result |
 |---|---|---|---|
-| F1 start-up row blind to vcm | settle_us is the latest of the trimmed bias current, vcm and both integrators' output CM (each within 1% of the on-run's value; the whole run length if any ends off, is dead, or the leg conducts); mirror_tree: the divider midpoint is split from vcm, a follower drives vcm and its 25-33 pF filter until a local detector (started by the bias current, ~2 pF at ~0.1 uA) closes the midpoint onto vcm and turns the follower off; the 100 kHz filtering stays | tests/test_post_startup.py (known first-order answers, the latest of unequal times in both orders, dead core, leg on, missing or garbled columns); startup bench at three corners; fault 1 | schematic, before: settle_us 30 (whole run) / 25.6 / 29.2 us (tt / ss_cold / ff_hot; vcm the last); after: 3.87 / 5.29 / 2.95 us; psrr worst of 10 samples at ss_cold 48.3 dB (then 56.1 after F2). Extracted core (signoff sim startup, build/me/x_*): 10.3 / 13.0 / 8.2 us, set by the bias current's step when the vcm follower lets go (~20 us from the ramp's start), within +-1% after it. Fault 1 caught at tt and ss_cold (the row's whole run length); at ff_hot the core starts from leakage with the leg cut |
+| F1 start-up row blind to vcm | settle_us is the latest of the trimmed bias current, vcm and both integrators' output CM (each within 1% of the on-run's value; the whole run length if any ends off, is dead, or the leg conducts); mirror_tree: the divider midpoint is split from vcm, a follower drives vcm and its 25-33 pF filter until a local detector (started by the bias current, ~2 pF at ~0.1 uA) closes the midpoint onto vcm and turns the follower off; the 100 kHz filtering stays | tests/test_post_startup.py (known first-order answers, the latest of unequal times in both orders, dead core, leg on, missing or garbled columns); startup bench at three corners; fault 1 | schematic, before: settle_us 30 (whole run) / 25.6 / 29.2 us (tt / ss_cold / ff_hot; vcm the last); after: 3.87 / 5.29 / 2.95 us; psrr worst of 10 samples at ss_cold 48.3 dB (then 56.1 after F2). Extracted core, CI: 10.0 / 12.8 / 8.0 us (make mc: up to 18.4 us at ss_cold over 20 samples), set by the bias current's step when the vcm follower lets go (~20 us from the ramp's start), within +-1% after it. Fault 1 (schematic and layout slipped alike, build remakes the layouts) caught in CI: 30 / 29.8 / 30 us |
 | F2 f0_trimmed re-trimmed at every supply | redbiq/trim.py: the search runs at 27 C and 1.80 V whatever the row's supply; f0_error_pct, cold_error_pct, hot_error_pct read that code at the row's supply (search_error_pct is the 1.80 V figure); the supply read back from ngspice's log. Supply sensitivity: cause found (docs/failures.md 35: the uncascoded L = 2 um tails and the tree's vbp pull MS2, not the bias core); every vbp-gated PMOS at L = 4 um, MS2 under an ib-gated cascode matched to one over the input diode | tests/test_trim.py: test_search_at_1v80_whatever_the_row_supply (1.62 and 1.98 V: the seven search calls at 1.80 V, the three reads at the row's), test_ac_backend_row_at_1v62_keeps_the_1v80_code (ngspice, stand-in whose f0 moves with vdd), test_log_supply_checked; ac bench swept over 1.62 / 1.80 / 1.98 V at code 12 | f0 against 1.80 V at code 12 (schematic, build/supply/): tt -1.51 / +1.31% before, -0.71 / +0.58% after; ss_cold -3.08 / +2.09 -> -1.91 / +0.94%; ff_hot -1.24 / +1.11 -> -0.61 / +0.51%. The +-0.5% aim is not reached at tt and ss_cold: at ss_cold the trim array's output loses 0.8% against I(P1) at 1.62 V (headroom). Trim rows: CI |
 | F3 bias mismatch uses up the trim range | dominant pairs found by regression over 20 fixed-seed samples (benches/block/bias_ratio.sp): P1 against the trim units (the L = 1 to L = 5 ratio) 39% of the variance, P1 against PK 20%, the NMOS mirror 10%, the vbp diode against the tails 9%. Fix: same-L copy to the trim units (F6), K = 8 with a 1:4 mirror of larger nfet 8/16 units. Project rows f0_trimmed_mm, f0_cold_mm, f0_hot_mm (10 samples, every corner) | ac bench, 20 samples at tt (schematic, build/bias/ac_mm_*); make mc (docs/mc.md, extracted core); make crossings (docs/crossings.md) | sigma of f0 at code 12, tt: 6.8% (864-1140 kHz, schematic) before; 2.7% (schematic) and 2.3% (963-1060 kHz, extracted core, make mc) after; the OTA input current's spread 8.0% -> 3.1%; P1 against PK is now 84% of what is left, the vbp diode against the tails 45%. Codes found over the samples: 10-14 (tt), 18-23 (ss_cold), 2-5 (fast and hot), 1-4 (ss with R and C low, the crossing that needs the lowest codes), 21-26 (ff with R and C high). The two-code aim at each end is met by every sample run except one at ss with R and C low (code 1), and not at +-3 sigma (pending: trim_range_margin) |
-| F4 PKC in triode at ff, 85 C, R C low, 1.62 V | PKC's gate line pk from two lvt diodes fed ~I(PK)/4, the lower at PKC's current density, so it tracks PKC; pc from a replica so the trim units sit at Vsd = Vsg. Margin rows: margins_r5 (ss_cold, code 31, -40 and 85 C) and margins_fast_hot_lv (ff_hot at 1.62 V, code 31) on benches/margins.sp (OTAs and CMFBs, four states: quiescent, full-scale input, source CM +-25 mV); bias_core's own margins on benches/block/bias_margins.sp (schematic) | bias_margins.sp at ff, 85 C, 1.62 V and at ss_cold; rows margins_* in CI | bias_core worst (schematic): PKC 0.510 V at the crossing (first cut -48 mV), PK 0.136 V, trim units 0.193 V; at ss_cold PKC 0.162 V. OTA/CMFB least margin: CI (schematic before F2: 140.9 / 148.1 mV at ss_cold -40 / 85 C, 170.6 mV at the crossing; limit 60) |
+| F4 PKC in triode at ff, 85 C, R C low, 1.62 V | PKC's gate line pk from two lvt diodes fed ~I(PK)/4, the lower at PKC's current density, so it tracks PKC; pc from a replica so the trim units sit at Vsd = Vsg. Margin rows: margins_r5 (ss_cold, code 31, -40 and 85 C) and margins_fast_hot_lv (ff_hot at 1.62 V, code 31) on benches/margins.sp (OTAs and CMFBs, four states: quiescent, full-scale input, source CM +-25 mV); bias_core's own margins on benches/block/bias_margins.sp (schematic) | bias_margins.sp at ff, 85 C, 1.62 V and at ss_cold; rows margins_* in CI | bias_core worst (schematic): PKC 0.510 V at the crossing (first cut -48 mV), PK 0.136 V, trim units 0.193 V; at ss_cold PKC 0.162 V. OTA/CMFB least margin, CI on the extracted core: 141.0 / 146.7 mV at ss_cold -40 / 85 C (margins_r5), 168.9 mV at the crossing (margins_fast_hot_lv); limit 60 |
 | F5 release timed by fF at sub-nA | the release copy of I(P1) is one lvt 0.42/4 device at ~I(P1)/200: 12 / 22 / 37 nA (ss_cold / tt / ff_hot), was 0.6-1.8 nA | startup bench with +30 fF on ym and x (a copy's netlist), before and after, schematic | settle of the bias current at ss_cold: 2.99 us, +30 fF 16.1 us before; 1.46 us, +30 fF 3.67 us after. Drawn core: the first placement gave x 72 fF, ym 60 fF, xb 56 fF and no start at ss_cold within 40 us; moved beside the spines (21 / 17 / 18 fF extracted) it starts at every corner. Open: a slow near-zero state at ss_cold found from the stuck node voltages (pending: startup_slow_state) |
 | F6 replica through unlike devices and wells | every ratio from P1 to the OTA input is between devices of one L, type and well: P1 -> NMOS mirror units (L = 16) -> a diode of 16 trim-unit copies (L = 5) -> the trim units; the vbp family at one L (F2). Layout: P1 and each K unit in its own identical n-well island | benches/block/bias_ratio.sp at three corners, schematic | OTA input current / I(P1): before 1.025 / 0.927 / 1.104 (tt / ss_cold / ff_hot), after 1.024 / 0.949 / 1.061; ib / I(P1) 1.000 / 0.964 / 1.043 -> 0.999 / 0.988 / 0.998; the rest is in the tree (tail / vbp diode 4.03 / 3.84 / 4.14 before the F2 change). Side effect: f0's drift with temperature at a fixed code grew (docs/failures.md 41) |
 | F7 trim breaks under a path with capitals | `setcs sourcepath` in the run folder's start-up file | tests/test_trim.py::test_ac_backend_path_with_capitals (the procedure on the stand-in under Redbiq_Project/) | passes; with `set` it fails (checked once by reverting the line) |
