@@ -5,13 +5,8 @@
 * joins them), the leg's sensing branches once running (release copy PMS, off-detector PQ,
 * inverter PI; their sum, also in ppm of I(P1)), the cell's supply current, pg and pc, and the
 * line sensitivity of I(P1) from 1.62 to 1.98 V.
-* Run from the project root after `make build/xschem/bias_core.spice`. Corner variants: replace
-* the three lines below with one corner header.
-* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include build/xschem/bias_core.spice
+* Corner-free: `signoff sim benches/blocks.toml bias_core_op --corner C --schematic` (any corner;
+* --at vdd=... for a crossing); signoff supplies models, temperature, supply and cells.
 
 vsup vdd 0 {vdd}
 rsup vdd va 1

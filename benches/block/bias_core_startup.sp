@@ -8,15 +8,8 @@
 * drain held at v(pg) by a unity VCVS), so that no device probe is needed.
 * settle_us: last time the core current is outside +-1% of the value at the run's end;
 * end_vs_op_pct: that end value against the op's; leg_end_na: the leg's current at the end.
-* Run from the project root after
-* `make build/xschem/bias_core.spice build/xschem/trim_array.spice`; corner variants replace
-* the three lines below with one corner header.
-* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
+* Corner-free: `signoff sim benches/blocks.toml bias_core_startup --corner C --schematic` (any corner;
+* --at vdd=... for a crossing); signoff supplies models, temperature, supply and cells.
 .param tramp=10u
 
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})

@@ -5,15 +5,8 @@
 * Core current: I(P1) through 32 bench-side copies of the pg diode unit (gate on pg, drain held at v(pg)).
 * Prints the op value, the value after 20 us, settle_us (last exit from +-1% of the end
 * value), and the leg's current (ammeter between su_leg and su_core) at the end.
-* Run from the project root after
-* `make build/xschem/bias_core.spice build/xschem/trim_array.spice`; corner variants replace
-* the three lines below with one corner header.
-* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
+* Corner-free: `signoff sim benches/blocks.toml bias_core_zerostart --corner C --schematic` (any corner;
+* --at vdd=... for a crossing); signoff supplies models, temperature, supply and cells.
 
 vsup vdd 0 {vdd}
 rsup vdd va 1

@@ -10,15 +10,10 @@
 *   tu    all 51 trim units                   tcas  the six trim cascodes (CB, C0-C4)
 * Loads: trim_array at code 31 (every unit and cascode on, ib at its highest, the cascodes'
 * least room) into the real mirror_tree; gate lines only elsewhere.
-* Run from the project root after `make netlists`: `ngspice -b benches/block/bias_margins.sp`.
-* Corner: the header line below (benches/block/corner_headers/); the supply is .param vrun,
-* {vdd} of the header unless set, e.g. `.param vrun=1.62` with ff_hot.spice for ff, 85 C, R and
-* C low at 1.62 V (the F4 crossing).
-.include benches/block/corner_headers/tt.spice
+* Corner-free: `signoff sim benches/blocks.toml bias_margins --corner C --schematic` (any corner;
+* --at vdd=... for a crossing; the supply is .param vrun,
+* {vdd} unless set with --at vrun=1.62, e.g. at ff_hot for the F4 crossing); signoff supplies models, temperature, supply and cells.
 .param vrun={vdd}
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
-.include build/xschem/mirror_tree.spice
 
 vsup vdd 0 {vrun}
 xbias vdd 0 pg pc su su bias_core

@@ -3,14 +3,8 @@
 * diode MS0), and the mean current of the eight OTA input devices (both OTAs, both pairs), with
 * the stage ratios ib/I(P1), vbp-diode current / ib, tail / vbp diode, input device / tail, and
 * the whole chain's ratio iin/I(P1). Operating point of the product top `redbiq`, inputs at vcm.
-* Run from the project root after `make netlists`. Corner: the header line below; swap it for
-* another header of benches/block/corner_headers/ (or one with MC_MM_SWITCH=1 and a seed).
-.include benches/block/corner_headers/tt.spice
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
-.include build/xschem/mirror_tree.spice
-.include build/xschem/ota.spice
-.include build/xschem/cmfb.spice
+* Corner-free: `signoff sim benches/blocks.toml bias_ratio --corner C --schematic` (any corner;
+* --at vdd=... for a crossing; --samples N for fixed-seed mismatch); signoff supplies models, temperature, supply and cells.
 .param code=12 sup_ac=0 sup_v0=0 sup_tr=10u in_ac=0 in_amp=0 in_f=100k cload=1p
 .include spice/redbiq.spice
 .include benches/fixture.inc

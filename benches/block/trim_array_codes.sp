@@ -7,15 +7,8 @@
 * the smallest and largest step in ib and the largest in f0, the number of negative steps
 * (0 = monotonic), ib/I(P1) at the nominal code 12, ib(0)/ib(12) and ib(31)/ib(12), and
 * trim_array's supply current at code 12.
-* Run from the project root after
-* `make build/xschem/bias_core.spice build/xschem/trim_array.spice`; corner variants replace the three lines
-* below with one corner header (the seeded-mismatch runs use trim_array_mm.sp).
-* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
+* Corner-free: `signoff sim benches/blocks.toml trim_array_codes --corner C --schematic` (any corner;
+* --at vdd=... for a crossing); signoff supplies models, temperature, supply and cells.
 
 vsup vdd 0 {vdd}
 rsup vdd va 1

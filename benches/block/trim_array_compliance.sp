@@ -4,15 +4,8 @@
 * Prints, per code, ib at 0.65 V and the largest excursion of ib over 0.3-1.0 V from that
 * value, in percent (limit 1%); also the node voltage where ib first falls 1% below its
 * 0.65 V value when swept on up to vdd (headroom).
-* Run from the project root after
-* `make build/xschem/bias_core.spice build/xschem/trim_array.spice`; corner variants replace the three lines
-* below with one corner header (ss_cold is the 1.62 V, -40 C case).
-* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
+* Corner-free: `signoff sim benches/blocks.toml trim_array_compliance --corner C --schematic` (any corner;
+* --at vdd=... for a crossing); signoff supplies models, temperature, supply and cells.
 
 vsup vdd 0 {vdd}
 rsup vdd va 1

@@ -1,6 +1,5 @@
-* trim_array_mm: trim steps with the kit's mismatch on, one fixed seed (schematic)
-* Same circuit and code loop as trim_array_codes.sp, on the tt_mm models with seed 2; other
-* seeds are run by swapping the two lines below for a tt_mm_seedN-style corner header.
+* trim_array_mm: trim steps with the kit's mismatch on (run it with --samples N: fixed seeds)
+* Same circuit and code loop as trim_array_codes.sp, plus the unit's sigma estimate below.
 * Also estimates sigma of one unit's current from the five bits: with Iu the mean unit current
 * (ib(31) - ib(0))/31 and e_k = (ib(2^k) - ib(0))/(2^k Iu) - 1, each e_k has variance
 * sigma^2/2^k, so sigma_unit_est = sqrt(mean_k(2^k e_k^2)) (5 samples per seed; pool seeds).
@@ -12,15 +11,8 @@
 * the smallest and largest step in ib and the largest in f0, the number of negative steps
 * (0 = monotonic), ib/I(P1) at the nominal code 12, ib(0)/ib(12) and ib(31)/ib(12), and
 * trim_array's supply current at code 12.
-* Run from the project root after
-* `make build/xschem/bias_core.spice build/xschem/trim_array.spice`.
-* ngspice needs `set ngbehavior=hsa` in its start-up file (as in the kit's spinit).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.option seed=2
-.temp 27
-.param vdd=1.8
-.include build/xschem/bias_core.spice
-.include build/xschem/trim_array.spice
+* Corner-free: `signoff sim benches/blocks.toml trim_array_mm --corner C --schematic` (any corner;
+* --at vdd=... for a crossing; --samples N for fixed-seed mismatch); signoff supplies models, temperature, supply and cells.
 
 vsup vdd 0 {vdd}
 rsup vdd va 1

@@ -1,7 +1,7 @@
 # bias_core — constant-gm bias core, same-L copy to the trim units, start-up leg
 
-Leaf cell, xschem: `xschem/bias_core.sch` (written by `xschem/gen/bias_core.py`; netlist
-`build/xschem/bias_core.spice` by `make build/xschem/bias_core.spice`). Every figure on this
+Leaf cell, xschem: `xschem/bias_core.sch` (drawn with wires, the notes on sizes beside the
+devices; netlist `build/xschem/bias_core.spice` by `make build/xschem/bias_core.spice`). Every figure on this
 page is **schematic** (xschem netlist, junction areas from the kit symbols, no wire load),
 ngspice 45 with `set ngbehavior=hsa` in the start-up file (as the kit's spinit). Commands are
 run from the project root; `build/bias/...` names the run folder that holds each figure.

@@ -4,6 +4,8 @@ Schematic: `xschem/mirror_tree.sch` (netlist `build/xschem/mirror_tree.spice`). 
 **schematic** simulation with junction areas and estimated wire loads (the tree is to be drawn;
 until then its schematic is what is simulated).
 
+*Retired decks.* `ota_<corner>.sp`, `cmfb_<corner>.sp`, `mirror_tree_<corner>.sp`, `mirror_tree_margins_*.sp` and `signal_path_<corner>.sp` were per-corner copies written by benches/block/gen/benches.py; they retired with their generator (the git history holds them). Figures quoted from them below are of the revision that ran them (schematic, ideal ib). The block benches now are plain decks with no corner of their own: benches/block/ota.sp and caps.sp (the model's, `signoff sim signoff/redbiq.toml ota_block --corner C`) and those in benches/blocks.toml.
+
 ## Ports (subckt order)
 
 | port | dir | meaning |

@@ -4,6 +4,8 @@ Schematic: `xschem/ota.sch` (netlist `build/xschem/ota.spice`, `make netlists`).
 Every figure below is **schematic** simulation (kit device models, junction areas, estimated
 wire loads as capacitors marked "wire load estimate"); nothing here is extracted layout.
 
+*Retired decks.* `ota_<corner>.sp`, `cmfb_<corner>.sp`, `mirror_tree_<corner>.sp`, `mirror_tree_margins_*.sp` and `signal_path_<corner>.sp` were per-corner copies written by benches/block/gen/benches.py; they retired with their generator (the git history holds them). Figures quoted from them below are of the revision that ran them (schematic, ideal ib). The block benches now are plain decks with no corner of their own: benches/block/ota.sp and caps.sp (the model's, `signoff sim signoff/redbiq.toml ota_block --corner C`) and those in benches/blocks.toml.
+
 ## Ports (subckt order)
 
 | port | dir | meaning |
@@ -81,6 +83,24 @@ ff_hot (1251.2), 839.9 at ss_cold (840.3). That ratio's spread over the corners 
 these netlists): fp at code 0 58.9 MHz (tt), 49.7 MHz at ff_hot (51.1 before: the cascode
 current fell with the pull's error; gm fell with it, so f0/fp holds), A0 +1.1 to +1.3 dB
 (the longer top sources).
+
+## The model's block bench (`benches/block/ota.sp`, extracted bias chain)
+
+The OTA biased by the product's own chain (bias_core -> trim_array at the code -> mirror_tree,
+the three drawn blocks' extraction; ota and cmfb schematic), the tree loaded by a second OTA
+and both CMFBs as in the filter, outputs held at vcm. Runs of `signoff sim signoff/redbiq.toml
+model --corner C` (the model bench runs this deck; build/me/model_C):
+
+| corner | gm uS (code 0 / 12 / 31) | gm of MPA (device) uS | fp MHz | A0 dB | input noise nV/rtHz at 10k / 100k / 1M |
+|---|---|---|---|---|---|
+| tt | 28.83 / 42.73 / 61.79 | 44.08 | 102.6 | 66.0 | 142.7 / 87.4 / 76.4 |
+| ss_cold | 26.37 / 40.21 / 59.76 | | 90.3 | 63.9 | 137.4 / 79.8 / 67.8 |
+| ff_hot | 32.27 / 46.94 / 66.50 | | 115.0 | 67.1 | 144.7 / 90.9 / 80.5 |
+
+The cell's gm is 3% below one input
+device's (fold loss). The model reads gm at codes 0, 12 and 31 and puts log gm on a parabola in
+log(20 + code); against all 32 codes read once at tt the parabola is within 0.05%
+(tests/test_model.py types in five of them).
 
 ## Block figures (deck `benches/block/ota_<corner>.sp`, schematic, OTA + tree + CMFB, ideal ib)
 

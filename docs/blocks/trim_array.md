@@ -76,9 +76,10 @@ below and the ss_cold / ff_hot columns are from the first cut's chain (pg = P1's
 not rerun; the steps are geometric and unchanged.
 
 bias_core feeds pg and pc; ib's node held at 0.65 V; trim pins through 1 kohm from 0 or vdd.
-Committed deck at tt; ss_cold and ff_hot by swapping its `.lib`/`.temp`/`.param vdd` lines for
-`.include benches/block/corner_headers/ss_cold.spice` (ss, -40 C, 1.62 V, res/cap high) or
-`ff_hot.spice` (ff, 85 C, 1.98 V, res/cap low). "f0 step" is the step in f0 for
+The figures below were made with the deck's corner lines swapped by hand (ss_cold: ss, -40 C,
+1.62 V, res/cap high; ff_hot: ff, 85 C, 1.98 V, res/cap low); the deck now has no corner of its
+own and runs at any corner by `signoff sim benches/blocks.toml trim_array_codes --corner C
+--schematic`. "f0 step" is the step in f0 for
 f0 ~ ib^0.86, the exponent measured on P1 at code 0's current (the steepest case).
 
 | code | ib tt (uA) | step tt (%) | f0 step tt (%) | ib ss_cold (uA) | step ss_cold (%) | ib ff_hot (uA) | step ff_hot (%) |
@@ -151,7 +152,8 @@ low at -40 C, ff with res/cap high at 85 C 1.98 V) were not rerun.
 ## Mismatch — `benches/block/trim_array_mm.sp` (schematic; the first cut's chain, not rerun)
 
 tt_mm models, seed 2 committed; seeds 3-9 from the scratch folder with tt_mm_seedN headers
-(`corner_headers/tt_mm_seed2.spice` with the seed changed). sigma of one unit's current is
+(corner header files with the seed changed, since retired: the deck now runs as
+`signoff sim benches/blocks.toml trim_array_mm --corner tt --schematic --samples N`). sigma of one unit's current is
 estimated from the five bits of each run (see the deck): pooled over the 8 seeds (40 bit
 samples) sigma(Iu) = 2.7 % (per-seed 1.2-4.1 %). A device-level survey (30 separate
 W=3.245 L=5 units per seed at the unit's tt bias, seeds 2-4, scratch) gave 3.5, 3.3 and 2.6 %,
