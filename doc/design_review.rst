@@ -20,8 +20,9 @@ no row would see it.
 
 Rule for the stepped-tone back end (model and tester): the tone is at most 50 mVpp
 differential, and a transient stepped tone at that level on transistors reads the AC sweep's
--3 dB frequency within 0.5%. Status: the stepped-tone back end is not built yet; the case is
-on the pending list (``stepped_tone_level``).
+-3 dB frequency within 0.5%. Status: built (redbiq/stepped.py, refuses a level above
+50 mVpp); `make stepped-tone` reads -0.23% (tt) and -0.39% (ss_cold) against the AC sweep at
+50 mVpp, extracted core (docs/stepped_tone.md).
 
 2. The PSRR bench moved the inputs with vcm
 -------------------------------------------

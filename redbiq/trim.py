@@ -27,11 +27,13 @@ A back end is anything with measure(code, temp_c, vdd) -> f0 in Hz. Here:
                 ever reused; f0 comes from the deck's ac.dat through measure.f_3db.
   TablePlant    a synthetic monotone plant (f0 by code, scaled by temperature and supply)
                 for tests.
-(The stepped-tone back end for the model and the tester is not written yet. Its rule, from
-the second review of the plan, case 1 (doc/design_review.rst): the tone is at most 50 mVpp
-differential, since at 1 MHz each OTA1 pair sees 1.22 times the input and a full-scale tone
-compresses gm1 and reads f0 low; and on transistors a transient stepped tone at that level
-must read the AC sweep's -3 dB frequency within 0.5%.)
+  SteppedTone   (redbiq/stepped.py) the stepped-tone back end for the model and the tester,
+                with its tester interface and its transistor run (`make stepped-tone`). Its
+                rule, from the second review of the plan, case 1 (doc/design_review.rst): the
+                tone is at most 50 mVpp differential, since at 1 MHz each OTA1 pair sees 1.22
+                times the input and a full-scale tone compresses gm1 and reads f0 low; and on
+                transistors a transient stepped tone at that level reads the AC sweep's -3 dB
+                frequency within 0.5% (docs/stepped_tone.md).
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (work folder), SIGNOFF_TEMP (must
 be 27), SIGNOFF_VDD (must match the header's .param vdd: the row's supply), SIGNOFF_CORNER

@@ -172,3 +172,14 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     Fix: the tap cell carries its n-well.
 46. **Via and metal1 slivers.** Cause: row lines on a 2.5 nm grid; wires overlapping device
     contacts. Fix: origins, rows and tracks on 10 nm; wires touch only the metal1 rim; vias last.
+47. **Overload bench read 11 V for a 1 V disturbance.** Symptom: in a two-run ngspice deck with
+    `.options interp`, the difference of the runs read 11 V (and 1.1 V where 63 mV was right).
+    Cause: `.options interp` in ngspice-45 (not isolated further). Fix: no interp; each run
+    linearised to a common 10 ns grid with `linearize` (benches/overload.sp).
+48. **Model bench's gm-against-code loop took 3.5 minutes.** Symptom: benches/block/ota.sp with
+    a loop of `alterparam code` + `reset` over 32 codes took ~6.5 s a code, too long for CI.
+    Cause: each `reset` re-parses the deck and each operating point restarts with gmin stepping.
+    Fix: gm read at codes 0, 12 and 31 only, the trim pins' sources altered in place (no reset);
+    the model puts log gm on a parabola in log(20 + code) through them, within 0.05% of all 32
+    codes read once (tests/test_model.py).
+

@@ -19,7 +19,7 @@ Cases from the second review of the plan: doc/design_review.rst.
 | L2 function_q at ff_hot | fp of the OTA at ff_hot (benches/block/ota_ff_hot.sp: 89.7 MHz at code 12, 51.1 MHz at code 0); row function_q at ff_hot | CI: 0.722 at ff_hot (limit 0.76) |
 | L3 PSRR: vcm following vdd 1:1 | vcm = midpoint of replicas (DC supply gain 0.44), plus a 4000 um2 gate capacitor on vcm so that at 100 kHz it carries ~0.09 of the ripple; benches/psrr.sp prints vcm_gain; row psrr with 10 fixed-seed mismatch samples, with the source CM on vcm and held still | CI: worst sample 51.0 dB (ss_cold); vcm_gain 0.088 at 100 kHz; the held case is the worse one (second review of the plan, case 2) |
 | L4 1 pF ADC load is 20% of C2 | project row q_adc_load: q at 0.8 and 1.2 pF per side, every corner | CI: 0.684-0.739 over corners and both loads |
-| L5 input overload and source CM away from vcm | `make cm-curve` for f0 against CM error (see R4); overload recovery | f0 curve recorded (R4); overload recovery not built yet (pending: overload_recovery) |
+| L5 input overload and source CM away from vcm | `make cm-curve` for f0 against CM error (see R4); `make overload` (benches/overload.sp through the fixture, nominal code, a 50 mVpp 100 kHz tone throughout): a 100 kHz burst at 4x full scale (800 mVpp) and a 1 V differential step, each run against the same circuit without the overload and with it at a tenth; recovery = last time an output's differential or CM course is off by more than 1% of full scale (docs/overload.md) | f0 curve recorded (R4; first cut, pending cm_window_f0). Overload (signoff sim benches/extra.toml overload, extracted core, tt / ss_cold / ff_hot): after the burst 0.74 / 0.91 / 0.58 us (the linear tenth the same: the burst stays linear, CM error <= 3.5 mV); after the 1 V step is released 2.15 / 2.82 / 1.71 us (linear 1.18 / 1.40 / 1.15 us: the pairs steer fully and the outputs slew at 0.46-0.93 V/us; at ss_cold the output clips at 820-862 mV differential), output CM error up to 56 / 133 / 30 mV during the step, vcm within 1.3 mV; nothing sticks, one undershoot lobe, 5 uV left at the end. 1 MHz burst at ss_cold: 1.04 us |
 | L6 one cmfb cell on 10 pF and 5 pF | both loops measured apart (pm1_deg, pm2_deg) at every corner and codes 0, 12, 31; one cell meets both | CI: as R3; loop 2 (the 5 pF one) has the lower margin, 59.8 deg at worst (ff_hot, code 31), above the 45 deg limit and the architecture's 55 deg budget |
 
 
