@@ -48,10 +48,6 @@ missing or garbled figure stops the bench with a message and a non-zero exit.
 from __future__ import annotations
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -266,24 +262,9 @@ def worst(values):
 
 # --- running the benches -------------------------------------------------------------------
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
-
-
 def figures(log, names):
     """{name: value} for each of `names`, printed exactly once as `name = number`."""
-    out = {}
-    for name in names:
-        found = [v for k, v in _FIGURE.findall(log) if k == name]
-        if len(found) != 1:
-            raise ModelError(f"ngspice log has {len(found)} '{name} =' lines, expected one")
-        try:
-            x = float(found[0])
-        except ValueError:
-            raise ModelError(f"ngspice log: garbled {name} {found[0]!r}") from None
-        if not math.isfinite(x):
-            raise ModelError(f"ngspice log: {name} = {x}")
-        out[name] = x
-    return out
+    return {name: trim.logged(log, name) for name in names}
 
 
 class DeckRunner:
@@ -307,26 +288,13 @@ class DeckRunner:
         except OSError as exc:
             raise ModelError(f"{path}: {exc}") from None
         run = self.workdir / name
-        if run.exists():
-            shutil.rmtree(run)
-        run.mkdir(parents=True)
-        (run / ".spiceinit").write_text(trim.SPICEINIT + f"setcs sourcepath = ( {self.root} )\n")
         text = [f"* {deck} at the row's corner (written by redbiq.model)", self.header.rstrip(),
                 f".include {self.netlist}", *body[1:], ""]
-        (run / "deck.cir").write_text("\n".join(text))
-        try:
-            proc = subprocess.run([self.ngspice, "-b", "deck.cir"], cwd=run,
-                                  capture_output=True, text=True, timeout=self.timeout_s)
-        except FileNotFoundError:
-            raise ModelError(f"{self.ngspice}: not found") from None
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"ngspice ran over {self.timeout_s} s in {run}") from None
-        log = proc.stdout + proc.stderr
-        (run / "run.log").write_text(log)
+        log = trim.run_deck(run, "\n".join(text), self.root, self.ngspice, self.timeout_s,
+                            error=ModelError)
         bad = trim._LOG_FAIL.search(log)
-        if proc.returncode != 0 or bad:
-            why = f": {bad.group(0).strip()}" if bad else ""
-            raise ModelError(f"ngspice exit {proc.returncode} in {run}{why} (see run.log)")
+        if bad:
+            raise ModelError(f"ngspice log in {run}: {bad.group(0).strip()} (see run.log)")
         return run, log
 
 
@@ -350,22 +318,11 @@ def blocks_from_runs(ota_log, ota_noise, caps_log):
                   noise_f=tuple(cols["frequency"]), noise_v=tuple(cols["vn_in"]))
 
 
-def _env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise ModelError(f"${name} is not set")
-    return v
-
-
 def main(argv=None):
     try:
-        header_path = Path(_env("SIGNOFF_HEADER"))
-        try:
-            header = header_path.read_text()
-        except OSError as exc:
-            raise ModelError(f"{header_path}: {exc}") from None
+        _, header, netlist, workdir = trim.signoff_inputs()
         temp_c = trim.header_temp(header)
-        runner = DeckRunner(header, _env("SIGNOFF_NETLIST"), os.environ.get("SIGNOFF_DIR") or ".")
+        runner = DeckRunner(header, netlist, workdir)
         ota_dir, ota_log = runner.run("benches/block/ota.sp", "ota")
         _, caps_log = runner.run("benches/block/caps.sp", "caps")
         blocks = blocks_from_runs(ota_log, ota_dir / "ota_noise.dat", caps_log)

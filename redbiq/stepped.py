@@ -69,13 +69,10 @@ from __future__ import annotations
 import math
 import numbers
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from . import DataError, measure, trim, wrdata
 from .trim import TrimError
@@ -224,7 +221,7 @@ def tone_amplitude(t, v, f_hz, periods, per_period=256, min_per_period=16):
     spline, per_period points a period) and one DFT bin taken, so DC and harmonics fall in
     other bins and drop out. DataError on a garbled record (lengths, non-finite values,
     time not rising), a record shorter than the window, or fewer than min_per_period points
-    a period inside it."""
+    a period inside it, or no tone at all."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape:
@@ -236,22 +233,9 @@ def tone_amplitude(t, v, f_hz, periods, per_period=256, min_per_period=16):
         raise DataError("record is too short or holds a non-finite value")
     if np.any(np.diff(t) <= 0):
         raise DataError("record time does not rise strictly")
-    span = periods / f_hz
-    t_start = t[-1] - span
-    if t_start < t[0] - 1e-9 * span:
-        raise DataError(f"record is {t[-1] - t[0]:.4g} s long; {periods} periods of "
-                        f"{f_hz:.6g} Hz need {span:.4g} s")
-    inside = int(np.count_nonzero(t >= t_start))
-    if inside < min_per_period * periods:
-        raise DataError(f"only {inside} points in the last {periods} periods of "
-                        f"{f_hz:.6g} Hz; at least {min_per_period} a period needed")
-    n = per_period * periods
-    tu = t_start + span * np.arange(n) / n
-    i0 = max(int(np.searchsorted(t, t_start)) - 3, 0)
-    vu = CubicSpline(t[i0:], v[i0:])(tu)
-    k = np.arange(n)
-    bin_ = np.sum(vu * np.exp(-2j * np.pi * periods * k / n)) / n
-    return 2.0 * abs(bin_)
+    # the window resampled and one DFT, as for the hd3 bench (a dead output fails there)
+    return float(measure.harmonics(t, v, f_hz, periods, nharm=1, per_period=per_period,
+                                   min_per_period=min_per_period)[1])
 
 
 # --- the transistor amplitude reader ---------------------------------------------------
@@ -317,22 +301,8 @@ class TranAmplitude:
         periods, _, _ = self.plan(f_hz)
         self.runs += 1
         run = self.workdir / f"tone_T{temp_c:g}_V{vdd:g}_c{code:02d}_n{self.runs:02d}"
-        if run.exists():
-            shutil.rmtree(run)  # clear any previous result before measuring
-        run.mkdir(parents=True)
-        (run / ".spiceinit").write_text(trim.SPICEINIT + f"setcs sourcepath = ( {self.root} )\n")
-        (run / "deck.cir").write_text(self.deck(code, f_hz, temp_c, vdd))
-        try:
-            proc = subprocess.run([self.ngspice, "-b", "deck.cir"], cwd=run,
-                                  capture_output=True, text=True, timeout=self.timeout_s)
-        except FileNotFoundError:
-            raise TrimError(f"{self.ngspice}: not found") from None
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"ngspice ran over {self.timeout_s} s in {run}") from None
-        log = proc.stdout + proc.stderr
-        (run / "run.log").write_text(log)
-        if proc.returncode != 0:
-            raise TrimError(f"ngspice exit {proc.returncode} in {run} (see run.log)")
+        log = trim.run_deck(run, self.deck(code, f_hz, temp_c, vdd), self.root, self.ngspice,
+                            self.timeout_s)
         try:
             trim.check_log(log, temp_c, vdd)
             cols = wrdata.read(run / "tone.dat", ["time", "vod"], min_rows=20)
@@ -343,23 +313,10 @@ class TranAmplitude:
 
 # --- the command bench -----------------------------------------------------------------
 
-def _env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise TrimError(f"${name} is not set")
-    return v
-
-
 def run_from_env(root=None):
     """The transistor comparison at the header's conditions; returns the printed figures."""
     root = Path(root or Path.cwd())
-    header_path = Path(_env("SIGNOFF_HEADER"))
-    netlist = Path(_env("SIGNOFF_NETLIST"))
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    try:
-        header = header_path.read_text()
-    except OSError as exc:
-        raise TrimError(f"{header_path}: {exc}") from None
+    header_path, header, netlist, workdir = trim.signoff_inputs()
     temp, vdd = trim.header_temp(header), trim.header_vdd(header)
     for name, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
         v = os.environ.get(name)

@@ -203,6 +203,11 @@ def fill_body(template, code):
     return template.replace("{CODE}", str(int(code)))
 
 
+def logged(log, name):
+    """The number printed once in an ngspice log as `name = number`."""
+    return _logged(log, re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.M), name, name)
+
+
 def _logged(log, pattern, name, what):
     found = pattern.findall(log)
     if len(found) != 1:
@@ -263,29 +268,8 @@ class AcBackend:
 
     def measure(self, code, temp_c, vdd):
         run = self.workdir / f"trim_T{temp_c:g}_V{vdd:g}_c{code:02d}"
-        if run.exists():
-            shutil.rmtree(run)  # clear any previous result before measuring
-        run.mkdir(parents=True)
-        # ngspice runs in the run folder; relative .include lines in the project's SPICE
-        # files resolve against the project root through sourcepath, as under signoff
-        # and with the sign-off tool's own simulator settings (hsa: multi-finger devices
-        # are modelled as the kit means; without it they run ~6% off)
-        # (setcs: `set` would lowercase the path, which breaks under a folder with capitals)
-        (run / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( {self.root} )\n")
-        (run / "deck.cir").write_text(self.deck(code, temp_c, vdd))
-        try:
-            proc = subprocess.run([self.ngspice, "-b", "deck.cir"], cwd=run,
-                                  capture_output=True, text=True, timeout=self.timeout_s)
-        except FileNotFoundError:
-            raise TrimError(f"{self.ngspice}: not found") from None
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"ngspice ran over {self.timeout_s} s in {run}") from None
-        log = proc.stdout + proc.stderr
-        (run / "run.log").write_text(log)
-        if proc.returncode != 0:
-            bad = _LOG_FAIL.search(log)
-            why = f": {bad.group(0).strip()}" if bad else ""
-            raise TrimError(f"ngspice exit {proc.returncode} in {run}{why} (see run.log)")
+        log = run_deck(run, self.deck(code, temp_c, vdd), self.root, self.ngspice,
+                       self.timeout_s)
         try:
             check_log(log, temp_c, vdd)
             cols = wrdata.read(run / "ac.dat", ["frequency", "hre", "him"], min_rows=20)
@@ -294,6 +278,37 @@ class AcBackend:
             raise TrimError(f"{run}: {exc}") from None
         _log(f"measured code {code:2d} at {temp_c:g} C, {vdd:g} V: f0 {f0:.6g} Hz")
         return f0
+
+
+def run_deck(run, deck_text, root, ngspice="ngspice", timeout_s=1800, error=TrimError):
+    """Run one deck in ngspice, in the folder `run` (cleared first, so no value is ever
+    reused); returns the log, also written to run/run.log. ngspice runs in that folder;
+    relative .include lines in the project's SPICE files resolve against the project root
+    through sourcepath, as under signoff, and with the sign-off tool's own simulator
+    settings (hsa: multi-finger devices are modelled as the kit means; without it they run
+    ~6% off). `setcs`: `set` would lowercase the path, which breaks under a folder with
+    capitals (review of the first cut, F7). A missing ngspice, a time-out or a non-zero exit
+    raises `error`."""
+    run = Path(run)
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    (run / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( {root} )\n")
+    (run / "deck.cir").write_text(deck_text)
+    try:
+        proc = subprocess.run([ngspice, "-b", "deck.cir"], cwd=run,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        raise error(f"{ngspice}: not found") from None
+    except subprocess.TimeoutExpired:
+        raise error(f"ngspice ran over {timeout_s} s in {run}") from None
+    log = proc.stdout + proc.stderr
+    (run / "run.log").write_text(log)
+    if proc.returncode != 0:
+        bad = _LOG_FAIL.search(log)
+        why = f": {bad.group(0).strip()}" if bad else ""
+        raise error(f"ngspice exit {proc.returncode} in {run}{why} (see run.log)")
+    return log
 
 
 def _env(name):
@@ -310,8 +325,9 @@ def _number(text, what):
         raise TrimError(f"{what} {text!r} is not a number") from None
 
 
-def backend_from_env(root=None):
-    root = Path(root or Path.cwd())
+def signoff_inputs():
+    """What the sign-off tool gives a command bench: (header path, its text, the netlist,
+    the work folder) from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR (default: here)."""
     header_path = Path(_env("SIGNOFF_HEADER"))
     netlist = Path(_env("SIGNOFF_NETLIST"))
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ".")
@@ -319,6 +335,12 @@ def backend_from_env(root=None):
         header = header_path.read_text()
     except OSError as exc:
         raise TrimError(f"{header_path}: {exc}") from None
+    return header_path, header, netlist, workdir
+
+
+def backend_from_env(root=None):
+    root = Path(root or Path.cwd())
+    header_path, header, netlist, workdir = signoff_inputs()
     t = os.environ.get("SIGNOFF_TEMP")
     if t is not None and _number(t, "SIGNOFF_TEMP") != T_TRIM:
         raise TrimError(f"SIGNOFF_TEMP is {t}; the trim runs at {T_TRIM:g} C")

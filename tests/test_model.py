@@ -170,7 +170,8 @@ def test_blocks_from_runs_reads_the_figures(tmp_path):
     (OTA_LOG, CAPS_LOG.replace("c1p_pf", "c1x_pf")),                        # renamed
 ])
 def test_garbled_or_missing_block_figures_fail(tmp_path, log, caps):
-    with pytest.raises(ModelError):
+    from redbiq import DataError
+    with pytest.raises(DataError):
         model.blocks_from_runs(log, noise_file(tmp_path), caps)
 
 
