@@ -4,7 +4,8 @@
 #   make sim BENCH=psrr CORNER=ss_cold   one bench at one corner (signoff sim)
 #   make test       pytest on the Python package
 #   make check      what CI runs: netlists, tests, then signoff on every configuration
-#   make plots      the datasheet's plots (docs/img/*.png) from ac, noise and startup at tt
+#   make plots      the datasheet's curves (docs/img/*.png; docs/curves.md) from their own runs
+#                   of benches/plots.toml at every corner, 2 cores, ~35 min (not in CI; PLOTRUN=DIR)
 #   make startup-long   design review R1's owed runs: a 1 ms supply ramp and a forced zero
 #                   state at full supply, whole filter, every corner (not in CI)
 #   make cm-curve   f0 and Q against the source CM's offset from vcm, -50..+50 mV, every corner
@@ -15,6 +16,11 @@
 #   make mc         20 fixed-seed mismatch samples at tt and ss_cold of ac, trim, hd3, cmfb and
 #                   startup (not in CI); build/mc/summary.md, recorded in docs/mc.md; fails if a
 #                   row missed (function_tt off tt excepted, see crossings) or a run gave no value
+#   make stepped-tone  the trim's stepped-tone back end on transistors against the AC sweep, tt
+#                   and ss_cold (benches/extra.toml; not in CI); build/tone/, recorded in
+#                   docs/stepped_tone.md; fails if a run failed or row stepped_tone_ac missed
+#   make overload   input overload recovery (design review L5) at tt, ss_cold, ff_hot
+#                   (benches/extra.toml; not in CI); build/tone/, recorded in docs/overload.md
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -24,7 +30,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics ac test check signoff plots clean crossings mc
+.PHONY: all netlists ac test check signoff plots clean crossings mc stepped-tone overload
 
 all: netlists
 
@@ -51,10 +57,6 @@ layout:
 	  test -s build/layout/$$c.gds || { echo "$$s wrote no build/layout/$$c.gds (log: build/layout/$$c.log)"; exit 1; }; \
 	done
 
-# The leaf schematics are written by their generators: rerun them after editing a script.
-schematics:
-	@for c in $(CELLS); do $(PYTHON) xschem/gen/$$c.py || exit 1; done
-
 ac: netlists
 	signoff sim signoff/redbiq.toml ac --corner tt
 
@@ -71,10 +73,18 @@ signoff: netlists layout
 
 check: netlists layout test signoff
 
-plots: netlists
-	@for b in ac noise startup; do \
-	  signoff sim signoff/redbiq.toml $$b --corner tt --out build/plotrun/$$b || exit 1; done
-	$(PYTHON) docs/plots.py
+plots: netlists layout
+	@set -e; r=$(or $(PLOTRUN),build/plotrun); s="signoff sim benches/plots.toml"; \
+	c=tt,ss_cold,ff_hot; \
+	$$s ac_code --corner $$c -j 2 --at code=$$(seq -s, 0 31) --out $$r/ac_code; \
+	$$s trim --corner $$c -j 2 --samples 0 --at temp=27 --at vdd=1.62,1.8,1.98 --out $$r/trim; \
+	$$s psrr_sweep --corner $$c -j 2 --samples 10 --out $$r/psrr_sweep; \
+	$$s hd3_level --corner $$c -j 2 --out $$r/hd3_level \
+	  --at in_amp=0.0125,0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275,0.3,0.325,0.35,0.375,0.4; \
+	$$s noise --corner $$c -j 2 --out $$r/noise; \
+	$$s startup --corner tt,ss_cold -j 2 --out $$r/startup; \
+	$(PYTHON) docs/plots.py --run $$r; \
+	for b in bias_core trim_array mirror_tree; do $(or $(PYTHON_EXE),python3) docs/layout_png.py $$b; done
 
 startup-long: netlists
 	@for b in startup_long startup_zero; do for c in tt ss_cold ff_hot; do \
@@ -113,6 +123,27 @@ mc: netlists layout
 	done; done; \
 	$(PYTHON) -m redbiq.mcsum build/mc/*.tt build/mc/*.ss_cold > build/mc/summary.md || rc=1; \
 	exit $$rc
+
+# Stepped tone (redbiq/stepped.py): one transient per tone, then the AC sweep of the same
+# netlist and code; every run is made, and the target fails if one failed or the 0.5% row missed.
+stepped-tone: netlists layout
+	@mkdir -p build/tone; rc=0; for c in tt ss_cold; do \
+	  echo "== stepped_tone at $$c"; \
+	  signoff sim benches/extra.toml stepped_tone --corner $$c --out build/tone/stepped_$$c \
+	    > build/tone/stepped_$$c.txt 2>&1 || rc=1; \
+	  grep -E "^(row|stepped_tone )" build/tone/stepped_$$c.txt; \
+	  grep -q "missed\|not measured\|exited" build/tone/stepped_$$c.txt && rc=1; \
+	done; exit $$rc
+
+# Overload recovery: a record, not a row; the target fails if a run failed.
+overload: netlists layout
+	@mkdir -p build/tone; rc=0; for c in tt ss_cold ff_hot; do \
+	  echo "== overload at $$c"; \
+	  signoff sim benches/extra.toml overload --corner $$c --out build/tone/overload_$$c \
+	    > build/tone/overload_$$c.txt 2>&1 || rc=1; \
+	  grep -E "^overload " build/tone/overload_$$c.txt || rc=1; \
+	  grep -q "not measured\|exited\|failed" build/tone/overload_$$c.txt && rc=1; \
+	done; exit $$rc
 
 clean:
 	rm -rf build

@@ -15,8 +15,12 @@ the filter is linear without source degeneration while gm still follows the bias
 Status: every analog block as transistors; the core (bias_core, trim_array, mirror_tree) is
 drawn in Magic (layout/), DRC clean and LVS matched, and every row of the filter simulates its
 extraction ("extracted core"); ota and cmfb stay xschem schematics with kit devices, junction
-areas and estimated wire loads. The repairs asked by the review of the first cut are answered
-in [docs/review.md](docs/review.md). Open items are in [signoff/pending](signoff/pending).
+areas and estimated wire loads. The five leaf schematics are drawn in xschem with wires. The
+Python model (redbiq/model.py) takes its parameters from block benches at the row's corner and
+reads the transistors' -3 dB frequency within 0.25% at every corner. The integrator's datasheet
+is [docs/datasheet.md](docs/datasheet.md). The repairs asked by the review of the first cut are
+answered in [docs/review.md](docs/review.md). Open items are in
+[signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -62,8 +66,8 @@ each part's code at 27 C and 1.80 V, the tester's conditions; the part keeps tha
 Every figure below is from the CI run `signoff run signoff/redbiq.toml` in `.ci/run` on a clean
 clone, and is on the **extracted core**: bias_core, trim_array and mirror_tree are simulated
 from the extraction of their layouts (layout/*.tcl, DRC clean, LVS matched), ota and cmfb from
-their xschem schematics (kit devices, junction areas, estimated wire loads). SIGNOFF OPEN: the
-only open item is row model_f0, whose model is not built yet. The trim procedure searches at
+their xschem schematics (kit devices, junction areas, estimated wire loads); the model rows
+compare the model with them. CI_VERDICT The trim procedure searches at
 27 C and 1.80 V (the tester's supply) and the trim rows read that code at the row's own
 supply; the worst of the three supplies is shown for f0_cold and f0_hot. psrr and the *_mm rows
 are the worst of 10 fixed-seed mismatch samples.
@@ -87,21 +91,28 @@ are the worst of 10 fixed-seed mismatch samples.
 | function_q, pole Q (fit) | 0.66-0.76 | 0.702 | 0.691 | 0.716 | ac |
 | q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.687 / 0.717 | 0.677 / 0.705 | 0.699 / 0.732 | ac |
 | saturation margins, top code (margins_r5 at ss_cold -40 / 85 C; margins_fast_hot_lv at ff_hot, 1.62 V) | >= 60 mV | | 141.0 / 146.7 mV | 168.9 mV | margins |
-| model_f0, model vs transistors | +-2% | not built yet | | | model |
-| S f0 after trim on the model (stretch) | +-2% | not built yet | | | model |
+| model_f0, the model's -3 dB frequency against the transistors' (model, code 12) | +-2% | CI_MODEL_F0 | | | model |
+| S f0 after the stepped-tone trim on the model, 100 seeded spread samples (stretch) | +-2% | CI_MODEL_TRIM | | | model |
 
 The drawn blocks' own configurations (same CI run): bias_core 105 x 140 um, trim_array 134 x
 91 um, mirror_tree 88 x 217 um, each DRC 0 (KLayout and Magic), LVS match and its block row met
 at the three corners (bias current 2.25-4.25 uA; trim steps <= 5.25%; tree ratios within 10%).
-Planted faults: 1 (start-up leg cut, schematic and layout alike) fails row startup; 3 (a trim
-unit drawn short) fails trim_array's lvs.
+Planted faults: 1 (start-up leg cut, schematic and layout alike) fails row startup; 2 (the
+OTA's tail mirror ratio slipped, 1 instead of 2) fails rows function_tt and model_f0 (the
+model's gm and f0 move with it: docs/review.md, "Planted faults"); 3 (a trim unit drawn short)
+fails trim_array's lvs.
 
 Not rows, recorded elsewhere: 20-sample mismatch runs at tt and ss_cold (docs/mc.md: untrimmed
-f0 sigma 2.3% at tt; start-up up to 18.4 us at ss_cold), the crossings (docs/crossings.md), and
-f0 against the source CM's offset (first cut: -2.4% at tt for 25 mV; pending cm_window_f0).
+f0 sigma 2.3% at tt; start-up up to 18.4 us at ss_cold), the crossings (docs/crossings.md),
+f0 against the source CM's offset (-2.4 / -2.5% at tt for -25 / +25 mV; pending cm_window_f0),
+the stepped tone against the AC sweep (-0.23 / -0.39% at tt / ss_cold, docs/stepped_tone.md),
+input overload recovery (docs/overload.md) and the model at ss_cold and ff_hot (docs/review.md,
+R2).
 
-Datasheet curves (make plots; ac, noise and startup benches at tt, extracted core):
-![response](docs/img/ac_response.png) ![noise density](docs/img/noise_density.png)
+Datasheet curves (make plots, extracted core; runs and figures in docs/curves.md):
+![response](docs/img/ac_response.png) ![f0 against code](docs/img/f0_code.png)
+![f0 after trim against temperature](docs/img/trim_temp.png) ![PSRR](docs/img/psrr.png)
+![HD3 against level](docs/img/hd3_level.png) ![noise density](docs/img/noise_density.png)
 ![start-up](docs/img/startup.png)
 
 Layouts (docs/layout_png.py): ![bias_core](docs/img/layout_bias_core.png)
@@ -114,11 +125,12 @@ Layouts (docs/layout_png.py): ![bias_core](docs/img/layout_bias_core.png)
     make sim BENCH=psrr CORNER=ss_cold   # one bench at one corner while designing
     make check    # what CI runs: netlists and layouts from source, tests, then signoff run
     make layout   # the drawn core: layout/CELL.tcl -> build/layout/CELL.gds (Magic, headless)
-    make plots    # the datasheet's plots, docs/img/*.png
+    make plots    # the datasheet's curves, docs/img/*.png, from their own runs (~40 min; docs/curves.md; not in CI)
     make stepped-tone  # the trim's stepped-tone back end once on transistors, tt and ss_cold (docs/stepped_tone.md)
     make overload    # input overload recovery, tt / ss_cold / ff_hot (docs/overload.md; review L5)
     make sim BENCH=model CORNER=tt   # the model against the transistors (redbiq/model.py)
     make crossings   # each block's shortest benches at the crossings (docs/crossings.md; not in CI)
+    make cm-curve    # f0 and Q against the source CM's offset, -50..+50 mV, three corners (not in CI)
     make mc       # 20 fixed-seed mismatch samples at tt and ss_cold (docs/mc.md; not in CI)
 
 `make check` is the project's test command; `.ci/run` installs what it uses and calls it.

@@ -182,4 +182,12 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     Fix: gm read at codes 0, 12 and 31 only, the trim pins' sources altered in place (no reset);
     the model puts log gm on a parabola in log(20 + code) through them, within 0.05% of all 32
     codes read once (tests/test_model.py).
+49. **Supply rejection under 40 dB at low frequency with a still source CM.** Symptom: the
+    psrr_sweep curve (make plots, held case, ss_cold, samples 2 and 6) reads 37.1 dB from 1 kHz
+    to ~16 kHz (40.1 dB at tt, 1 kHz); the row at 100 kHz reads 52.2 dB. Cause: vcm carries 0.44
+    of the supply ripple below ~10 kHz (0.07 at 100 kHz, where its filter capacitor works); a
+    source whose CM holds still leaves that ripple as CM error at OTA1's error-fed pairs, whose
+    gm mismatch converts it (the same mechanism as the CM window, pending cm_window_f0). Fix:
+    not made; the datasheet asks for the source CM from the vcm pin (then >= 59 dB over the
+    band); the CMFBs' reference from the input CM would remove both.
 
