@@ -67,7 +67,8 @@ Every figure below is from the CI run `signoff run signoff/redbiq.toml` in `.ci/
 clone, and is on the **extracted core**: bias_core, trim_array and mirror_tree are simulated
 from the extraction of their layouts (layout/*.tcl, DRC clean, LVS matched), ota and cmfb from
 their xschem schematics (kit devices, junction areas, estimated wire loads); the model rows
-compare the model with them. CI_VERDICT The trim procedure searches at
+compare the model with them. SIGNOFF PASS on all four configurations (CI at 25208b5, 24 min 53 s
+wall time on 8 cores). The trim procedure searches at
 27 C and 1.80 V (the tester's supply) and the trim rows read that code at the row's own
 supply; the worst of the three supplies is shown for f0_cold and f0_hot. psrr and the *_mm rows
 are the worst of 10 fixed-seed mismatch samples.
@@ -75,12 +76,12 @@ are the worst of 10 fixed-seed mismatch samples.
 | row | limit | tt | ss_cold (ss, 1.62 V, -40 C, R C high) | ff_hot (ff, 1.98 V, 85 C, R C low) | bench |
 |---|---|---|---|---|---|
 | 1 f0 after trim (f0_trimmed), at 1.62 / 1.80 / 1.98 V | +-4% | -1.01 / -0.29 / +0.26% (code 12) | -1.72 / -0.89 / -0.27% (code 21) | -0.11 / +0.50 / +1.00% (code 4) | trim |
-| 1 the same on 10 mismatch samples (f0_trimmed_mm, project row) | +-4% | -1.91 to +1.62% | -1.55 to +1.46% | -1.16 to +1.63% | trim |
+| 1 the same on 10 mismatch samples (f0_trimmed_mm, project row) | +-4% | -1.88 to +1.14% | -1.54 to +1.47% | -1.13 to +1.73% | trim |
 | 2 f0 at -40 C, 27 C code kept (f0_cold), worst supply | +-12% | +6.87% | +6.84% | +6.83% | trim |
-| 2 the same on 10 samples (f0_cold_mm) | +-12% | +8.72% | +9.59% | +7.44% | trim |
+| 2 the same on 10 samples (f0_cold_mm) | +-12% | +8.74% | +9.60% | +7.63% | trim |
 | 2 f0 at 85 C, 27 C code kept (f0_hot), worst supply | +-12% | -3.60% | -4.15% | -2.74% | trim |
-| 2 the same on 10 samples (f0_hot_mm) | +-12% | -4.28% | -4.54% | -4.11% | trim |
-| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 54.8 dB | 51.3 dB | 56.6 dB | psrr |
+| 2 the same on 10 samples (f0_hot_mm) | +-12% | -4.28% | -4.53% | -4.09% | trim |
+| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 55.4 dB | 52.2 dB | 57.0 dB | psrr |
 | 4 HD3, 200 mVpp diff, 100 kHz (hd3) | <= -40 dBc | -92.5 dBc | -84.0 dBc (code 31: -100.7) | -101.8 dBc | hd3 |
 | 5 output noise 10 kHz-2 MHz (noise) | <= 200 uVrms | 119.4 | 102.1 | 131.4 | noise |
 | 6 settled after a 10 us ramp: bias current, vcm, both output CMs (startup) | <= 20 us | 10.0 us | 12.8 us | 8.0 us | startup |
@@ -91,8 +92,8 @@ are the worst of 10 fixed-seed mismatch samples.
 | function_q, pole Q (fit) | 0.66-0.76 | 0.702 | 0.691 | 0.716 | ac |
 | q with 0.8 / 1.2 pF ADC load (project row) | 0.66-0.76 | 0.687 / 0.717 | 0.677 / 0.705 | 0.699 / 0.732 | ac |
 | saturation margins, top code (margins_r5 at ss_cold -40 / 85 C; margins_fast_hot_lv at ff_hot, 1.62 V) | >= 60 mV | | 141.0 / 146.7 mV | 168.9 mV | margins |
-| model_f0, the model's -3 dB frequency against the transistors' (model, code 12) | +-2% | CI_MODEL_F0 | | | model |
-| S f0 after the stepped-tone trim on the model, 100 seeded spread samples (stretch) | +-2% | CI_MODEL_TRIM | | | model |
+| model_f0, the model's -3 dB frequency against the transistors' (model, code 12) | +-2% | +0.04% (model 997.5 kHz, transistors 997.1 kHz; Q 0.706 / 0.702; noise 119.5 / 119.4 uVrms) | | | model |
+| S f0 after the stepped-tone trim on the model, 100 seeded spread samples (stretch) | +-2% | -1.28% (codes 8-17) | | | model |
 
 The drawn blocks' own configurations (same CI run): bias_core 105 x 140 um, trim_array 134 x
 91 um, mirror_tree 88 x 217 um, each DRC 0 (KLayout and Magic), LVS match and its block row met

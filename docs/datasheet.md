@@ -5,7 +5,7 @@ it and what was simulated: **extracted** = the drawn core (bias_core, trim_array
 from its layout extraction with ota and cmfb as xschem schematics (kit devices, junction
 areas, estimated wire loads); **schematic** = all five leaf cells from xschem; **model** = the
 Python model (redbiq/model.py) fed by block benches. "CI" is `signoff run
-signoff/redbiq.toml` in `.ci/run` on a clean clone (extracted). Nothing here is silicon.
+signoff/redbiq.toml` in `.ci/run` on a clean clone at 25208b5 (extracted; SIGNOFF PASS). Nothing here is silicon.
 
 ## Features
 
@@ -34,8 +34,9 @@ signoff/redbiq.toml` in `.ci/run` on a clean clone (extracted). Nothing here is 
 ```
 
 C1 s v1 = gm1 (vin - vout), C2 s vout = gm2 (v1 - vout): f0 = sqrt(gm1 gm2 / C1 C2) / 2 pi,
-Q = sqrt(gm1 C2 / gm2 C1); gm1 = gm2 = 42.7 uS (the cell's, at tt), C1 = 9.77 pF and C2 =
-4.74 pF per side (MIM plus node; C2 includes the ADC's 1 pF).
+Q = sqrt(gm1 C2 / gm2 C1); gm1 = gm2 = 42.7 uS (the cell's at code 12), C1 = 9.77 pF and C2 =
+4.74 pF per side (MIM plus node; C2 includes the ADC's 1 pF): the model's block benches at tt
+(benches/block/ota.sp, caps.sp; extracted bias chain), which put the pole at 999.0 kHz, Qa 0.706.
 
 ## Ports (`redbiq`, spice/redbiq.spice)
 
@@ -69,10 +70,10 @@ extremes of the runs named, not statistical limits.
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.72 | -0.29 | +1.00 | % of 1.00 MHz | CI f0_trimmed, extracted |
-| the same, mismatch | 10 samples a corner (CI); 20 at tt, ss_cold (make mc) | -2.07 | | +1.84 | % | CI f0_trimmed_mm; make mc, extracted |
+| the same, mismatch | 10 samples a corner (CI: -1.88..+1.73); 20 at tt, ss_cold (make mc) | -2.07 | | +1.84 | % | CI f0_trimmed_mm; make mc, extracted |
 | the same, crossings | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted |
-| -3 dB frequency drift, 27 C code kept | -40 C | +6.83 | | +9.59 | % | CI f0_cold, f0_cold_mm, extracted |
-| | 85 C | -4.86 | | -2.74 | % | CI f0_hot, f0_hot_mm; crossings, extracted |
+| -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +3.48 | | +9.60 | % | CI f0_cold, f0_cold_mm, extracted |
+| | 85 C, the same; and crossings | -4.86 | | -0.89 | % | CI f0_hot, f0_hot_mm; make crossings, extracted |
 | untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 840.6 | 997.1 | 1231.2 | kHz | CI function_tt; model bench, extracted |
 | | crossings | 756.6 | | 1382.2 | kHz | make crossings, extracted |
 | | mismatch, tt (sigma 2.3%) | 963 | 996 | 1060 | kHz | make mc, extracted |
@@ -82,13 +83,15 @@ extremes of the runs named, not statistical limits.
 | pole Q | tt / ss_cold / ff_hot | 0.691 | 0.702 | 0.716 | | CI function_q, extracted |
 | | ADC load 0.8-1.2 pF | 0.677 | | 0.732 | | CI q_adc_load, extracted |
 | passband gain | 1 kHz, tt / ss_cold / ff_hot | -0.006 | -0.005 | -0.004 | dB | ac bench, extracted |
-| stopband, above 30 MHz | tt / ss_cold / ff_hot | | | -64 / -57 / -54 | dB | ac bench, schematic (F8) |
+| stopband at 10 MHz | tt, code 12 | | -40.6 | | dB | curve 1, extracted |
+| stopband floor, 30-100 MHz | tt, codes 0 / 12 / 31 (100 MHz) | | | -58.7 / -61.0 / -60.8 | dB | curve 1, extracted |
+| | above 30 MHz, tt / ss_cold / ff_hot, code 12 | | | -64 / -57 / -54 | dB | ac bench, schematic (F8) |
 | HD3, 200 mVpp differential, 100 kHz | tt / ss_cold / ff_hot | | -92.5 | -84.0 | dBc | CI hd3, extracted |
 | | mismatch, 20 samples | | | -82.8 | dBc | make mc, extracted |
 | output noise, 10 kHz-2 MHz | tt / ss_cold / ff_hot | 102.1 | 119.4 | 131.4 | uVrms | CI noise, extracted |
 | | model | 102.1 | 119.5 | 131.6 | uVrms | model bench, model |
 | dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | | dB | curves 5, 6, extracted |
-| supply rejection, 100 kHz, to the differential output | worst of 10 samples | 51.3 | 54.8 | 56.6 | dB | CI psrr, extracted |
+| supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 52.2 | 55.4 | 57.0 | dB | CI psrr, extracted |
 | | 1 kHz-100 MHz, 10 samples, source CM on the vcm pin | 59.1 | | | dB | curve 4, extracted |
 | | 1 kHz-100 MHz, 10 samples, source CM held still | 37.1 | | | dB | curve 4 (below 40 dB from 1 to ~16 kHz at ss_cold), extracted |
 | | 10 MHz / 100 MHz, worst sample | 77.0 / 81.3 | | | dB | curve 4, extracted |
@@ -99,7 +102,8 @@ extremes of the runs named, not statistical limits.
 | output CM against vcm | mismatch, 20 samples | -14.6 | | +9.9 | mV | make mc, extracted |
 | differential output offset | mismatch, 20 samples | -7.0 | | +11.1 | mV | make mc, extracted |
 | supply current | tt, code 12 | | 63.3 | | uA | CI idd, extracted |
-| | code 31, fast and hot at 1.62 V | | | 123.5 | uA | make crossings, extracted |
+| | code 12, ss_cold / ff_hot | 48.7 | | 81.5 | uA | curve 2 run (idd_op_ua), extracted |
+| | code 31, ff_hot (1.98 V) / fast and hot at 1.62 V | | | 125.1 / 123.5 | uA | curve 2 run; make crossings, extracted |
 | saturation margins, top code | ss_cold -40 / 85 C; ff_hot at 1.62 V | 141.0 | | | mV | CI margins rows, extracted |
 | input overload recovery | 4x full-scale 100 kHz burst / 1 V differential step | 0.58 / 1.71 | | 0.91 / 2.82 | us | make overload, extracted |
 | stepped tone against AC, 50 mVpp | tt / ss_cold | -0.39 | | -0.23 | % | make stepped-tone, extracted |
@@ -159,9 +163,10 @@ of ~1.2% is not met (pending cm_window_f0). ADC load 0.8-1.2 pF: Q
 
 ## Stopband floor (design review F8)
 
-The response above 30 MHz stays below -64 dB (tt), -57 dB (ss_cold), -54 dB (ff_hot) with the
-two 20 fF neutralising MIMs (ac bench, schematic, build/me/f8_*); without them it flattened near
--47 dB. An ideal second-order low-pass would reach -80 dB at 100 MHz. The floor is OTA1's
+With the two 20 fF neutralising MIMs the response above 30 MHz stays below -64 dB (tt), -57 dB
+(ss_cold), -54 dB (ff_hot) on the schematic (ac bench, build/me/f8_*); without them it
+flattened near -47 dB. On the extracted core at tt it has a notch at 28-42 MHz and climbs back
+to -58.7 / -61.0 / -60.8 dB at 100 MHz (codes 0 / 12 / 31; curve 1). An ideal second-order low-pass would reach -80 dB at 100 MHz. The floor is OTA1's
 feedthrough from the input, through the output devices' Cgs, which the neutralisers cancel to
 within the mismatch of ~20 fF capacitances. See the response curve.
 

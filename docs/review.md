@@ -8,7 +8,7 @@ Cases from the second review of the plan: doc/design_review.rst.
 | finding | test or run | result |
 |---|---|---|
 | R1 start-up bench blind to a dead or stuck bias | benches/startup.sp: ammeters between redbiq_core's ib_out/ib_in and su_out/su_in (a fourth probe pair, for the leg's current), a second run started on, the whole run length on a dead core, a leg still on or a final current off by > 1% (redbiq/post.py startup; tests/test_post_startup.py). Planted fault 1, tests/faults/startup_leg_cut.patch (`fails = "spec:startup"`). Forced zero state at full supply and a 1 ms ramp: `make startup-long` (whole filter) and benches/block/bias_core_zerostart.sp, bias_core_startup.sp (bias_core with trim_array) | CI: startup 0.26 / 2.99 / 0 us after the ramp (tt / ss_cold / ff_hot), leg current at the end 0.5 pA at tt; fault startup_leg_cut caught (faults check passed: the row fails with it). Block level (bias_core and trim_array only): forced zero at full supply settles in 3.1 / 9.3 / 2.2 us, a 1 ms ramp settles during the ramp (821 / 930 / 798 us from its start). Whole filter (make startup-long: benches/startup_long.sp, startup_zero.sp, signoff sim, schematic): a 1 ms ramp is settled by the ramp's end at all three corners (settle_us 0, leg 0.2-1.2 pA after); a forced zero state at full supply settles in 2.7 / 6.6 / 2.0 us (tt / ss_cold / ff_hot) |
-| R2 model f0 and transistor f0 are different quantities | redbiq/model.py computes its own H(s) from gm (benches/block/ota.sp: the OTA at the chain's own bias, gm at codes 0/12/31, fp, A0, input noise) and C (benches/block/caps.sp: each node's MIM plus its own capacitance, the kit's MIM model at the corner), applies Qa = Q/(1-2Q f0/fp) and Qa/(1+2Q/A0), and reads H's own -3 dB point (closed form, checked against a dense sweep of H). tests/test_model.py: Q = 0.707 from equal gm and C2 = C1/2 puts the -3 dB point at f0; a raised Q (Qa = 1 from a finite fp) moves it to 1.2720 f0, a lowered one (Qa = 0.5 from A0) to 0.6436 f0; Qa 0.7225-0.7275 gives +2.13 to +2.80% (R2's 2.1-2.8%); garbled or missing block figures fail. Row model_f0 (tt) in CI | model bench (`signoff sim signoff/redbiq.toml model --corner C`, build/me/model_C; bias_core, trim_array, mirror_tree extracted, ota and cmfb schematic): model -3 dB 997.5 / 839.7 / 1234.1 kHz against the transistors' 997.1 / 840.6 / 1231.2 kHz (tt / ss_cold / ff_hot): +0.04 / -0.10 / +0.24%; pole frequency 999.0 / 851.8 / 1217.4 kHz (Qa 0.706 / 0.697 / 0.717); Q 0.706 against the fit's 0.702 (+0.5 / +0.9 / +0.2%); noise 119.5 / 102.1 / 131.6 uVrms against 119.4 / 102.1 / 131.4. Stretch row: the stepped-tone trim on 100 seeded samples of R, C and mismatch spread leaves f0 within -1.28% at tt (-1.17% ss_cold, +1.76% ff_hot). The CI figures are in the README |
+| R2 model f0 and transistor f0 are different quantities | redbiq/model.py computes its own H(s) from gm (benches/block/ota.sp: the OTA at the chain's own bias, gm at codes 0/12/31, fp, A0, input noise) and C (benches/block/caps.sp: each node's MIM plus its own capacitance, the kit's MIM model at the corner), applies Qa = Q/(1-2Q f0/fp) and Qa/(1+2Q/A0), and reads H's own -3 dB point (closed form, checked against a dense sweep of H). tests/test_model.py: Q = 0.707 from equal gm and C2 = C1/2 puts the -3 dB point at f0; a raised Q (Qa = 1 from a finite fp) moves it to 1.2720 f0, a lowered one (Qa = 0.5 from A0) to 0.6436 f0; Qa 0.7225-0.7275 gives +2.13 to +2.80% (R2's 2.1-2.8%); garbled or missing block figures fail. Row model_f0 (tt) in CI | model bench (`signoff sim signoff/redbiq.toml model --corner C`, build/me/model_C; bias_core, trim_array, mirror_tree extracted, ota and cmfb schematic): model -3 dB 997.5 / 839.7 / 1234.1 kHz against the transistors' 997.1 / 840.6 / 1231.2 kHz (tt / ss_cold / ff_hot): +0.04 / -0.10 / +0.24%; pole frequency 999.0 / 851.8 / 1217.4 kHz (Qa 0.706 / 0.697 / 0.717); Q 0.706 against the fit's 0.702 (+0.5 / +0.9 / +0.2%); noise 119.5 / 102.1 / 131.6 uVrms against 119.4 / 102.1 / 131.4. Stretch row: the stepped-tone trim on 100 seeded samples of R, C and mismatch spread leaves f0 within -1.28% at tt (-1.17% ss_cold, +1.76% ff_hot). CI at 25208b5: model_f0 +0.04% at tt (SIGNOFF PASS), stretch row -1.28%; the other CI figures are in the README |
 | R3 the CMFB loops could not be broken | redbiq_core's port pairs cm1_drv/cm1_ctl, cm2_drv/cm2_ctl, joined in redbiq; benches/cmfb.sp puts Tian's probe in each (redbiq/post.py cmfb; tests/test_post_cmfb.py); rows cmfb1_pm, cmfb2_pm at every corner, project rows cmfb1_pm_code_ends, cmfb2_pm_code_ends at codes 0 and 31 | CI: loop 1 72.2-78.5 deg, loop 2 59.8-68.2 deg over the three corners and codes 0, 12, 31 |
 | R4 HD3 at ss_cold about -37 dBc | error-fed input pairs in ota; row hd3 at every corner; project row hd3_top_code (ss_cold, code 31); the curve of f0 against source CM error | CI: -93.0 / -80.2 / -105.9 dBc (tt / ss_cold / ff_hot); ss_cold code 31: -95.4 dBc; `make cm-curve` (ac bench swept over the source CM's offset from vcm): after centring the CMFB (docs/failures.md 27) f0 changes by -2.4% (tt), -4.1% (ss_cold), -1.4% (ff_hot) at +-25 mV, symmetric (first cut, schematic); rerun on this design (extracted core, build/me/cm_curve.txt): -2.4 / -2.5% (tt, -25 / +25 mV), -3.8 / -4.2% (ss_cold), -1.6 / -1.6% (ff_hot), -9.6 / -15.7 / -6.4% at worst at +-50 mV; the architecture budgeted ~1.2% (listed in pending: cm_window_f0, with its cause and next step) |
 | R5 CM window closes at ss, cold, 1.62 V, top code | wells tied to sources, lvt PMOS, vcm the midpoint of ceiling and floor replicas fed from the trimmed tree; saturation margins at the top code, 1.62 V, ss, -40 and 85 C printed by benches/block/mirror_tree_margins_ss.sp and _ff_lowvdd.sp | block benches: least margin 127 mV (ss, -40 C) against 60 mV. As project rows: not built yet (pending: margins) |
@@ -48,6 +48,6 @@ figures are in the README's results table.
 
 | fault | patch | caught by | runs |
 |---|---|---|---|
-| 1 start-up leg cut | tests/faults/startup_leg_cut.patch (schematic and layout script alike) | spec:startup | CI faults check |
-| 2 tail mirror ratio slip | tests/faults/tail_ratio_slip.patch: the OTA's pair tails MTP, MTN drawn at the vbp unit's width (W = 64, ratio 1 instead of 2) | spec:function_tt (entry tail_ratio_slip) and spec:model_f0 (entry tail_ratio_slip_model) | on a patched copy, `signoff sim signoff/redbiq.toml model --corner tt` and `... ac --corner tt` (extracted core): the block bench reads gm 24.04 uS (42.73 without the slip), so the model's f0 moves 997.5 -> 556.6 kHz; the transistors' -3 dB falls further, 997.1 -> 398.5 kHz (Q 0.593): each pair now runs below what the fixed sinks take, the CM loop runs out of range and the outputs' CM sits 79 mV below vcm, which the block bench (outputs held at vcm) cannot show. model_f0 reads +39.7% |
-| 3 trim unit drawn short | tests/faults/trim_unit_short.patch | trim_array lvs | CI faults check |
+| 1 start-up leg cut | tests/faults/startup_leg_cut.patch (schematic and layout script alike) | spec:startup | CI at 25208b5: caught (30 us at tt, limit 20) |
+| 2 tail mirror ratio slip | tests/faults/tail_ratio_slip.patch: the OTA's pair tails MTP, MTN drawn at the vbp unit's width (W = 64, ratio 1 instead of 2) | spec:function_tt (entry tail_ratio_slip) and spec:model_f0 (entry tail_ratio_slip_model); CI at 25208b5: both caught (398.5 kHz; +39.7%) | on a patched copy, `signoff sim signoff/redbiq.toml model --corner tt` and `... ac --corner tt` (extracted core): the block bench reads gm 24.04 uS (42.73 without the slip), so the model's f0 moves 997.5 -> 556.6 kHz; the transistors' -3 dB falls further, 997.1 -> 398.5 kHz (Q 0.593): each pair now runs below what the fixed sinks take, the CM loop runs out of range and the outputs' CM sits 79 mV below vcm, which the block bench (outputs held at vcm) cannot show. model_f0 reads +39.7% |
+| 3 trim unit drawn short | tests/faults/trim_unit_short.patch | trim_array lvs | CI at 25208b5: caught |
