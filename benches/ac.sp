@@ -4,10 +4,10 @@
 * cm_err (0 here) offsets the source CM from the vcm pin: make cm-curve sweeps it (review R4, L5).
 * Also printed at the operating point (make mc): out_cm_mv, the outputs' CM against the vcm
 * pin, and out_offset_mv, the differential output offset (both in mV).
-.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=1 in_amp=0 in_f=100k cload=1p cm_err=0
+.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=1 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u cm_err=0
 .include spice/redbiq.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en redbiq
 vcms cms vcm dc {cm_err}
 .control
 op

@@ -4,10 +4,10 @@
 * voltage then current injection, then loop 2; the probe of the loop not being measured
 * has both AC magnitudes at 0, so that loop stays closed. The post script computes the loop
 * gain T = (Tv Ti - 1)/(Tv + Ti + 2) and prints pmK_deg and ugfK_khz.
-.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
+.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .include spice/redbiq_core.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 cmd1 cmc1 cmd2 cmc2 ib ib su su redbiq_core
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en cmd1 cmc1 cmd2 cmc2 ib ib su su redbiq_core
 vcms cms vcm dc 0
 vtian1 cmd1 cmc1 dc 0 ac 0
 itian1 0 cmc1 dc 0 ac 0

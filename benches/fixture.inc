@@ -1,8 +1,10 @@
 * Redbiq bench fixture (architecture, "Benches"): what every deck puts around the macro.
 * The supply comes through 1 ohm; each input from a 1 kohm source whose CM is the node `cms`
-* (the deck ties it to the vcm pin, or holds it); each trim pin through 1 kohm from 0 or
-* {vdd}; each output carries the ADC input ({cload}). The deck instantiates the DUT on nodes
-*   vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4
+* (the deck ties it to the vcm pin, or holds it); each static pin (trim, range, en) through
+* 1 kohm from a CMOS driver on the same rail (0 or the supply source's node vsup, so a high pin
+* dips with the rail as the microcontroller's register would); each output carries the ADC
+* input ({cload}). The deck instantiates the DUT on nodes
+*   vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en
 * and sets, before including this file:
 *   code            trim code 0..31 (nominal 12, README)
 *   sup_ac          AC amplitude on the supply (psrr)
@@ -10,7 +12,13 @@
 *   in_ac           differential AC source EMF (ac, noise)
 *   in_amp in_f     per-side sine amplitude and frequency of the source (hd3)
 *   cload           ADC input load per output (1 pF; 0.8 and 1.2 pF in review L4)
-vsup vsup 0 dc {vdd} ac {sup_ac} pwl(0 {sup_v0} {sup_tr} {vdd})
+*   range           the range pin, 0 (1.00 MHz) or 1 (250 kHz)
+*   en0 en_t en_t2  en's level at t = 0 and in .op/.ac (1 runs, 0 powered down), and the times
+*                   at which it toggles and toggles back (100 ns edges; 1 and 2 s: never)
+*   dip_t dip_v dip_w  a supply dip: from {vdd} down to dip_v at dip_t, held dip_w, back up
+*                   (1 us edges; dip_t = 1 s: none)
+vsup vsup 0 dc {vdd} ac {sup_ac} pwl(0 {sup_v0} {sup_tr} {vdd} {dip_t} {vdd} {dip_t+1u} {dip_v}
++ {dip_t+1u+dip_w} {dip_v} {dip_t+2u+dip_w} {vdd})
 rsup vsup vdd 1
 vsp sp cms dc 0 ac {in_ac/2} sin(0 {in_amp} {in_f})
 vsn sn cms dc 0 ac {-in_ac/2} sin(0 {-in_amp} {in_f})
@@ -18,14 +26,19 @@ rsp sp inp 1k
 rsn sn inn 1k
 cop outp 0 {cload}
 con outn 0 {cload}
-* trim pins: bit k of {code} through 1 kohm from {vdd} or 0
-vt0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* trim, range and en pins: a driver on the rail (level 0 or 1 times v(vsup)) through 1 kohm
+bt0 d0 0 v = v(vsup)*({floor(code/1)-2*floor(code/2)})
+bt1 d1 0 v = v(vsup)*({floor(code/2)-2*floor(code/4)})
+bt2 d2 0 v = v(vsup)*({floor(code/4)-2*floor(code/8)})
+bt3 d3 0 v = v(vsup)*({floor(code/8)-2*floor(code/16)})
+bt4 d4 0 v = v(vsup)*({floor(code/16)-2*floor(code/32)})
 rt0 d0 t0 1k
 rt1 d1 t1 1k
 rt2 d2 t2 1k
 rt3 d3 t3 1k
 rt4 d4 t4 1k
+brg drg 0 v = v(vsup)*({range})
+rrg drg rg 1k
+venw enw 0 pwl(0 {en0} {en_t} {en0} {en_t+100n} {1-en0} {en_t2} {1-en0} {en_t2+100n} {en0})
+ben den 0 v = v(vsup)*v(enw)
+ren den en 1k

@@ -6,11 +6,11 @@
 * input with the source CM 25 mV below vcm (the floor's worst). Prints the least margin of
 * each state and margin_min_mv, the least of all. Rows run it at the top code (31, the most
 * current) where the window is narrowest (architecture, "Budgets": CM window >= 60 mV).
-.param code=31 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
+.param code=31 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .param vcmo=0
 .include spice/redbiq.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en redbiq
 * the source's CM is vcm + vcmo; the fixture's per-side sources vsp, vsn get +-dm/2 DC
 vcms cms vcm dc {vcmo}
 .control

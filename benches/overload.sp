@@ -20,12 +20,12 @@
 *   vcmx_*_mv     the same of the vcm pin
 *   vodpk_*_mv    largest |vod| during the overload
 * and err_end_uv, the largest |error| of vod, cm1 and cm2 over the last 5 us (what sticks).
-.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0.0125 in_f=100k cload=1p
+.param code=12 sup_ac=0 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0.0125 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .param ovl=1
 .param ob_amp=0.2 ob_f=100k ob_t0=5u ob_n=3 os_v=0.5 os_t0=60u os_t1=70u os_tr=10n
 .include spice/redbiq.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en redbiq
 vcms cms vcm dc 0
 * burst: a sine from ob_t0 and its negative from ob_t0 + ob_n periods cancel after the burst
 iobp 0 inp sin(0 {ovl*ob_amp/1000} {ob_f} {ob_t0})

@@ -5,11 +5,11 @@
 *          vcm through 1 Gohm against 1 F), so OTA1's pairs see the CM ripple that vcm and
 *          the outputs carry and their gm mismatch converts it.
 * psrr_100k_db is the worse of the two; vcm_gain is vcm's supply gain (review L3: <= 0.5).
-.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
+.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .param rcm=1m ccm=1f
 .include spice/redbiq.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en redbiq
 rcm vcm cms {rcm}
 ccm cms 0 {ccm}
 .control

@@ -7,11 +7,11 @@
 * (frequency, rejection in dB) for docs/plots.py, and prints each case and the worse of the
 * two at 100 kHz, 1, 10 and 100 MHz. The differential output reads only the netlist's
 * symmetry unless the run carries mismatch: run it with samples (make plots: 10).
-.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p
+.param code=12 sup_ac=1 sup_v0={vdd} sup_tr=1u in_ac=0 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .param rcm=1m ccm=1f
 .include spice/redbiq.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en redbiq
 rcm vcm cms {rcm}
 ccm cms 0 {ccm}
 .control

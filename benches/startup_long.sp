@@ -3,10 +3,10 @@
 * ramping from 0 V to {vdd} in 1 ms (uic), then a run of
 * the same sample started on. The post script prints settle_us from the end of the ramp.
 .param on=0
-.param code=12 sup_ac=0 sup_v0={on*vdd} sup_tr=1m in_ac=0 in_amp=0 in_f=100k cload=1p
+.param code=12 sup_ac=0 sup_v0={on*vdd} sup_tr=1m in_ac=0 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .include spice/redbiq_core.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 cm1 cm1 cm2 cm2 ibo ibi suo sui redbiq_core
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en cm1 cm1 cm2 cm2 ibo ibi suo sui redbiq_core
 vib ibo ibi dc 0
 vsu suo sui dc 0
 vcms cms vcm dc 0

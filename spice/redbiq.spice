@@ -8,8 +8,10 @@
 *        outp outn    differential low-pass output into the ADC input (1 pF per side)
 *        vcm          the filter's CM reference, for the source in front (no DC load)
 *        trim0..trim4 static 1.8 V CMOS trim code, trim4 the MSB
+*        range        static 1.8 V CMOS: 0 for f0 = 1.00 MHz, 1 for 250 kHz (not built yet)
+*        en           1.8 V CMOS: 1 runs, 0 powers the macro down
 .include spice/redbiq_core.spice
-.subckt redbiq vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4
-xcore vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4
+.subckt redbiq vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4 range en
+xcore vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4 range en
 + cm1 cm1 cm2 cm2 ib ib su su redbiq_core
 .ends redbiq

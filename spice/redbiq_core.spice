@@ -11,8 +11,11 @@
 *
 * Filter (architecture, node equations): C1 s v1 = gm1 (vin - vout), C2 s vout = gm2 (v1 - vout)
 * per differential half; f0 = sqrt(gm1 gm2 / C1 C2) / 2pi, Q = sqrt(gm1 C2 / gm2 C1).
-.subckt redbiq_core vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4
+.subckt redbiq_core vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4 range en
 + cm1_drv cm1_ctl cm2_drv cm2_ctl ib_out ib_in su_out su_in
+
+* range (the 250 kHz range) is a port of the final order with nothing behind it yet
+* (signoff/pending range_250khz); en is wired to its blocks below.
 
 * bias chain: constant-gm core (replica of the OTA input device) -> 5-bit trim -> mirror tree
 xbias vdd vss pg pc su_out su_in bias_core

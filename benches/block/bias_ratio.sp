@@ -5,10 +5,10 @@
 * the whole chain's ratio iin/I(P1). Operating point of the product top `redbiq`, inputs at vcm.
 * Corner-free: `signoff sim benches/blocks.toml bias_ratio --corner C --schematic` (any corner;
 * --at vdd=... for a crossing; --samples N for fixed-seed mismatch); signoff supplies models, temperature, supply and cells.
-.param code=12 sup_ac=0 sup_v0=0 sup_tr=10u in_ac=0 in_amp=0 in_f=100k cload=1p
+.param code=12 sup_ac=0 sup_v0=0 sup_tr=10u in_ac=0 in_amp=0 in_f=100k cload=1p range=0 en0=1 en_t=1 en_t2=2 dip_t=1 dip_v=0 dip_w=1u
 .include spice/redbiq.spice
 .include benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 redbiq
+xdut vdd 0 inp inn outp outn vcm t0 t1 t2 t3 t4 rg en redbiq
 vcms cms vcm dc 0
 .control
 set num_threads=1

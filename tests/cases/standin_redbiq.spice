@@ -5,7 +5,7 @@
 * C1 = 10 pF and C2 = 4 pF per side (+ the bench's 1 pF ADC load = 5 pF), so
 *   f0 = gm / (2 pi sqrt(C1 C2)), Q = sqrt(C2/C1) = 0.707 (the -3 dB point is f0);
 * gm0 = 45.318 uS puts code 12 at 1.02 MHz at 27 C.
-.subckt redbiq vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4
+.subckt redbiq vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4 range en
 bvcm vcm vss v = 0.5*v(vdd,vss)
 bcode code vss v = u(v(trim0,vss)-0.5*v(vdd,vss)) + 2*u(v(trim1,vss)-0.5*v(vdd,vss))
 + + 4*u(v(trim2,vss)-0.5*v(vdd,vss)) + 8*u(v(trim3,vss)-0.5*v(vdd,vss))
