@@ -50,6 +50,33 @@ def f_3db(freq, h):
     return _cross_log(freq[k - 1], freq[k], db[k - 1], db[k], level)
 
 
+def f_3db_band(freq, h, f_lo, f_hi):
+    """f_3db on a sweep whose first point is a low-frequency reference (at most f_lo / 100)
+    and which reaches f_hi; the -3 dB point must lie in f_lo..f_hi, else DataError (a point
+    outside the band is never extrapolated or taken)."""
+    freq = np.asarray(freq, float)
+    if freq.size < 2 or freq[0] > f_lo / 100.0:
+        raise DataError(f"the sweep's first point ({freq[0]:.4g} Hz) is no low-frequency "
+                        f"reference: at most {f_lo / 100.0:.4g} Hz")
+    if freq[-1] < f_hi:
+        raise DataError(f"the sweep ends at {freq[-1]:.4g} Hz, below the band's top "
+                        f"{f_hi:.4g} Hz")
+    mag = np.abs(np.asarray(h))
+    if np.any(mag <= 0):
+        raise DataError("response has a zero magnitude point")
+    db = 20.0 * np.log10(mag)
+    below = np.nonzero(db < db[0] + HALF_POWER_DB)[0]
+    if below.size == 0:
+        raise DataError(f"the -3 dB point lies above the band {f_lo:.4g}-{f_hi:.4g} Hz "
+                        f"(no point up to {freq[-1]:.4g} Hz is 3 dB below {freq[0]:.4g} Hz's gain)")
+    f0 = f_3db(freq, h)
+    if not f_lo <= f0 <= f_hi:
+        side = "below" if f0 < f_lo else "above"
+        raise DataError(f"the -3 dB point {f0:.6g} Hz lies {side} the band "
+                        f"{f_lo:.4g}-{f_hi:.4g} Hz")
+    return f0
+
+
 def _pair_model(p, s):
     """K / (1 + s/(w0 Q) + (s/w0)^2) / (1 + s tau w0-normalised): the pole pair with one
     real extra pole (tau may be of either sign, i.e. excess phase lag or lead)."""

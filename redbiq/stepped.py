@@ -1,69 +1,4 @@
-"""Stepped-tone back end of the trim procedure: python3 -m redbiq.stepped (a command bench).
-
-The production trim procedure (redbiq/trim.py) searches the code on the -3 dB frequency f0.
-On transistors it reads f0 from AC sweeps; on the model and at the tester it reads it from a
-stepped tone. This module is that back end: SteppedTone turns amplitude reads into f0, and
-its measure(code, temp_c, vdd) has the AC back end's signature, so trim.search(SteppedTone(...))
-runs the same five decisions and the same end on it.
-
-Rule (second review of the plan, case 1, doc/design_review.rst): the tone is at most 50 mVpp
-differential. At 1 MHz each OTA1 pair sees |1 - H| = 1.22 times the input; a full-scale tone
-compresses gm1 and reads f0 low. A larger level is refused.
-
-Procedure of SteppedTone.measure(code, temp_c, vdd), all tones at level_vpp:
-  1. reference: the differential output amplitude a_ref of a passband tone at f_ref (10 kHz;
-     for a Q ~0.7 low-pass at 1 MHz the gain there is within 4 ppm of DC);
-     the -3 dB level is a_ref / sqrt(2) (|H| = |H(0)|/sqrt(2), half power);
-  2. tones stepped up from f_start by the ratio `step` (never past f_max) until one reads
-     below that level; the last tone at or above it (the reference if none) and that tone
-     bracket f0;
-  3. the bracket halved in log f until f_hi / f_lo <= 1 + resolution; f0 is then where the
-     gain in dB, linear in log f between the two ends, meets the level (as measure.f_3db does
-     on an AC sweep), so it lies inside a bracket of the stated resolution.
-  At most max_tones tones in all (reference included). An amplitude that is missing,
-  non-finite or not positive, a read that fails, no crossing up to f_max, or more tones than
-  max_tones raises trim.TrimError. With the defaults (0.5 MHz start, steps of 2^(1/4),
-  0.1% resolution) an f0 near 1 MHz takes 1 + 5 or 6 + 8 = 14 or 15 tones.
-
-Back ends of the amplitude, amplitude(code, f_hz, temp_c, vdd) -> differential output
-amplitude for a differential input tone of level_vpp at f_hz (any one unit):
-  - the model: |H(j 2 pi f)| times level_vpp / 2 from the model's H at (code, T, vdd);
-  - the tester (below): Tester.set_trim, then Tester.read_amplitude;
-  - transistors: TranAmplitude, one ngspice transient per tone (the `stepped_tone` bench).
-
-Tester interface. The tester implements two calls (class Tester):
-    set_trim(code)                  drive trim[4:0] with code (static CMOS levels)
-    read_amplitude(f_hz, level_vpp) apply a sine of level_vpp differential (<= 50 mVpp) at
-                                    f_hz on the input pins, CM on the part's vcm pin through
-                                    the source's own resistance; after settling, read outp -
-                                    outn with the ADC over whole periods and return the
-                                    tone's amplitude (single-bin DFT: tone_amplitude)
-and gets a back end whose measure(code) -> f0 at 27 C and 1.80 V, the tester's conditions:
-
-    from redbiq import stepped, trim
-    backend = stepped.for_tester(my_tester)         # SteppedTone at 50 mVpp
-    code, f0 = trim.search(backend)                 # five decisions, then c and c+1
-    f0_now = backend.measure(code)                  # one measurement, f0 in Hz
-
-Transistor run (`make stepped-tone`, bench stepped_tone in benches/extra.toml): main() reads
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST like redbiq.trim, measures the code $SIGNOFF_CODE (default
-12, the nominal code) at the header's own temperature and supply with SteppedTone on
-TranAmplitude, then f0 of the same netlist, code and conditions by trim's AC back end
-(benches/trim_ac.tmpl, measure.f_3db), and prints stepped_f0_khz, ac_f0_khz, diff_pct
-(stepped against AC, %), tones, code and level_mvpp. The tone is 50 mVpp differential unless
-$SIGNOFF_LEVEL (Vpp, `--at level=0.025`) asks for less. Any failed run exits non-zero.
-
-TranAmplitude: one ngspice process per tone in its own cleared folder (as trim.AcBackend);
-deck = the sign-off header (.temp and .param vdd set to the measurement's) + .include of
-$SIGNOFF_NETLIST and spice/redbiq.spice + benches/stepped_tone.tmpl with CODE, AMP (per-side
-peak: level_vpp / 4), FREQ, TSTOP, TSTEP and TMAX filled in. The run starts from the
-operating point, settles for settle_s, then runs a whole number of periods covering at least
-window_s; the time step is bounded by one period / points_per_period. Temperature and
-supply are checked in ngspice's log (trim.check_log); the amplitude is tone_amplitude over
-those periods. Timing from the filter's time constant Q/(pi f0): 0.225 us at 1.00 MHz,
-0.41 us at 0.55 MHz (below the slowest untrimmed f0 at code 0); settle_s = 4 us is 10 of the
-latter, so the start transient has decayed below 5e-5 of the tone.
-"""
+"""Stepped-tone back end of the trim (docs/trim.md)."""
 from __future__ import annotations
 
 import math
@@ -74,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import DataError, measure, trim, wrdata
+from . import DataError, measure, runner, trim, wrdata
 from .trim import TrimError
 
 LEVEL_MAX_VPP = 0.05      # second review of the plan, case 1
@@ -301,8 +236,8 @@ class TranAmplitude:
         periods, _, _ = self.plan(f_hz)
         self.runs += 1
         run = self.workdir / f"tone_T{temp_c:g}_V{vdd:g}_c{code:02d}_n{self.runs:02d}"
-        log = trim.run_deck(run, self.deck(code, f_hz, temp_c, vdd), self.root, self.ngspice,
-                            self.timeout_s)
+        log = runner.run_deck(run, self.deck(code, f_hz, temp_c, vdd), self.root,
+                              self.ngspice, self.timeout_s, error=TrimError)
         try:
             trim.check_log(log, temp_c, vdd)
             cols = wrdata.read(run / "tone.dat", ["time", "vod"], min_rows=20)
@@ -345,7 +280,7 @@ def run_from_env(root=None):
     f_tone = tone.measure(code, temp, vdd)
     # the AC back end takes a 27 C header and sets each measurement's own .temp and vdd
     ac = trim.AcBackend(trim.set_temp(header, trim.T_TRIM), includes,
-                        templates["trim_ac.tmpl"], workdir / "ac", root=root)
+                        templates["trim_ac.tmpl"], workdir / "ac", root=root, session=False)
     f_ac = ac.measure(code, temp, vdd)
     return [("stepped_f0_khz", f_tone / 1e3), ("ac_f0_khz", f_ac / 1e3),
             ("diff_pct", 100.0 * (f_tone / f_ac - 1.0)), ("tones", len(tone.tones)),

@@ -1,71 +1,26 @@
-"""The production trim procedure: python3 -m redbiq.trim (a sign-off command bench).
-
-Procedure (design review R6, R8; review of the first cut, F2):
-  1. at the tester's conditions, 27 C and 1.80 V, five binary decisions on the -3 dB
-     frequency f0 (f0 rises with the code) give c, the highest code whose f0 is not above
-     1.00 MHz (0 if none); codes c and c+1 (c+1 only below code 31) are then measured again
-     and the one nearer 1.00 MHz kept (on a tie, c). The search runs at 1.80 V whatever
-     the supply of the row that asked for it: the product is trimmed once, at the tester;
-  2. the part keeps that code on 1.62-1.98 V and -40..85 C, so f0 is then measured with it
-     at the row's own supply (the sign-off header's vdd) at 27 C, -40 C and 85 C;
-  3. prints, against 1.00 MHz: f0_error_pct (27 C, row supply), cold_error_pct (-40 C, row
-     supply), hot_error_pct (85 C, row supply), search_error_pct (27 C, 1.80 V: what the
-     tester saw), and code.
-So row f0_trimmed at 1.62 V reads the 1.80 V code's f0 at 1.62 V, which is what a part
-trimmed at the tester does in the product; it is not a re-trim at 1.62 V.
-
-A back end is anything with measure(code, temp_c, vdd) -> f0 in Hz. Here:
-  AcBackend     AC sweep on transistors: one ngspice process per measurement, in its own
-                folder with the project root on ngspice's sourcepath; deck = the
-                sign-off header (its .temp line replaced for -40 and 85 C, its .param vdd
-                for the 1.80 V search) + .include of
-                $SIGNOFF_NETLIST and spice/redbiq.spice (which includes redbiq_core) + the
-                bench body benches/trim_ac.tmpl with the code filled in (the bench fixture
-                drives the trim pins from it). The temperature and the supply are
-                read back from ngspice's own log (temp_c, a B-source V=temper; vdd_v, the
-                supply source's node) and a mismatch fails; the run folder is cleared before each run, so no value is
-                ever reused; f0 comes from the deck's ac.dat through measure.f_3db.
-  TablePlant    a synthetic monotone plant (f0 by code, scaled by temperature and supply)
-                for tests.
-  SteppedTone   (redbiq/stepped.py) the stepped-tone back end for the model and the tester,
-                with its tester interface and its transistor run (`make stepped-tone`). Its
-                rule, from the second review of the plan, case 1 (doc/design_review.rst): the
-                tone is at most 50 mVpp differential, since at 1 MHz each OTA1 pair sees 1.22
-                times the input and a full-scale tone compresses gm1 and reads f0 low; and on
-                transistors a transient stepped tone at that level reads the AC sweep's -3 dB
-                frequency within 0.5% (docs/stepped_tone.md).
-
-Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (work folder), SIGNOFF_TEMP (must
-be 27), SIGNOFF_VDD (must match the header's .param vdd: the row's supply), SIGNOFF_CORNER
-(logged). The project root is the current folder; ngspice's sourcepath is set with `setcs`
-(review of the first cut, F7: `set` lowercases it, which breaks under a path with capitals). Any failed or missing measurement stops the procedure
-with a message and a non-zero exit.
-"""
+"""Production trim procedure (command bench trim; docs/trim.md)."""
 from __future__ import annotations
 
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
+import time
 from pathlib import Path
 
 from . import DataError, measure, wrdata
+from .runner import LOG_FAIL, Session, run_deck
 
 TARGET_HZ = 1.0e6
 NBITS = 5
 CODE_MAX = (1 << NBITS) - 1
 T_TRIM, T_COLD, T_HOT = 27.0, -40.0, 85.0
 V_TRIM = 1.80          # the tester's supply: the search always runs here
+BAND_HZ = (0.5 * TARGET_HZ, 2.0 * TARGET_HZ)   # where a measured -3 dB point must lie
 
 
 class TrimError(DataError):
     """The trim procedure cannot go on."""
-
-
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 
 
 def _log(msg):
@@ -155,8 +110,6 @@ _TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.I | re.M)
 _VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=\s*([^\s]+)\s*$", re.I | re.M)
 _TEMP_LOG = re.compile(r"^\s*temp_c\s*=\s*(.*?)\s*$", re.M)
 _VDD_LOG = re.compile(r"^\s*vdd_v\s*=\s*(.*?)\s*$", re.M)
-_LOG_FAIL = re.compile(r"^\s*(error|fatal)\b.*$|^.*simulation\(s\) aborted.*$"
-                       r"|^.*could not find a valid modelname.*$", re.I | re.M)
 
 
 def header_temp(text):
@@ -225,7 +178,7 @@ def check_log(log, expected_temp, expected_vdd=None):
     """Fail unless ngspice's log reports exactly one temp_c equal to the expected one (and,
     when expected_vdd is given, exactly one vdd_v equal to it within 1 uV) and no error
     line. Returns the logged temperature."""
-    bad = _LOG_FAIL.search(log)
+    bad = LOG_FAIL.search(log)
     if bad:
         raise TrimError(f"ngspice log: {bad.group(0).strip()}")
     t = _logged(log, _TEMP_LOG, "temp_c", "temperature")
@@ -238,11 +191,45 @@ def check_log(log, expected_temp, expected_vdd=None):
     return t
 
 
+_CONTROL = re.compile(r"^\.control[ \t]*\n(.*?)^\.endc[ \t]*\n?", re.I | re.M | re.S)
+
+
+def split_body(template):
+    """(netlist, commands) of a bench body: the text outside its one .control block, and the
+    block's command lines (comments and blank lines dropped) - one measurement."""
+    blocks = _CONTROL.findall(template)
+    if len(blocks) != 1:
+        raise TrimError(f"bench template has {len(blocks)} .control blocks, expected one")
+    commands = [ln.strip() for ln in blocks[0].splitlines()
+                if ln.strip() and not ln.lstrip().startswith("*")]
+    return _CONTROL.sub("", template), commands
+
+
+def check_pins(log, code, vdd):
+    """Fail unless the five trim pins printed in the log (pin0_v .. pin4_v, pin0 the LSB) are
+    each within 5% of the supply of 0 or vdd and read `code`."""
+    read = 0
+    for k in range(NBITS):
+        v = logged(log, f"pin{k}_v")
+        if abs(v) <= 0.05 * vdd:
+            continue
+        if abs(v - vdd) <= 0.05 * vdd:
+            read |= 1 << k
+            continue
+        raise TrimError(f"trim pin {k} at {v:g} V is neither low nor high ({vdd:g} V supply)")
+    if read != code:
+        raise TrimError(f"the trim pins read code {read}, expected {code}")
+    return read
+
+
 class AcBackend:
-    """f0 by an AC sweep of the whole filter in ngspice, one process per measurement."""
+    """f0 by an AC sweep of the whole filter in ngspice. With session=True (the procedure's
+    way) one ngspice session per temperature and supply: the deck is loaded once, and each
+    code is set by `alterparam code=N` and `reset` before the bench's measurement commands.
+    With session=False each measurement is one batch run of the whole deck."""
 
     def __init__(self, header_text, includes, template, workdir, root=None,
-                 ngspice="ngspice", timeout_s=1800):
+                 ngspice="ngspice", timeout_s=1800, session=True):
         self.header = header_text
         self.root = Path(root or Path.cwd()).resolve()
         self.includes = [Path(p).resolve() for p in includes]
@@ -250,66 +237,97 @@ class AcBackend:
         self.workdir = Path(workdir).resolve()
         self.ngspice = ngspice
         self.timeout_s = timeout_s
+        self.use_session = session
+        self.session = None       # the open session and its (temp, vdd)
+        self.session_key = None
+        self.sessions = []        # folders of every session started
+        self.measurements = 0
         if header_temp(header_text) != T_TRIM:
             raise TrimError(f"header temperature is {header_temp(header_text):g} C; "
                             f"the trim runs at {T_TRIM:g} C")
         for p in self.includes:
             if not p.is_file():
                 raise TrimError(f"{p}: missing")
+        self.netlist, self.commands = split_body(template)
 
-    def deck(self, code, temp, vdd):
-        lines = [f"* Redbiq trim measurement: code {code}, {temp:g} C, {vdd:g} V "
+    def deck(self, code, temp, vdd, control=True):
+        body = fill_body(self.template if control else self.netlist, code)
+        what = f"code {code}" if control else f"session loaded with code {code}"
+        lines = [f"* Redbiq trim measurement: {what}, {temp:g} C, {vdd:g} V "
                  "(written by redbiq.trim)",
                  set_vdd(set_temp(self.header, temp), vdd).rstrip(),
                  *[f".include {p}" for p in self.includes],
-                 fill_body(self.template, code).rstrip(),
-                 ".end", ""]
+                 body.rstrip(), ".end", ""]
         return "\n".join(lines)
 
-    def measure(self, code, temp_c, vdd):
+    def _open(self, code, temp_c, vdd):
+        """The session at (temp_c, vdd), loaded with `code`; any other one is closed first
+        (one ngspice process at a time)."""
+        self.close()
+        name = f"trim_T{temp_c:g}_V{vdd:g}"
+        n = sum(1 for s in self.sessions if s.name.startswith(name + "_") or s.name == name)
+        run = self.workdir / (name if n == 0 else f"{name}_{n + 1}")
+        self.sessions.append(run)
+        self.session = Session(run, self.deck(code, temp_c, vdd, control=False), self.root,
+                               self.ngspice, self.timeout_s, error=TrimError)
+        self.session_key = (temp_c, vdd)
+        _log(f"session {run.name}: deck loaded")
+
+    def _in_session(self, code, temp_c, vdd):
+        if self.session is None or self.session_key != (temp_c, vdd):
+            self._open(code, temp_c, vdd)
+            lines = list(self.commands)
+        else:
+            lines = [f"alterparam code={code}", "reset", *self.commands]
+        s = self.session
+        dat = s.run / "ac.dat"
+        if dat.exists():
+            raise TrimError(f"{dat}: left from an earlier measurement")
+        log = s.command(lines)
+        self.measurements += 1
+        tag = f"m{s.count - 1:02d}_c{code:02d}"
+        (s.run / f"{tag}.log").write_text(log)
+        kept = s.run / f"{tag}.dat"
+        if dat.exists():
+            dat.rename(kept)
+        return log, kept, s.run
+
+    def _batch(self, code, temp_c, vdd):
         run = self.workdir / f"trim_T{temp_c:g}_V{vdd:g}_c{code:02d}"
+        self.sessions.append(run)
         log = run_deck(run, self.deck(code, temp_c, vdd), self.root, self.ngspice,
-                       self.timeout_s)
+                       self.timeout_s, error=TrimError)
+        self.measurements += 1
+        return log, run / "ac.dat", run
+
+    def measure(self, code, temp_c, vdd):
+        if not 0 <= code <= CODE_MAX:
+            raise TrimError(f"code {code} out of range")
         try:
+            log, dat, run = (self._in_session if self.use_session else self._batch)(
+                code, temp_c, vdd)
+        except BaseException:
+            self.close()
+            raise
+        try:
+            bad = LOG_FAIL.search(log)
+            if bad:
+                raise TrimError(f"ngspice log: {bad.group(0).strip()}")
             check_log(log, temp_c, vdd)
-            cols = wrdata.read(run / "ac.dat", ["frequency", "hre", "him"], min_rows=20)
-            f0 = measure.f_3db(cols["frequency"], cols["hre"] + 1j * cols["him"])
+            check_pins(log, code, vdd)
+            cols = wrdata.read(dat, ["frequency", "hre", "him"], min_rows=20)
+            f0 = measure.f_3db_band(cols["frequency"], cols["hre"] + 1j * cols["him"], *BAND_HZ)
         except DataError as exc:
-            raise TrimError(f"{run}: {exc}") from None
+            self.close()
+            raise TrimError(f"{run}, code {code}: {exc}") from None
         _log(f"measured code {code:2d} at {temp_c:g} C, {vdd:g} V: f0 {f0:.6g} Hz")
         return f0
 
-
-def run_deck(run, deck_text, root, ngspice="ngspice", timeout_s=1800, error=TrimError):
-    """Run one deck in ngspice, in the folder `run` (cleared first, so no value is ever
-    reused); returns the log, also written to run/run.log. ngspice runs in that folder;
-    relative .include lines in the project's SPICE files resolve against the project root
-    through sourcepath, as under signoff, and with the sign-off tool's own simulator
-    settings (hsa: multi-finger devices are modelled as the kit means; without it they run
-    ~6% off). `setcs`: `set` would lowercase the path, which breaks under a folder with
-    capitals (review of the first cut, F7). A missing ngspice, a time-out or a non-zero exit
-    raises `error`."""
-    run = Path(run)
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    (run / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( {root} )\n")
-    (run / "deck.cir").write_text(deck_text)
-    try:
-        proc = subprocess.run([ngspice, "-b", "deck.cir"], cwd=run,
-                              capture_output=True, text=True, timeout=timeout_s)
-    except FileNotFoundError:
-        raise error(f"{ngspice}: not found") from None
-    except subprocess.TimeoutExpired:
-        raise error(f"ngspice ran over {timeout_s} s in {run}") from None
-    log = proc.stdout + proc.stderr
-    (run / "run.log").write_text(log)
-    if proc.returncode != 0:
-        bad = _LOG_FAIL.search(log)
-        why = f": {bad.group(0).strip()}" if bad else ""
-        raise error(f"ngspice exit {proc.returncode} in {run}{why} (see run.log)")
-    return log
-
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+            self.session_key = None
 
 def _env(name):
     v = os.environ.get(name)
@@ -338,7 +356,7 @@ def signoff_inputs():
     return header_path, header, netlist, workdir
 
 
-def backend_from_env(root=None):
+def backend_from_env(root=None, session=True):
     root = Path(root or Path.cwd())
     header_path, header, netlist, workdir = signoff_inputs()
     t = os.environ.get("SIGNOFF_TEMP")
@@ -356,16 +374,28 @@ def backend_from_env(root=None):
     _log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, row vdd {vdd:g} V, search at "
          f"{V_TRIM:g} V, header {header_path}")
     includes = [netlist, root / "spice" / "redbiq.spice"]  # redbiq.spice includes redbiq_core
-    return AcBackend(header, includes, template, workdir, root=root), vdd
+    return AcBackend(header, includes, template, workdir, root=root, session=session), vdd
 
 
 def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if args not in ([], ["--batch"]):
+        print("usage: python3 -m redbiq.trim [--batch]  (--batch: one ngspice run a "
+              "measurement, the cross-check of the sessions)", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    backend = None
     try:
-        backend, vdd = backend_from_env()
+        backend, vdd = backend_from_env(session=not args)
         figures = procedure(backend, vdd)
     except DataError as exc:
         print(f"redbiq.trim: error: {exc}", file=sys.stderr)
         return 2
+    finally:
+        if backend is not None:
+            backend.close()
+    _log(f"{backend.measurements} measurements in {len(backend.sessions)} ngspice "
+         f"{'runs' if args else 'sessions'}, {time.monotonic() - start:.1f} s")
     for name, value in figures:
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
     return 0

@@ -9,10 +9,11 @@ the procedure runs from a project path with capitals.
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, figures, run_module
-from redbiq import trim
+from redbiq import DataError, measure, trim
 from redbiq.trim import TablePlant, TrimError
 
 TARGET = 1.0e6
@@ -234,6 +235,77 @@ def test_fill_body_code():
         trim.fill_body(body + "{CODE}", 1)
 
 
+# --- the trim pins, the bench body, the band ------------------------------------------
+
+def pins_log(levels):
+    return "".join(f"pin{k}_v = {v:.10e}\n" for k, v in enumerate(levels))
+
+
+def test_pins_known_code():
+    assert trim.check_pins(pins_log([1.8, 0, 1.8, 0, 1.8]), 21, 1.8) == 21
+    assert trim.check_pins(pins_log([0, 1.62, 0, 1.62, 0]), 10, 1.62) == 10
+    with pytest.raises(TrimError, match="read code 21, expected 10"):
+        trim.check_pins(pins_log([1.8, 0, 1.8, 0, 1.8]), 10, 1.8)
+    with pytest.raises(TrimError, match="read code 10, expected 21"):
+        trim.check_pins(pins_log([0, 1.8, 0, 1.8, 0]), 21, 1.8)
+
+
+def test_pins_bad_levels_fail():
+    with pytest.raises(TrimError, match="pin 2 at 0.9 V is neither"):
+        trim.check_pins(pins_log([0, 0, 0.9, 0, 0]), 0, 1.8)
+    with pytest.raises(TrimError, match="0 'pin4_v =' lines"):
+        trim.check_pins(pins_log([0, 0, 0, 0]), 0, 1.8)
+    with pytest.raises(TrimError, match="garbled"):
+        trim.check_pins(pins_log([0, 0, 0, 0, 0]).replace("pin3_v = 0", "pin3_v = x0"), 0, 1.8)
+
+
+def test_split_body():
+    body = (ROOT / "benches" / "trim_ac.tmpl").read_text()
+    netlist, commands = trim.split_body(body)
+    assert "\n.control" not in netlist and "{CODE}" in netlist and "xdut" in netlist
+    assert commands[0] == "set wr_singlescale" and commands[-1] == "destroy all"
+    assert sum(c.startswith("ac ") for c in commands) == 1
+    assert not any(c.startswith("*") for c in commands)
+    with pytest.raises(TrimError, match="0 .control blocks"):
+        trim.split_body(netlist)
+    with pytest.raises(TrimError, match="2 .control blocks"):
+        trim.split_body(body + body[body.index(".control"):])
+
+
+def lowpass(freq, f_pole, q=1 / math.sqrt(2)):
+    x = np.asarray(freq) / f_pole
+    return 1 / (1 - x * x + 1j * x / q)
+
+
+GRID = 1e3 * 10 ** (np.arange(134) / 40)          # the bench's grid, 1 kHz to 2.11 MHz
+
+
+def test_band_known_answers():
+    assert measure.f_3db_band(GRID, lowpass(GRID, 1e6), *trim.BAND_HZ) == pytest.approx(
+        1e6, rel=1e-3)
+    # Q = 1 peaks +1.25 dB near 0.7 MHz: the level is 3 dB below the 1 kHz gain, not below
+    # the gain at the band's bottom (which would read 1.16 MHz here, not 1.272 x 0.7 MHz)
+    assert measure.f_3db_band(GRID, lowpass(GRID, 0.7e6, q=1.0), *trim.BAND_HZ) == \
+        pytest.approx(1.27202 * 0.7e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("f_pole, match", [(0.4e6, "lies below the band"),
+                                           (2.5e6, "above the band"),
+                                           (2.05e6, "lies above the band")])
+def test_band_outside_fails(f_pole, match):
+    with pytest.raises(DataError, match=match):
+        measure.f_3db_band(GRID, lowpass(GRID, f_pole), *trim.BAND_HZ)
+
+
+def test_band_sweep_checked():
+    narrow = GRID[GRID >= 0.5e6]
+    with pytest.raises(DataError, match="no low-frequency reference"):
+        measure.f_3db_band(narrow, lowpass(narrow, 1e6), *trim.BAND_HZ)
+    short = GRID[GRID <= 1.5e6]
+    with pytest.raises(DataError, match="below the band's top"):
+        measure.f_3db_band(short, lowpass(short, 1e6), *trim.BAND_HZ)
+
+
 # --- R8: real ngspice runs of the AC back end on the stand-in --------------------------
 
 def standin_f0(code, temp, vdd=1.8):
@@ -276,9 +348,16 @@ def test_ac_backend_standin_known_answer(tmp_path):
     assert fig["f0_error_pct"] == pytest.approx(100 * (standin_f0(11, 27) / 1e6 - 1), abs=0.15)
     assert fig["cold_error_pct"] == pytest.approx(100 * (standin_f0(11, -40) / 1e6 - 1), abs=0.15)
     assert fig["hot_error_pct"] == pytest.approx(100 * (standin_f0(11, 85) / 1e6 - 1), abs=0.15)
-    # one ngspice run folder per code and temperature, each with its own log
-    assert (work / "trim_T-40_V1.8_c11" / "run.log").is_file()
-    assert (work / "trim_T85_V1.8_c11" / "ac.dat").is_file()
+    # one ngspice session per temperature, each measurement with its own log and data
+    assert sorted(d.name for d in work.iterdir()) == [
+        "trim_T-40_V1.8", "trim_T27_V1.8", "trim_T85_V1.8"]
+    assert (work / "trim_T-40_V1.8" / "m01_c11.log").is_file()
+    assert (work / "trim_T85_V1.8" / "m01_c11.dat").is_file()
+    # the search's seven measurements in one session, in the order of the procedure
+    kept = sorted(f.name for f in (work / "trim_T27_V1.8").glob("m*.dat"))
+    assert kept == ["m01_c16.dat", "m02_c08.dat", "m03_c12.dat", "m04_c10.dat",
+                    "m05_c11.dat", "m06_c11.dat", "m07_c12.dat"]
+    assert "9 measurements in 3 ngspice sessions" in p.stderr
 
 
 def test_ac_backend_row_at_1v62_keeps_the_1v80_code(tmp_path):
@@ -294,11 +373,60 @@ def test_ac_backend_row_at_1v62_keeps_the_1v80_code(tmp_path):
     for name, t in (("f0_error_pct", 27), ("cold_error_pct", -40), ("hot_error_pct", 85)):
         assert fig[name] == pytest.approx(100 * (standin_f0(11, t, 1.62) / 1e6 - 1), abs=0.15)
     # decisions 16, 8, 12, 10, 11, then 11 and 12 again: all at 1.80 V; only code 11 at 1.62 V
-    searched = sorted(d.name[-2:] for d in work.iterdir() if d.name.startswith("trim_T27_V1.8_"))
-    assert searched == ["08", "10", "11", "12", "16"]
-    assert sorted(d.name for d in work.iterdir() if "_V1.62_" in d.name) == [
-        "trim_T-40_V1.62_c11", "trim_T27_V1.62_c11", "trim_T85_V1.62_c11"]
-    assert "1.62" in (work / "trim_T85_V1.62_c11" / "deck.cir").read_text()
+    searched = sorted(f.name for f in (work / "trim_T27_V1.8").glob("m*.dat"))
+    assert [f[-6:-4] for f in searched] == ["16", "08", "12", "10", "11", "11", "12"]
+    assert sorted(d.name for d in work.iterdir()) == [
+        "trim_T-40_V1.62", "trim_T27_V1.62", "trim_T27_V1.8", "trim_T85_V1.62"]
+    for d in ("trim_T-40_V1.62", "trim_T27_V1.62", "trim_T85_V1.62"):
+        assert [f.name for f in (work / d).glob("m*.dat")] == ["m01_c11.dat"]
+    assert ".param vdd=1.62" in (work / "trim_T85_V1.62" / "deck.cir").read_text()
+    assert "10 measurements in 4 ngspice sessions" in p.stderr
+
+
+def test_session_equals_single_runs(tmp_path):
+    # every figure of the sessions (one ngspice process per temperature and supply, codes
+    # changed by alterparam and reset) against one batch run per measurement: within 0.05%
+    runs = {}
+    for args in ([], ["--batch"]):
+        root, work = project_copy(tmp_path / (args[0][2:] if args else "session"))
+        p = run_module("redbiq.trim", args, cwd=root,
+                       env=trim_env(work, header="header_27_162.spice", SIGNOFF_VDD="1.62"))
+        assert p.returncode == 0, p.stderr
+        runs[bool(args)] = (figures(p.stdout), sorted(d.name for d in work.iterdir()))
+    (session, s_dirs), (batch, b_dirs) = runs[False], runs[True]
+    assert len(s_dirs) == 4 and len(b_dirs) == 8   # c and c + 1 rerun in their folders
+    assert session["code"] == batch["code"] == 11
+    for name in ("f0_error_pct", "cold_error_pct", "hot_error_pct", "search_error_pct"):
+        f_s, f_b = 1 + session[name] / 100, 1 + batch[name] / 100
+        assert f_s == pytest.approx(f_b, rel=5e-4), name
+
+
+def test_pins_follow_the_code_in_a_session(tmp_path):
+    # a fixture whose trim0 driver ignores the code: the pins read back give it away
+    root, work = project_copy(tmp_path)
+    fx = root / "benches" / "fixture.inc"
+    fx.write_text(fx.read_text().replace("v(vsup)*({floor(code/1)-2*floor(code/2)})",
+                                         "v(vsup)*(0)"))
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode != 0 and p.stdout.strip() == ""
+    # code 16 has trim0 low and passes; code 8 too; code 12 too; code 10 too; 11 does not
+    assert "the trim pins read code 10, expected 11" in p.stderr
+
+
+def test_narrow_sweep_without_reference_fails(tmp_path):
+    root, work = project_copy(tmp_path, template=lambda b: b.replace(
+        "ac dec 40 1k 2.1135Meg", "ac dec 40 500k 2.1135Meg"))
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode != 0 and p.stdout.strip() == ""
+    assert "no low-frequency reference" in p.stderr
+
+
+def test_session_that_stops_fails(tmp_path):
+    # ngspice quits in the middle of a measurement: the session reports it, no figure
+    root, work = project_copy(tmp_path, template=lambda b: b.replace("destroy all", "quit"))
+    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    assert p.returncode != 0 and p.stdout.strip() == ""
+    assert "ngspice stopped" in p.stderr
 
 
 def test_ac_backend_path_with_capitals(tmp_path):
@@ -318,15 +446,18 @@ def test_ac_backend_wrong_temperature_fails(tmp_path):
     assert p.stdout.strip() == ""
 
 
-def test_ac_backend_missing_figure_not_reused(tmp_path):
+@pytest.mark.parametrize("args, folder", [([], "trim_T27_V1.8"),
+                                          (["--batch"], "trim_T27_V1.8_c16")])
+def test_ac_backend_missing_figure_not_reused(tmp_path, args, folder):
     # the deck writes no ac.dat; a stale one from an earlier run must not be read
     root, work = project_copy(tmp_path, template=lambda b: b.replace("wrdata ac.dat hre him\n", ""))
-    stale = work / "trim_T27_V1.8_c16"
+    stale = work / folder
     stale.mkdir()
     shutil.copy(CASES / "wrdata_few_rows.dat", stale / "ac.dat")
-    p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))
+    shutil.copy(CASES / "wrdata_few_rows.dat", stale / "m01_c16.dat")
+    p = run_module("redbiq.trim", args, cwd=root, env=trim_env(work))
     assert p.returncode != 0
-    assert "trim_T27_V1.8_c16: " in p.stderr and "ac.dat: missing" in p.stderr
+    assert f"{folder}, code 16: " in p.stderr and ".dat: missing" in p.stderr
     assert p.stdout.strip() == ""
 
 

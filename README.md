@@ -152,8 +152,8 @@ with numpy, scipy, pytest and matplotlib.
 | layout/ | one Magic Tcl script a drawn block (bias_core, trim_array, mirror_tree) with the kit's device generators; README (how, matching, traps) |
 | benches/ | one plain ngspice deck a bench (fixture.inc: supply, source, trim drive, ADC load) |
 | benches/block/ | block benches, plain decks with no corner of their own: ota.sp and caps.sp (the model's; benches of signoff/redbiq.toml), the drawn blocks' rows (CELL_block.sp) and those of benches/blocks.toml (`signoff sim benches/blocks.toml BENCH --corner C --schematic`) |
-| redbiq/ | Python package: bench post-processing (`redbiq.post`), the trim procedure (`redbiq.trim`) and its stepped-tone back end (`redbiq.stepped`), the model (`redbiq.model`) |
+| redbiq/ | Python package: bench post-processing (`redbiq.post`; docs/python.md), the trim procedure (`redbiq.trim`) and its stepped-tone back end (`redbiq.stepped`; docs/trim.md), the model (`redbiq.model`; docs/model.md), the ngspice runner (`redbiq.runner`: batch decks and the trim's sessions) |
 | tests/ | pytest tests; tests/cases/ inputs the project wrote; tests/faults/ planted faults |
 | signoff/ | redbiq.toml (the whole filter, kind models), bias_core.toml, trim_array.toml, mirror_tree.toml (the drawn blocks, kind analog), CELL.limits.toml (locked), pending (open items) |
-| docs/ | datasheet.md (the integrator's datasheet), blocks/ (one page a leaf), review.md, failures.md, crossings.md, mc.md, stepped_tone.md, overload.md, curves.md, img/ (plots and layouts), plots.py (their generator), layout_png.py |
+| docs/ | datasheet.md (the integrator's datasheet), blocks/ (one page a leaf), trim.md (the trim procedure, its back ends and its run time), model.md, python.md (the package's modules), review.md, failures.md, crossings.md, mc.md, stepped_tone.md, overload.md, curves.md, img/ (plots and layouts), plots.py (their generator), layout_png.py |
 | doc/design_review.rst | cases from the second review of the plan |

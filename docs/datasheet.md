@@ -117,7 +117,8 @@ extremes of the runs named, not statistical limits.
 conditions, 27 C and 1.80 V, five binary decisions on the -3 dB frequency find c, the highest
 code whose f0 is not above 1.00 MHz; codes c and c+1 are measured again and the nearer kept.
 The part keeps that code over 1.62-1.98 V and -40..85 C (rows f0_trimmed, f0_cold, f0_hot
-read it there). Back ends: an AC sweep on transistors (sign-off), and a stepped tone on the
+read it there; the whole procedure: [trim.md](trim.md)). Back ends: an AC sweep on
+transistors (sign-off), and a stepped tone on the
 model and at the tester (redbiq/stepped.py):
 
 - **Stepped tone** (`stepped.SteppedTone(amplitude, level_vpp=0.05).measure(code)`): a

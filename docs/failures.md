@@ -191,3 +191,13 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     not made; the datasheet asks for the source CM from the vcm pin (then >= 59 dB over the
     band); the CMFBs' reference from the input CM would remove both.
 
+## Trim run time (revision 2)
+
+50. **f0 moved by up to 0.07% when the trim sweep was cut to 1 kHz-2.2 MHz** (trim, tt, codes
+    8-16, one session). Cause: ngspice-45 spreads a `dec` sweep's points to end on the stop
+    frequency, so 40 a decade from 1 kHz to 2.2 MHz is another grid than from 1 kHz to 100 MHz,
+    and the -3 dB point, interpolated linearly in dB between points 6% apart, moves with the
+    grid. Fix: stop on the old grid, 1 kHz x 10^(133/40) (2.1135 MHz): f0 equal within 1e-5.
+51. **"no such plot named op2" in a session.** Cause: `option keepopinfo` given as a command is
+    lost at `reset`, and each analysis numbers its plots on. Fix: `.option keepopinfo` in the
+    bench body and `destroy all` after each measurement, so the operating point is always op1.

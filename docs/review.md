@@ -51,3 +51,9 @@ figures are in the README's results table.
 | 1 start-up leg cut | tests/faults/startup_leg_cut.patch (schematic and layout script alike) | spec:startup | CI at 25208b5: caught (30 us at tt, limit 20) |
 | 2 tail mirror ratio slip | tests/faults/tail_ratio_slip.patch: the OTA's pair tails MTP, MTN drawn at the vbp unit's width (W = 64, ratio 1 instead of 2) | spec:function_tt (entry tail_ratio_slip) and spec:model_f0 (entry tail_ratio_slip_model); CI at 25208b5: both caught (398.5 kHz; +39.7%) | on a patched copy, `signoff sim signoff/redbiq.toml model --corner tt` and `... ac --corner tt` (extracted core): the block bench reads gm 24.04 uS (42.73 without the slip), so the model's f0 moves 997.5 -> 556.6 kHz; the transistors' -3 dB falls further, 997.1 -> 398.5 kHz (Q 0.593): each pair now runs below what the fixed sinks take, the CM loop runs out of range and the outputs' CM sits 79 mV below vcm, which the block bench (outputs held at vcm) cannot show. model_f0 reads +39.7% |
 | 3 trim unit drawn short | tests/faults/trim_unit_short.patch | trim_array lvs | CI at 25208b5: caught |
+
+## G3 / V4: the trim command's simulator time
+
+| finding | change | runs | result |
+|---|---|---|---|
+| G3 / V4 the trim command is 90% of CI's simulator time | redbiq/trim.py and benches/trim_ac.tmpl: one ngspice session per temperature and supply (pipe mode, `alterparam code=N` and `reset` between measurements; redbiq/runner.py), one AC analysis a measurement whose own operating point (`.option keepopinfo`) gives the temperature, supply and trim pins, 1 kHz reference plus the first revision's 40-a-decade grid to 2.11 MHz, the -3 dB point held to 0.5-2 MHz; tests/test_trim.py: sessions against batch runs within 0.05% on the stand-in, pins, band, a session that stops (docs/trim.md) | `signoff sim signoff/redbiq.toml trim --corner tt` and `ss_cold`, `-j 2 --samples 0`, extracted core, before (fd18974) and after; `python3 -m redbiq.trim --batch` at 1.62 V against the sessions | one supply's run: tt 92-99 s -> 34-42 s, ss_cold 86-95 s -> 46-50 s (9-10 processes -> 3-4); every figure equal to the fifth digit before and after, and sessions equal to batch runs in every printed digit. Owed by V4 and not stated here: the whole CI's wall time on 8 cores |

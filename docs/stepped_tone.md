@@ -26,8 +26,8 @@ The tester implements `set_trim(code)` and `read_amplitude(f_hz, level_vpp)`, a 
 most 50 mVpp differential on the inputs with its CM on the vcm pin through the source's own
 resistance and the ADC's read of outp - outn over whole periods (single-bin DFT,
 `stepped.tone_amplitude`); `stepped.for_tester(tester)` is then the back end, and
-`trim.search(stepped.for_tester(tester))` trims the part at 27 C and 1.80 V (module text of
-redbiq/stepped.py). The model plugs in the same way through an amplitude function of its H
+`trim.search(stepped.for_tester(tester))` trims the part at 27 C and 1.80 V (docs/trim.md,
+"The stepped-tone back end"). The model plugs in the same way through an amplitude function of its H
 once it is built.
 
 ## The transistor run
