@@ -1,18 +1,4 @@
-"""Mismatch-run summary: python3 -m redbiq.mcsum RUN [RUN ...]
-
-A RUN is the output folder of `signoff sim CONFIG BENCH --corner C --samples N --out RUN`:
-RUN/spec/BENCH/<where>_sample_<k>/ holds one fixed-seed sample's run.log (ngspice), or
-command.log for a command bench (the trim procedure), and, for a bench with a post script,
-post.log. Every `name = number` line of those logs is a figure of
-that sample (ngspice's `print` and the post script's output; meas lines with from/to are
-not). For each (bench, where, figure) this prints one Markdown table row:
-
-    | bench | where | figure | n | min (sample) | median | max (sample) |
-
-A sample folder with no figure at all, a figure missing from some samples, a value that is
-not finite, or a RUN with no sample folder fails (exit 2): a mismatch table is not written
-from part of a run.
-"""
+"""Mismatch-run summary: python3 -m redbiq.mcsum RUN ... (docs/python.md)."""
 from __future__ import annotations
 
 import math

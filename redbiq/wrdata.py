@@ -1,13 +1,4 @@
-"""Strict reader of ngspice `wrdata` files.
-
-Every deck of the project writes its data after `set wr_singlescale` and `set wr_vecnames`:
-the first line holds the vector names (the scale first), then one row per point, whitespace
-separated. A complex quantity is written as two real vectors (e.g. `let hre = real(...)`).
-
-read() checks the names (exactly, in order), that every row has the same width, that every
-field is a finite number, that there are at least `min_rows` rows and, by default, that the
-scale rises strictly. Anything else raises DataError naming the file and the line.
-"""
+"""Strict reader of ngspice wrdata files (docs/python.md)."""
 from __future__ import annotations
 
 import math
