@@ -53,6 +53,9 @@ that the first revision's 1 kHz-100 MHz sweep used, so the -3 dB point is found 
 (0.5 to 2 times the target; measure.f_3db_band): a point outside it, a sweep that does not start
 at or below 5 kHz, or one that stops short of 2 MHz fails with a message, and no point is
 extrapolated.
+The reference and the band share one analysis rather than a 0.5-2 MHz sweep plus a
+separate low-frequency one because every AC analysis finds its operating point again (~3 s
+here) while a point costs ~1 ms: the 107 points between 1 kHz and the band cost ~0.1 s.
 
 From the analysis's own operating point (`.option keepopinfo`: plot op1) the measurement prints
 the simulator's temperature (a B-source `v=temper`), the supply (the fixture's source node
