@@ -131,6 +131,11 @@ measurement's trim pins read back the code asked for (21 = 10101 and 13 = 01101 
 `alterparam` in one session, checked by printing the pins in a trial run and now on every
 measurement).
 
+The stepped-tone run, whose AC figure now comes from this bench in one batch run, reads as
+before at tt (`signoff sim benches/extra.toml stepped_tone --corner tt`, /tmp/trim/tone_tt,
+extracted core): stepped 994.81 kHz against AC 997.09 kHz, -0.228% (row stepped_tone_ac,
++-0.5%), 14 tones.
+
 ## The stepped-tone back end (redbiq/stepped.py)
 
 The transistor run and its figures are in [stepped_tone.md](stepped_tone.md).
