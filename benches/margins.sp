@@ -16,7 +16,7 @@ vcms cms vcm dc {vcmo}
 .control
 set pmos = ( mtp mtn mpa mpb mna mnb mptp mptn mpcp mpcn )
 set nmos = ( msfp msfn mscp mscn mncp mncn )
-set cpmos = ( mta mtb m1 m2 m3 m4 )
+set cpmos = ( mta mtb m1a m1b m2a m2b m3a m3b m4a m4b )
 let margin_min_mv = 1e6
 let st = 0
 foreach dm 0 0.1 0.1 -0.1

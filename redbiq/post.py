@@ -22,6 +22,11 @@ KINDs, files and columns:
            on-run final value; prints settle_us (the latest of the four, or the whole run
            on a dead core, a leg still on or a final value off by > 1%), settle_ib_us,
            settle_vcm_us, settle_cm1_us, settle_cm2_us, ib_run_ua, vcm_run_v, ileg_end_na.
+  cm_window  cm_0.dat, cm_lo.dat, cm_hi.dat: frequency hre him (the ac response with the
+           source CM at the vcm pin, 25 mV below and 25 mV above it, one deck)
+           prints f0_khz, f0_lo_khz, f0_hi_khz (-3 dB points), move_lo_pct and move_hi_pct
+           (each offset run's f0 against the centred one) and cm_window_pct, the move of
+           larger magnitude, with its sign
   cmfb     cmfbK_v.dat: frequency drv_re drv_im ctl_re ctl_im
            cmfbK_i.dat: frequency ip_re ip_im;  --loop K (1 or 2)
            prints pmK_deg, ugfK_khz (loop gain by Tian's method)
@@ -136,7 +141,23 @@ def post_cmfb(d, args):
     return [(f"pm{k}_deg", pm), (f"ugf{k}_khz", ugf / 1e3)]
 
 
-KINDS = {"ac": post_ac, "hd3": post_hd3, "startup": post_startup, "cmfb": post_cmfb}
+CM_RUNS = [("", "cm_0.dat"), ("_lo", "cm_lo.dat"), ("_hi", "cm_hi.dat")]
+
+
+def post_cm_window(d, args):
+    f0 = {}
+    for tag, name in CM_RUNS:
+        cols = wrdata.read(d / name, ["frequency", "hre", "him"], min_rows=20)
+        f0[tag] = measure.f_3db(cols["frequency"], cols["hre"] + 1j * cols["him"])
+    moves = [(tag, 100.0 * (f0[tag] / f0[""] - 1.0)) for tag in ("_lo", "_hi")]
+    worst = max(moves, key=lambda m: abs(m[1]))[1]
+    return ([(f"f0{tag}_khz", f0[tag] / 1e3) for tag, _ in CM_RUNS]
+            + [(f"move{tag}_pct", m) for tag, m in moves]
+            + [("cm_window_pct", worst)])
+
+
+KINDS = {"ac": post_ac, "cm_window": post_cm_window, "hd3": post_hd3, "startup": post_startup,
+         "cmfb": post_cmfb}
 
 
 def main(argv=None):

@@ -24,10 +24,12 @@ xtree vdd vss ib_in vbp vbpc vbn vbnc vcm mirror_tree
 
 * integrator 1: error-fed pairs compare inp|outp and inn|outn; drives n1p/n1n into C1
 xota1 vdd vss inp outp inn outn n1p n1n vbp vbpc vbn vbnc cm1_ctl ota
-xcm1  vdd vss n1p n1n vcm vbp cm1_drv cmfb
+* each CMFB holds its integrator's output CM at the SOURCE's CM, sensed by gates on inp/inn
+* (cmfb.md), so every error-fed pair is balanced whatever the source's CM
+xcm1  vdd vss n1p n1n inp inn vbp cm1_drv cmfb
 * integrator 2: compares n1p|outp and n1n|outn; drives outp/outn into C2 (with the ADC's 1 pF)
 xota2 vdd vss n1p outp n1n outn outp outn vbp vbpc vbn vbnc cm2_ctl ota
-xcm2  vdd vss outp outn vcm vbp cm2_drv cmfb
+xcm2  vdd vss outp outn inp inn vbp cm2_drv cmfb
 
 * integrating capacitors, cap_mim_m3_1, one instance per side, top plate (c0) on the signal
 * node, bottom plate on vss. 2 fF/um2 x (W+0.15)(L+0.15) at typical (cap corners +11.5/-11%):
@@ -54,6 +56,31 @@ xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42.38 L=42.38 MF=1 m=1
 xcnp outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 xcnn outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
+* input CM tie to vcm: sets the inputs' (and so the whole filter's) CM when the source is off,
+* high-impedance or AC-coupled. ~50 Mohm per side, 25 Mohm to the CM: each side eight
+* pfet_01v8_lvt W = 0.42 L = 20 um in series (the longest model bin), gate on vss (channel on, Vsg = vcm), n-well on
+* vcm. A res_high_po of 50 Mohm would be 54 mm of 0.35 um stripe; this is 67 um2 of gate a side.
+* Measured (tie bench, schematic): ~45 Mohm a side at tt; it follows vcm's Vsg and the lvt Vt,
+* so it runs from ~20 Mohm (ff_hot) to a few Gohm (ss_cold, vcm 0.53 V): only the CM's default
+* rests on it. With the source on, 25 mV of CM offset draws ~1 nA, 0.5 uV across the 1 kohm source
+* (the sensed reference moves by 2e-5 of the offset); vcm's 238 kohm divider moves by ~1% of it.
+xtp1 vcm  vss tp1  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp2 tp1  vss tp2  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp3 tp2  vss tp3  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp4 tp3  vss tp4  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp5 tp4  vss tp5  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp6 tp5  vss tp6  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp7 tp6  vss tp7  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtp8 tp7  vss inp  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn1 vcm  vss tn1  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn2 tn1  vss tn2  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn3 tn2  vss tn3  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn4 tn3  vss tn4  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn5 tn4  vss tn5  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn6 tn5  vss tn6  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn7 tn6  vss tn7  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xtn8 tn7  vss inn  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
 * estimated wire loads on the nets between blocks (schematic runs only; a drawn block's
 * extraction replaces its share): ~0.1 fF/um of metal2/3 over field at the macro's
 * ~200 um scale; signal nets also carry the MIM feed wires.
@@ -70,6 +97,9 @@ cwop  outp    vss 40f
 cwon  outn    vss 40f
 cwinp inp     vss 20f
 cwinn inn     vss 20f
+* inp/inn also run to both CMFBs' reference gates and to the tie
+cwsip inp     vss 15f
+cwsin inn     vss 15f
 * bias lines and vcm from the drawn mirror_tree to both OTAs, both CMFBs and the pin (the
 * block's own wiring is in its extraction; these are the runs between blocks)
 cwbp  vbp     vss 20f

@@ -38,9 +38,9 @@ vbp outp b0 dc 0 ac 0
 vbn outn b0 dc 0 ac 0
 * integrator 1 (inputs held) and integrator 2 (feedback pair on the held node)
 xo1 vdd 0 inp outp inn outn n1p n1n vbp vbpc vbn vbnc cmc1 ota
-xc1 vdd 0 n1p n1n vcm vbp cmc1 cmfb
+xc1 vdd 0 n1p n1n inp inn vbp cmc1 cmfb
 xo2 vdd 0 n1p hb n1n hb outp outn vbp vbpc vbn vbnc cmc2 ota
-xc2 vdd 0 outp outn vcm vbp cmc2 cmfb
+xc2 vdd 0 outp outn inp inn vbp cmc2 cmfb
 * OTA2's feedback-pair gates on the outputs, its own outputs held at vcm
 eh3 h3 0 vcm 0 1
 xo3 vdd 0 hb outp hb outn h3 h3 vbp vbpc vbn vbnc cmc2 ota

@@ -28,9 +28,9 @@ iib vdd ib {ibn}
 * loads: two OTAs as followers of vcm, each with its CMFB
 ein vin 0 vcm 0 1
 xota1 vdd 0 vin op1 vin on1 op1 on1 vbp vbpc vbn vbnc cmc1 ota
-xcm1  vdd 0 op1 on1 vcm vbp cmc1 cmfb
+xcm1  vdd 0 op1 on1 vcm vcm vbp cmc1 cmfb
 xota2 vdd 0 vin op2 vin on2 op2 on2 vbp vbpc vbn vbnc cmc2 ota
-xcm2  vdd 0 op2 on2 vcm vbp cmc2 cmfb
+xcm2  vdd 0 op2 on2 vcm vcm vbp cmc2 cmfb
 
 .control
 set num_threads=1

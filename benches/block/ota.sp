@@ -35,7 +35,7 @@ xtree vdd 0 ib vbp vbpc vbn vbnc vcm mirror_tree
 * the tree's load as in the filter: second OTA a follower of vcm, with its CMFB
 ein2 vin2 0 vcm 0 1
 xo2 vdd 0 vin2 op2 vin2 on2 op2 on2 vbp vbpc vbn vbnc cmc2 ota
-xc2 vdd 0 op2 on2 vcm vbp cmc2 cmfb
+xc2 vdd 0 op2 on2 vcm vcm vbp cmc2 cmfb
 * OTA under test: inputs at vcm plus the test sources, outputs held at vcm
 eap ap0 0 vcm 0 1
 ebp bp0 0 vcm 0 1
@@ -53,7 +53,7 @@ von on onm dc 0 ac 0
 rlp opm opx 1m noisy=0
 rln onm onx 1m noisy=0
 xo1 vdd 0 ap bp an bn op on vbp vbpc vbn vbnc cmc1 ota
-xc1 vdd 0 op on vcm vbp cmc1 cmfb
+xc1 vdd 0 op on vcm vcm vbp cmc1 cmfb
 .control
 set num_threads=1
 set wr_singlescale
