@@ -1,6 +1,7 @@
 """Datasheet curves of Redbiq: generator of docs/img/*.png (the PNGs are generated files).
 
-    python3 docs/plots.py [--run DIR]          (DIR default build/plotrun; `make plots`)
+    python3 docs/plots.py [--run DIR] [--only NAME]   (DIR default build/plotrun; `make plots`;
+                                                      --only psrr draws psrr.png alone)
 
 Reads the runs that `make plots` makes with `signoff sim benches/plots.toml BENCH --corner
 tt,ss_cold,ff_hot -j 2 --out DIR/BENCH` (the drawn core extracted, ota and cmfb schematic),
@@ -251,7 +252,7 @@ def psrr(run):
     print("4 supply rejection (worse of source CM tracking and held), psrr_sweep, worst sample:")
     for c in CORNERS:
         runs = samples(folder, c)
-        curves, tracks, gains = [], [], []
+        curves, tracks, helds, gains = [], [], [], []
         for i, d in runs.items():
             t = wrdata.read(d / "psrr_track.dat", ["frequency", "psrr_track_db", "vcm_gain"],
                             min_rows=40)
@@ -262,13 +263,16 @@ def psrr(run):
             worse = np.minimum(t["psrr_track_db"], h["psrr_held_db"])
             curves.append(worse)
             tracks.append(t["psrr_track_db"])
+            helds.append(h["psrr_held_db"])
             gains.append(t["vcm_gain"])
             ax.semilogx(f, worse, color=COLOUR[c], lw=0.4, alpha=0.35)
         env = np.min(curves, axis=0)
         env_track = np.min(tracks, axis=0)
         ax.semilogx(f, env, color=COLOUR[c], lw=1.5,
                     label=f"{LABEL[c]}: worst of {len(runs)} samples")
+        env_held = np.min(helds, axis=0)
         ax.semilogx(f, env_track, color=COLOUR[c], lw=0.9, ls="--")
+        ax.semilogx(f, env_held, color=COLOUR[c], lw=0.9, ls=":")
         spots = ", ".join(f"{at_freq(f, env, x):.1f} dB at {lab}" for x, lab in
                           ((100e3, "100 kHz"), (1e6, "1 MHz"), (10e6, "10 MHz"),
                            (100e6, "100 MHz")))
@@ -280,12 +284,19 @@ def psrr(run):
         print(f"  {c} ({len(runs)} samples): {spots}; least {env[k]:.1f} dB at "
               f"{f[k] / 1e3:.4g} kHz, {under}; source CM on the vcm pin alone (track): "
               f"least {env_track[kt]:.1f} dB at {f[kt] / 1e3:.4g} kHz, "
-              f"{at_freq(f, env_track, 100e3):.1f} dB at 100 kHz; vcm's supply gain "
+              f"{at_freq(f, env_track, 100e3):.1f} dB at 100 kHz; source CM held (held): least "
+              f"{env_held.min():.1f} dB at {f[int(np.argmin(env_held))] / 1e3:.4g} kHz, "
+              + ", ".join(f"{at_freq(f, env_held, x):.1f} dB at {lab}" for x, lab in
+                          ((1e3, "1 kHz"), (10e3, "10 kHz"), (100e3, "100 kHz"),
+                           (1e6, "1 MHz"), (100e6, "100 MHz")))
+              + "; vcm's supply gain "
               + ", ".join(f"{min(at_freq(f, g, x) for g in gains):.3f}-"
                           f"{max(at_freq(f, g, x) for g in gains):.3f} at {lab}"
                           for x, lab in ((1e3, "1 kHz"), (100e3, "100 kHz"))))
     ax.plot([], [], color="grey", lw=0.9, ls="--",
             label="dashed: worst sample, source CM on the vcm pin (track) alone")
+    ax.plot([], [], color="grey", lw=0.9, ls=":",
+            label="dotted: worst sample, source CM held still (held) alone")
     ax.plot([100e3], [PSRR_LIMIT], "v", color="grey", ms=6, label="row psrr: >= 40 dB at 100 kHz")
     ax.set(xlabel="frequency of the supply ripple (Hz)", ylabel="PSRR, supply to diff. output (dB)",
            ylim=(20, 115),
@@ -417,22 +428,30 @@ def startup(run, corner, name):
     finish(fig, name)
 
 
+PLOTS = {
+    "ac_response": ac_response,
+    "f0_code": f0_code,
+    "trim_temp": trim_temp,
+    "psrr": psrr,
+    "hd3_level": hd3_level,
+    "noise_density": noise_density,
+    "startup": lambda run: startup(run, "tt", "startup.png"),
+    "startup_ss_cold": lambda run: startup(run, "ss_cold", "startup_ss_cold.png"),
+}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Redbiq datasheet curves -> docs/img/*.png")
     ap.add_argument("--run", default=str(ROOT / "build" / "plotrun"),
                     help="folder of make plots' runs (default build/plotrun)")
+    ap.add_argument("--only", choices=sorted(PLOTS), action="append",
+                    help="draw only this curve (repeatable); default every curve")
     a = ap.parse_args(argv)
     run = Path(a.run)
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        ac_response(run)
-        f0_code(run)
-        trim_temp(run)
-        psrr(run)
-        hd3_level(run)
-        noise_density(run)
-        startup(run, "tt", "startup.png")
-        startup(run, "ss_cold", "startup_ss_cold.png")
+        for name in a.only or PLOTS:
+            PLOTS[name](run)
     except DataError as exc:
         print(f"docs/plots.py: error: {exc}", file=sys.stderr)
         return 2

@@ -191,3 +191,18 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     not made; the datasheet asks for the source CM from the vcm pin (then >= 59 dB over the
     band); the CMFBs' reference from the input CM would remove both.
 
+
+## Input-CM reference (cmfb, revision 2)
+
+50. **The input CM tie would not simulate: "could not find a valid modelname".** Symptom: a tie
+    of two pfet_01v8_lvt W = 0.42 um, L = 100 um (then 90 um) a side stopped every run. Cause:
+    the combined models' longest pfet_01v8_lvt bin at W = 0.42 um ends at L = 20.2 um (the
+    per-corner .pm3 files list bins to 100 um; the runs use the combined ones). Fix: eight
+    L = 20 um devices in series a side (spice/redbiq_core.spice).
+51. **A rail-gated MOS tie spreads 100-fold over the corners.** Symptom: one pfet_01v8_lvt
+    W = 0.42 L = 20 um, gate on vss, n-well on vcm, read 4.1-4.5 Mohm at tt (vcm 0.72 V), ~2
+    Mohm at ff_hot (0.89 V) and ~10^8-10^9 ohm at ss_cold (0.53 V) (scratch op deck of the tie
+    alone, 25 mV across it). Cause: its channel runs near threshold (Vsg = vcm, lvt |Vt|
+    0.4-0.7 V). An nfet gated by vdd is too strong (~0.5 Mohm per 20 um) and a res_high_po of
+    50 Mohm is 54 mm of stripe. Accepted: the tie only sets the CM's default with no source;
+    with a source on it draws at most a few nA (docs/cm_window.md).
