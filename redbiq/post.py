@@ -75,7 +75,23 @@ def post_cmfb(d, args):
     return [(f"pm{k}_deg", pm), (f"ugf{k}_khz", ugf / 1e3)]
 
 
-KINDS = {"ac": post_ac, "hd3": post_hd3, "startup": post_startup, "cmfb": post_cmfb}
+CM_RUNS = [("", "cm_0.dat"), ("_lo", "cm_lo.dat"), ("_hi", "cm_hi.dat")]
+
+
+def post_cm_window(d, args):
+    f0 = {}
+    for tag, name in CM_RUNS:
+        cols = wrdata.read(d / name, ["frequency", "hre", "him"], min_rows=20)
+        f0[tag] = measure.f_3db(cols["frequency"], cols["hre"] + 1j * cols["him"])
+    moves = [(tag, 100.0 * (f0[tag] / f0[""] - 1.0)) for tag in ("_lo", "_hi")]
+    worst = max(moves, key=lambda m: abs(m[1]))[1]
+    return ([(f"f0{tag}_khz", f0[tag] / 1e3) for tag, _ in CM_RUNS]
+            + [(f"move{tag}_pct", m) for tag, m in moves]
+            + [("cm_window_pct", worst)])
+
+
+KINDS = {"ac": post_ac, "cm_window": post_cm_window, "hd3": post_hd3, "startup": post_startup,
+         "cmfb": post_cmfb}
 
 
 def main(argv=None):

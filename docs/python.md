@@ -46,6 +46,11 @@ KINDs, files and columns:
            on-run final value; prints settle_us (the latest of the four, or the whole run
            on a dead core, a leg still on or a final value off by > 1%), settle_ib_us,
            settle_vcm_us, settle_cm1_us, settle_cm2_us, ib_run_ua, vcm_run_v, ileg_end_na.
+  cm_window  cm_0.dat, cm_lo.dat, cm_hi.dat: frequency hre him (the ac response with the
+           source CM at the vcm pin, 25 mV below and 25 mV above it, one deck)
+           prints f0_khz, f0_lo_khz, f0_hi_khz (-3 dB points), move_lo_pct and move_hi_pct
+           (each offset run's f0 against the centred one) and cm_window_pct, the move of
+           larger magnitude, with its sign
   cmfb     cmfbK_v.dat: frequency drv_re drv_im ctl_re ctl_im
            cmfbK_i.dat: frequency ip_re ip_im;  --loop K (1 or 2)
            prints pmK_deg, ugfK_khz (loop gain by Tian's method)
