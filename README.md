@@ -105,7 +105,9 @@ fails trim_array's lvs.
 
 Not rows, recorded elsewhere: 20-sample mismatch runs at tt and ss_cold (docs/mc.md: untrimmed
 f0 sigma 2.3% at tt; start-up up to 18.4 us at ss_cold), the crossings (docs/crossings.md),
-f0 against the source CM's offset (-2.4 / -2.5% at tt for -25 / +25 mV; pending cm_window_f0),
+f0 against the source CM's offset (first revision, CMFBs referred to vcm: -2.4 / -2.5% at tt for -25 / +25 mV;
+revision 2 refers both CMFBs to the input CM: row cm_window, -0.17% at tt, schematic ota and cmfb with the
+extracted core, `signoff sim signoff/redbiq.toml cm_window --corner tt`; docs/cm_window.md),
 the stepped tone against the AC sweep (-0.23 / -0.39% at tt / ss_cold, docs/stepped_tone.md),
 input overload recovery (docs/overload.md) and the model at ss_cold and ff_hot (docs/review.md,
 R2).

@@ -174,7 +174,8 @@ within the mismatch of ~20 fF capacitances. See the response curve.
 ## Not built
 
 - The planned second, programmable 250 kHz range (a range pin): not built (pending range_250khz).
-- No power-down pin.
+- The en pin (power-down) is in the port list but does nothing yet: keep it high (pending power_down,
+  dip_recovery).
 
 ## Curves
 
