@@ -149,3 +149,23 @@ lowest current. Narrowing it further is a matter of the input pairs, outside thi
 
 Large-signal CM steps (only the supply ramp above, scratch); loop PM with mismatch beyond tt
 seed 2; the random CM offset over more than one seed; extracted layout.
+
+## Revision 2: the reference is the source's CM (sensed on inp/inn)
+
+The reference device of each pair (M2, M4, 4/1 on vcm) is split into two matched halves, M2A/M4A
+on inp and M2B/M4B on inn; the output side (M1, M3) is split the same way, so all eight sense
+devices are one 2/1 unit at Iu/8 (P1's density; 1-3 um is one model bin, 4 um another). Ports
+now `vdd vss op on inp inn vbp cm_drv`. A differential input moves no tail (equal halves of one
+pair), so no new path reaches the outputs: the stopband is unchanged (ac bench, above 30 MHz:
+-61.1 / -55.4 / -55.1 dB at tt / ss_cold / ff_hot against -61.0 / -55.4 / -55.0 before on the
+same extracted core), and the neutralising MIMs keep 3 x 3 um. Figures and the tie:
+docs/cm_window.md. Loop figures (cmfb bench, codes 12 / 0 / 31): loop 1 76.1 / 76.9 / 74.8 deg
+(tt), 77.6 / 78.4 / 76.5 (ss_cold), 74.0 / 75.0 / 72.5 (ff_hot); loop 2 64.6 / 66.0 / 62.8,
+66.6 / 67.9 / 65.0, 62.1 / 63.6 / 60.0: unchanged within 0.3 deg.
+Margins (code 31): ss_cold 111.8 mV (-40 C) and 110.2 mV (85 C), ff_hot at 1.62 V 140.5 mV
+(before 141.0 / 146.7 / 168.9): the outputs now follow the source's +-25 mV; the least is the
+floor state (-100 mV differential, source CM -25 mV), output CM 40 mV below vcm.
+Open: HD3 rose (hd3 bench: -69.9 / -61.5 / -76.2 dBc at tt / ss_cold / ff_hot, -65.4 dBc at
+ss_cold code 31; before -92.5 / -84.0 / -101.8, -100.7); still inside -40 dBc. Suspected: the
+reference halves see the full input swing and their square term enters the CM loop at 2f, which
+the pairs' mismatch-free imbalance turns into a third harmonic; not isolated (failures.md 52).
