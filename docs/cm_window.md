@@ -40,7 +40,7 @@ least 67.0 / 61.1 / 69.4 dB (tt / ss_cold / ff_hot, near 1 MHz), never below 40 
 
 Inputs to vcm through eight pfet_01v8_lvt W = 0.42 L = 20 um in series a side (gate vss, well
 vcm): ~35 Mohm a side at tt (17 Mohm to the CM), a few times less at ff_hot, 10^8-10^9 ohm a side
-at ss_cold (failures.md 51). With the source on, 25 mV of CM offset draws about a nanoampere:
+at ss_cold (failures.md 53). With the source on, 25 mV of CM offset draws about a nanoampere:
 0.5 uV across a 1 kohm source, so the sensed reference moves by ~2e-5 of the offset; vcm's
 238 kohm divider moves by ~1% of it (vcm feeds no block inside). Not run: the source removed or
 AC-coupled (the CM's default on the tie alone).

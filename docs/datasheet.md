@@ -93,7 +93,7 @@ extremes of the runs named, not statistical limits.
 | dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | | dB | curves 5, 6, extracted |
 | supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 52.2 | 55.4 | 57.0 | dB | CI psrr, extracted |
 | | 1 kHz-100 MHz, 10 samples, source CM on the vcm pin | 59.1 | | | dB | curve 4, extracted |
-| | 1 kHz-100 MHz, 10 samples, source CM held still | 37.1 | | | dB | curve 4 (below 40 dB from 1 to ~16 kHz at ss_cold), extracted |
+| | 1 kHz-100 MHz, 10 samples, source CM held still | 61.1 | | | dB | curve 4 (the least near 1 MHz at ss_cold; first revision 37.1 dB at 1 kHz), schematic ota/cmfb, extracted core |
 | | 10 MHz / 100 MHz, worst sample | 77.0 / 81.3 | | | dB | curve 4, extracted |
 | start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp | 8.0 | 10.0 | 12.8 | us | CI startup, extracted |
 | | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted |
@@ -154,12 +154,13 @@ model and at the tester (redbiq/stepped.py):
 ## Source CM tolerance and ADC load
 
 The source in front should take its CM from the vcm pin; the port tolerance is vcm +- 25 mV.
-f0 falls with the source CM's offset either way: each error-fed pair compares an input with an
-output whose CM the CMFB holds at vcm, so the offset is a DC imbalance on every pair and its
-gm falls (2I/gm ~0.14 V). At -25 / +25 mV: -2.4 / -2.5% at tt, -3.8 / -4.2% at ss_cold, -1.6 /
--1.6% at ff_hot; at +-50 mV up to -9.6% (tt) and -15.7% (ss_cold) (`make cm-curve`, extracted
-core, build/me/cm_curve.txt). Take the source's CM from the vcm pin; the architecture's budget
-of ~1.2% is not met (pending cm_window_f0). ADC load 0.8-1.2 pF: Q
+Both CMFBs compare their integrator's output CM with the source's CM (sense halves gated by inp
+and inn), so every error-fed pair stays balanced whatever the source's CM; a long-channel MOS tie
+to vcm sets the CM with no source. f0's move at -25 / +25 mV, the larger (row cm_window):
+-0.17 / -0.28 / -0.10% at tt / ss_cold / ff_hot; at +-50 mV at most -0.33 / -0.57 / -0.20%
+(signoff sim of cm_window and of ac with --at cm_err, schematic ota and cmfb with the extracted
+core; docs/cm_window.md). The first revision, with the CMFBs on vcm, moved -2.4 / -4.2 / -1.6% at
++-25 mV and up to -15.7% at +-50 mV. ADC load 0.8-1.2 pF: Q
 0.677-0.732 over the three corners (CI, row q_adc_load), f0 996.2-997.1 kHz at tt.
 
 ## Stopband floor (design review F8)
@@ -192,12 +193,12 @@ minutes, not in CI); each run, its command and the figures read off it are in
    supply at -40, 27, 85 C): within -1.72..+1.00% at 27 C, +3.91..+6.87% at -40 C,
    -4.15..-1.63% at 85 C.
    ![f0 after trim against temperature](img/trim_temp.png)
-4. Supply rejection, 1 kHz-100 MHz, 10 fixed-seed mismatch samples at each corner (without
-   mismatch the differential output reads only the netlist's symmetry): 52.2 dB worst at
-   100 kHz (row: 40 dB), 77-85 dB at 10-100 MHz where the CPU's clock edges are. Below ~16
-   kHz at ss_cold it falls under 40 dB (37.1 dB at 1 kHz) when the source's CM holds still
-   while vcm carries 0.44 of the supply ripple: drive the source's CM from the vcm pin (then
-   at least 59 dB over the band). Same cause as the CM window above (pending cm_window_f0).
+4. Supply rejection, 1 kHz-100 MHz, 10 fixed-seed mismatch samples at each corner, the source's
+   CM on vcm and held still (dotted): with the CMFBs on the input CM the held case never falls
+   below 61 dB (the least near 1 MHz at ss_cold); row psrr_low_held (1, 10, 100 kHz, held):
+   78.6 / 71.1 / 82.3 dB, row psrr at 100 kHz 76.8 / 70.8 / 80.2 dB (tt / ss_cold / ff_hot;
+   signoff sim psrr with 10 samples, schematic ota and cmfb, extracted core). The first revision
+   read 37.1 dB at 1 kHz at ss_cold with the source CM held.
    ![PSRR](img/psrr.png)
 5. HD3 against input level, three corners, 100 kHz: -84.0 dBc at 200 mVpp at ss_cold (row
    -40 dBc); -40 dBc reached at 1.33 Vpp at ss_cold, not by 1.6 Vpp at tt and ff_hot.

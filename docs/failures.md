@@ -216,7 +216,7 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     0.4-0.7 V). An nfet gated by vdd is too strong (~0.5 Mohm per 20 um) and a res_high_po of
     50 Mohm is 54 mm of stripe. Accepted: the tie only sets the CM's default with no source;
     with a source on it draws at most a few nA (docs/cm_window.md).
-52. **HD3 rose by ~22 dB with the input-CM sense** (hd3 bench, schematic cmfb, extracted core:
+54. **HD3 rose by ~22 dB with the input-CM sense** (hd3 bench, schematic cmfb, extracted core:
     -61.5 dBc at ss_cold against -84.0 before; -69.9 at tt). Cause: not isolated; suspected the
     reference halves' square term of the full input swing, which the CM loop puts on every
     pair's common level at 2f. Open: the row holds (-40 dBc); next step a scratch run with the

@@ -168,4 +168,4 @@ floor state (-100 mV differential, source CM -25 mV), output CM 40 mV below vcm.
 Open: HD3 rose (hd3 bench: -69.9 / -61.5 / -76.2 dBc at tt / ss_cold / ff_hot, -65.4 dBc at
 ss_cold code 31; before -92.5 / -84.0 / -101.8, -100.7); still inside -40 dBc. Suspected: the
 reference halves see the full input swing and their square term enters the CM loop at 2f, which
-the pairs' mismatch-free imbalance turns into a third harmonic; not isolated (failures.md 52).
+the pairs' mismatch-free imbalance turns into a third harmonic; not isolated (failures.md 54).
