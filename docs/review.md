@@ -57,3 +57,12 @@ figures are in the README's results table.
 | finding | change | runs | result |
 |---|---|---|---|
 | G3 / V4 the trim command is 90% of CI's simulator time | redbiq/trim.py and benches/trim_ac.tmpl: one ngspice session per temperature and supply (pipe mode, `alterparam code=N` and `reset` between measurements; redbiq/runner.py), one AC analysis a measurement whose own operating point (`.option keepopinfo`) gives the temperature, supply and trim pins, 1 kHz reference plus the first revision's 40-a-decade grid to 2.11 MHz, the -3 dB point held to 0.5-2 MHz; tests/test_trim.py: sessions against batch runs within 0.05% on the stand-in, pins, band, a session that stops (docs/trim.md) | `signoff sim signoff/redbiq.toml trim --corner tt` and `ss_cold`, `-j 2 --samples 0`, extracted core, before (fd18974) and after; `python3 -m redbiq.trim --batch` at 1.62 V against the sessions | one supply's run: tt 92-99 s -> 34-42 s, ss_cold 86-95 s -> 46-50 s (9-10 processes -> 3-4); every figure equal to the fifth digit before and after, and sessions equal to batch runs in every printed digit. Owed by V4 and not stated here: the whole CI's wall time on 8 cores |
+
+## Review of the drawn core, model and datasheet (G1-G5) and of revision 2 (V1-V4): the rest
+
+| finding | change | test or run | result |
+|---|---|---|---|
+| G2 the source's CM moves f0 and opens a low-frequency supply path | xschem/cmfb.sch: each sense pair's reference split into matched halves gated by inp and inn (all eight sense devices one 2/1 unit); spice/redbiq_core.spice: both CMFBs on inp/inn, a long-channel MOS tie from the inputs to vcm (docs/cm_window.md, docs/failures.md 52-53) | rows cm_window (benches/cm_window.sp, post mode with tests/test_post_cm_window.py) and psrr_low_held (benches/psrr.sp's held run at 1, 10, 100 kHz, 10 samples); `signoff sim` of every row at the three corners, schematic ota and cmfb, extracted core | cm_window -0.17 / -0.28 / -0.10% (was -2.5 / -4.2 / -1.6%); psrr_low_held 78.6 / 71.1 / 82.3 dB (was 37.1 dB at 1 kHz, ss_cold). Side effects: margins 110-140 mV (limit 60, was 141-169), HD3 -69.9 / -61.5 / -76.2 dBc (limit -40, was -92.5 / -84.0 / -101.8; cause not isolated, failures 54). CI figures: the closing run |
+| G5 source files open with summaries | redbiq/*.py open with one-line titles; their procedure text in docs/trim.md, docs/model.md, docs/python.md | pytest | done for redbiq/; the SPICE tops' port lists stay (to move with the en wiring) |
+| G1, V1, V2 dips, en and the power-down current | not on main (signoff/pending power_down, dip_recovery, fault_release_rearm): a first cut on the schematic met its rows at tt but the drawn bias_core and mirror_tree do not draw its devices yet | | open |
+| V3 | the 250 kHz range | | open (range_250khz) |
