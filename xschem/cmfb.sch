@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {cmfb: continuous-time CM sense for one integrator against the SOURCE's CM. Two PMOS pairs, tails Iu/2 each from vbp, each pair's
-n-well on its common source. Pair A: M1A, M1B (gates op) against M2A (inp) and M2B (inn); pair B: M3A, M3B (on) against M4A (inp) and
-M4B (inn). The reference side (M2*, M4*) feeds the diode MD, whose gate cm_drv steers the OTA sinks (cmc; W=12 L=6 nf=4, 4x MD):
+n-well on its common source. Pair A: M1A, M1B (gates op) against M2A, M2B (gates inp); pair B: M3A, M3B (on) against M4A, M4B
+(inn). Each output is compared with its own input. The reference side (M2*, M4*) feeds the diode MD, whose gate cm_drv steers the OTA sinks (cmc; W=12 L=6 nf=4, 4x MD):
 output CM above the input CM -> M2*, M4* take more of their tails -> cm_drv up -> more sink current -> output CM down. A differential
-input moves no tail (inp and inn gate equal halves of one pair), so it adds no path to the outputs. The op/on-side drains feed the
+signal gives op-inp = -(on-inn): pair A's reference current moves by an odd function of it and pair B's by the same with the sign
+turned, so their sum on MD holds still at any level (the earlier split reference put inp and inn on one side and bent with level). The op/on-side drains feed the
 dummy diode MDD. Supply Iu = 3.1 uA. CW*: wire load estimates to vss. Figures: docs/blocks/cmfb.md (schematic).} -200 -860 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -640 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 0 0 1 {name=p2 lab=vss}
@@ -58,8 +59,8 @@ N 20 -380 0 -380 {lab=op}
 C {lab_pin.sym} 0 -380 0 0 {name=l16 lab=op}
 N 320 -380 340 -380 {lab=inp}
 C {lab_pin.sym} 340 -380 0 1 {name=l17 lab=inp}
-N 420 -380 440 -380 {lab=inn}
-C {lab_pin.sym} 440 -380 0 1 {name=l18 lab=inn}
+N 420 -380 440 -380 {lab=inp}
+C {lab_pin.sym} 440 -380 0 1 {name=l18 lab=inp}
 N -40 -410 60 -410 {lab=ta}
 N 60 -410 160 -410 {lab=ta}
 N 160 -410 280 -410 {lab=ta}
@@ -77,8 +78,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -380 0 0 {name=M4A L=1 W=2 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -380 0 0 {name=M4B L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -380 0 1 {name=M3A L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -380 0 1 {name=M3B L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 540 -380 520 -380 {lab=inp}
-C {lab_pin.sym} 520 -380 0 0 {name=l19 lab=inp}
+N 540 -380 520 -380 {lab=inn}
+C {lab_pin.sym} 520 -380 0 0 {name=l19 lab=inn}
 N 640 -380 620 -380 {lab=inn}
 C {lab_pin.sym} 620 -380 0 0 {name=l20 lab=inn}
 N 940 -380 960 -380 {lab=on}
@@ -103,10 +104,10 @@ T {M1A-M4B: eight equal units W=2 L=1, Iu/8 each: P1's density
 pairs. 2 um, not the earlier 4 um sense devices split in two:
 1-3 um is one model bin, so sense and reference sides are the
 same device. Each pair compares its output (two units) with
-the source's CM (one unit on inp, one on inn): the reference
-halves are the earlier vcm device (4/1) split, so the loop
-(op, on side) is unchanged. inp and inn each carry 4 gates of
-2/1 over both CMFBs (~45 fF, across the quiet tail).} 1100 -600 0 0 0.2 0.2 {}
+its own input (op against two units on inp, on against two
+on inn), so a differential signal steers pairs A and B equal
+and opposite and their reference sum stays flat. inp and inn each carry 4 gates of 2/1 over both
+CMFBs (~45 fF, across the quiet tail).} 1100 -600 0 0 0.2 0.2 {}
 N -40 -350 -40 -160 {lab=dd}
 N 60 -350 60 -160 {lab=dd}
 N 900 -350 900 -160 {lab=dd}
