@@ -5,7 +5,8 @@
 #   make test       pytest on the Python package
 #   make check      what CI runs: netlists, tests, then signoff on every configuration
 #   make plots      the datasheet's curves (docs/img/*.png; docs/curves.md) from their own runs
-#                   of benches/plots.toml at every corner, 2 cores, ~35 min (not in CI; PLOTRUN=DIR)
+#                   of benches/plots.toml at every corner, 2 cores, ~45 min (not in CI; PLOTRUN=DIR);
+#                   hd3_level also on a copy of the tree with docs/cmfb_split_reference.patch
 #   make startup-long   design review R1's owed runs: a 1 ms supply ramp and a forced zero
 #                   state at full supply, whole filter, every corner (not in CI)
 #   make cm-curve   f0 and Q against the source CM's offset from vcm, -50..+50 mV, every corner
@@ -21,16 +22,22 @@
 #                   docs/stepped_tone.md; fails if a run failed or row stepped_tone_ac missed
 #   make overload   input overload recovery (design review L5) at tt, ss_cold, ff_hot
 #                   (benches/extra.toml; not in CI); build/tone/, recorded in docs/overload.md
+#   make dips       supply dips to 1.2, 0.9, 0.6, 0.3 and 0 V for 2 and 20 us (1 us edges) at
+#                   tt, ss_cold, ff_hot, restart bench (not in CI); build/dips/, recorded in
+#                   docs/power_down.md; fails if a run gave no value (misses are listed there)
+#   make ac-coupled an AC-coupled source's CM for 5 ms after power-up (design review H3) at
+#                   tt, ss_cold, ff_hot (benches/extra.toml; not in CI); build/ac_coupled/,
+#                   docs/img/ac_coupled.png, recorded in docs/power_down.md
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := ota cmfb bias_core trim_array mirror_tree
+CELLS    := ota cmfb bias_core trim_array mirror_tree pin_tie
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ac test check signoff plots clean crossings mc stepped-tone overload
+.PHONY: all netlists ac test check signoff plots clean crossings mc stepped-tone overload dips ac-coupled
 
 all: netlists
 
@@ -81,6 +88,12 @@ plots: netlists layout
 	$$s psrr_sweep --corner $$c -j 2 --samples 10 --out $$r/psrr_sweep; \
 	$$s hd3_level --corner $$c -j 2 --out $$r/hd3_level \
 	  --at in_amp=0.0125,0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275,0.3,0.325,0.35,0.375,0.4; \
+	rm -rf $$r/landed_tree; mkdir -p $$r/landed_tree; \
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $$r/landed_tree; \
+	(cd $$r/landed_tree && patch -s -p1 < docs/cmfb_split_reference.patch && \
+	  $(MAKE) -s netlists layout >/dev/null && \
+	  signoff sim benches/plots.toml hd3_level --corner $$c -j 2 --out $(abspath $(or $(PLOTRUN),build/plotrun))/hd3_landed \
+	  --at in_amp=0.025,0.05,0.075,0.1,0.125,0.15,0.2,0.25,0.3,0.35); \
 	$$s noise --corner $$c -j 2 --out $$r/noise; \
 	$$s startup --corner tt,ss_cold -j 2 --out $$r/startup; \
 	$(PYTHON) docs/plots.py --run $$r; \
@@ -136,6 +149,22 @@ stepped-tone: netlists layout
 	done; exit $$rc
 
 # Overload recovery: a record, not a row; the target fails if a run failed.
+dips: netlists layout
+	@mkdir -p build/dips; rc=0; for c in tt ss_cold ff_hot; do \
+	  echo "== dips at $$c"; \
+	  signoff sim signoff/redbiq.toml restart --corner $$c -j 2 --out build/dips/$$c \
+	    --at en_t=1 --at en_t2=2 --at dip_t=10u --at dip_v=1.2,0.9,0.6,0.3,0 --at dip_w=2u,20u \
+	    > build/dips/$$c.txt 2>&1 || rc=1; \
+	  grep -E "^restart " build/dips/$$c.txt | sed 's/, settle_ib_us.*//' || rc=1; \
+	  grep -q "not measured\|exited\|failed" build/dips/$$c.txt && rc=1; \
+	done; exit $$rc
+
+ac-coupled: netlists layout
+	@mkdir -p build/ac_coupled; \
+	signoff sim benches/extra.toml ac_coupled --corner tt,ss_cold,ff_hot -j 3 --out build/ac_coupled \
+	  > build/ac_coupled/sim.txt 2>&1; rc=$$?; grep -E "^ac_coupled " build/ac_coupled/sim.txt; \
+	test $$rc -eq 0 && $(PYTHON) docs/plots.py --run build --only ac_coupled
+
 overload: netlists layout
 	@mkdir -p build/tone; rc=0; for c in tt ss_cold ff_hot; do \
 	  echo "== overload at $$c"; \

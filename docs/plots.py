@@ -15,11 +15,14 @@ docs/curves.md):
   psrr.png          psrr_sweep, every corner, samples     DIR/psrr_sweep/spec/psrr_sweep/
                                                           CORNER_sample_I/psrr_{track,held}.dat
   hd3_level.png     hd3_level, every corner, in_amp sweep DIR/hd3_level/spec/hd3_level/
-                                                          CORNER_in_amp_A/hd3.dat
+                                                          CORNER_in_amp_A/hd3.dat; the same
+                    on a copy with docs/cmfb_split_reference.patch: DIR/hd3_landed/spec/hd3_level/
   noise_density.png noise, every corner                   DIR/noise/spec/noise/CORNER/noise.dat
                                                           and run.log (vn_out_uvrms)
   startup.png, startup_ss_cold.png  startup, tt and ss_cold   DIR/startup/spec/startup/CORNER/
                                                           startup_ramp.dat, startup_ramp_cm.dat
+  ac_coupled.png    ac_coupled (make ac-coupled, --run build --only ac_coupled), every corner
+                                                          DIR/ac_coupled/spec/ac_coupled/CORNER/
 Every title names the bench, the corner(s) and "extracted core". A missing run, a missing
 figure or a garbled file stops it with an error (redbiq.DataError).
 """
@@ -324,24 +327,35 @@ def level_at(level_db, hd3, limit):
     return None
 
 
+def hd3_curve(folder, c):
+    """Levels (Vpp differential), HD3 (dBc) and fundamental (V) of the hd3_level runs at c."""
+    runs = swept(folder, c, "in_amp")
+    amp = np.array(list(runs))
+    if len(amp) < 5:
+        raise DataError(f"hd3_level at {c}: {len(amp)} levels, at least 5 needed")
+    hd3, fund = [], []
+    for d in runs.values():
+        w = wrdata.read(d / "hd3.dat", ["time", "vod"], min_rows=20)
+        a = measure.harmonics(w["time"], w["vod"], 100e3, 4)
+        hd3.append(measure.dbc(a[3], a[1]))
+        fund.append(a[1])
+    return 4 * amp, np.array(hd3), np.array(fund)
+
+
 def hd3_level(run):
     folder = run / "hd3_level/spec/hd3_level"
+    landed = run / "hd3_landed/spec/hd3_level"
     fig, ax = plt.subplots(figsize=(6, 3.6))
     print("5 HD3 against input level, hd3_level (100 kHz); dynamic range over the noise "
           f"bench's {NOISE_BAND} output noise at the same corner:")
     for c in CORNERS:
-        runs = swept(folder, c, "in_amp")
-        amp = np.array(list(runs))
-        if len(amp) < 5:
-            raise DataError(f"hd3_level at {c}: {len(amp)} levels, at least 5 needed")
-        vpp = 4 * amp                      # differential peak-to-peak of the source
-        hd3, fund = [], []
-        for d in runs.values():
-            w = wrdata.read(d / "hd3.dat", ["time", "vod"], min_rows=20)
-            a = measure.harmonics(w["time"], w["vod"], 100e3, 4)
-            hd3.append(measure.dbc(a[3], a[1]))
-            fund.append(a[1])
-        hd3, fund = np.array(hd3), np.array(fund)
+        vpp_l, hd3_l, _ = hd3_curve(landed, c)
+        ax.semilogx(vpp_l, hd3_l, "x:", ms=3, lw=0.8, color=COLOUR[c], alpha=0.6)
+        print(f"  {c}, the split-reference sense (docs/cmfb_split_reference.patch): HD3 "
+              f"{np.interp(math.log10(FULL_SCALE_VPP), np.log10(vpp_l), hd3_l):.1f} dBc at "
+              f"0.2 Vpp, {np.interp(0.0, np.log10(vpp_l), hd3_l):.1f} dBc at 1 Vpp")
+    for c in CORNERS:
+        vpp, hd3, fund = hd3_curve(folder, c)
         vn = noise_total(run, c)
         x = 20 * np.log10(vpp)
         cross = level_at(x, hd3, HD3_LIMIT)
@@ -364,6 +378,9 @@ def hd3_level(run):
     ax.axhline(HD3_LIMIT, color="grey", ls="--", lw=0.8)
     ax.plot([FULL_SCALE_VPP], [HD3_LIMIT], "v", color="grey", ms=6,
             label="row hd3: <= -40 dBc at 200 mVpp")
+    ax.plot([FULL_SCALE_VPP, 1.0], [-80, -50], "^", color="grey", ms=6,
+            label="rows hd3_linear (-80 dBc), hd3_1vpp (-50 dBc)")
+    ax.plot([], [], "x:", color="grey", label="revision 2's split-reference CM sense")
     ax.plot([], [], " ", label="DR: output at -40 dBc (or the largest run) over output noise")
     ax.set(xlabel="input level, differential (Vpp), 100 kHz", ylabel="HD3 (dBc)",
            title="Redbiq HD3 against level, hd3 bench (hd3_level), tt / ss_cold / ff_hot "
@@ -428,6 +445,37 @@ def startup(run, corner, name):
     finish(fig, name)
 
 
+# --- An AC-coupled source's CM (design review H3; make ac-coupled) --------------------------
+
+AC_TIMES = [("20us", 20e-6), ("100us", 100e-6), ("1ms", 1e-3), ("5ms", 4.999e-3)]
+
+
+def ac_coupled(run):
+    folder = run / "ac_coupled/spec/ac_coupled"
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    print("AC-coupled source, 10 pF a side (ac_coupled bench): CM offset from vcm (mV)")
+    for c in CORNERS:
+        w = wrdata.read(folder / c / "ac_coupled.dat", ["time", "vcm", "incm", "outcm"],
+                        min_rows=50)
+        t = w["time"]
+        f = figures(folder / c / "run.log",
+                    [f"{k}_{n}_mv" for k in ("incm", "outcm") for n, _ in AC_TIMES])
+        ax.semilogx(t[t > 0] * 1e3, w["incm"][t > 0] * 1e3, color=COLOUR[c], lw=1,
+                    label=f"{LABEL[c]}: inputs' CM")
+        ax.semilogx(t[t > 0] * 1e3, w["outcm"][t > 0] * 1e3, color=COLOUR[c], lw=0.8, ls="--",
+                    label="outputs' CM")
+        print(f"  {c}: inputs " + ", ".join(f"{f[f'incm_{n}_mv']:.1f} at {n}" for n, _ in AC_TIMES)
+              + "; outputs " + ", ".join(f"{f[f'outcm_{n}_mv']:.1f} at {n}" for n, _ in AC_TIMES))
+    ax.axvline(10e-3, color="grey", ls=":", lw=0.8)
+    ax.set(xlabel="time after the start of a 10 us supply ramp (ms)",
+           ylabel="CM minus vcm (mV)", xlim=(5e-3, 5),
+           title="Redbiq AC-coupled source (10 pF a side, no bias resistors), ac_coupled bench, "
+                 "tt / ss_cold / ff_hot (extracted core)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6)
+    finish(fig, "ac_coupled.png")
+
+
 PLOTS = {
     "ac_response": ac_response,
     "f0_code": f0_code,
@@ -438,20 +486,22 @@ PLOTS = {
     "startup": lambda run: startup(run, "tt", "startup.png"),
     "startup_ss_cold": lambda run: startup(run, "ss_cold", "startup_ss_cold.png"),
 }
+# Curves of their own make targets, drawn only when asked for (--only NAME, --run their folder)
+EXTRA = {"ac_coupled": ac_coupled}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Redbiq datasheet curves -> docs/img/*.png")
     ap.add_argument("--run", default=str(ROOT / "build" / "plotrun"),
                     help="folder of make plots' runs (default build/plotrun)")
-    ap.add_argument("--only", choices=sorted(PLOTS), action="append",
-                    help="draw only this curve (repeatable); default every curve")
+    ap.add_argument("--only", choices=sorted({**PLOTS, **EXTRA}), action="append",
+                    help="draw only this curve (repeatable); default every curve of make plots")
     a = ap.parse_args(argv)
     run = Path(a.run)
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         for name in a.only or PLOTS:
-            PLOTS[name](run)
+            {**PLOTS, **EXTRA}[name](run)
     except DataError as exc:
         print(f"docs/plots.py: error: {exc}", file=sys.stderr)
         return 2

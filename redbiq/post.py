@@ -36,6 +36,24 @@ def post_hd3(d, args):
 STARTUP_V = ["vcm", "cm1", "cm2"]  # vcm, CM of (n1p, n1n), CM of (outp, outn)
 
 
+def read_event(path):
+    """The event time (s) that a deck wrote alone on the first line of `path`."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise DataError(f"no event time: {exc}") from None
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
+    if len(lines) != 1:
+        raise DataError(f"{path}: {len(lines)} lines, one event time expected")
+    try:
+        t = float(lines[0])
+    except ValueError:
+        raise DataError(f"{path}: '{lines[0]}' is not a time") from None
+    if not math.isfinite(t) or t <= 0:
+        raise DataError(f"{path}: event time {t} is not a positive time")
+    return t
+
+
 def post_startup(d, args):
     names = ["time", "ib", "ileg"]
     vnames = ["time"] + STARTUP_V
@@ -47,9 +65,12 @@ def post_startup(d, args):
         if cur["time"].shape != volt["time"].shape or not np.allclose(
                 cur["time"], volt["time"], rtol=1e-9, atol=0):
             raise DataError(f"{run}.dat and {run}_cm.dat have different time points")
+    event = args.ramp_end_us * 1e-6
+    if args.event_file is not None:
+        event = read_event(d / args.event_file)
     r = measure.startup_settle(
         ramp["time"], ramp["ib"], ramp["ileg"], on["ib"], on["ileg"],
-        args.ramp_end_us * 1e-6,
+        event,
         v_ramp={n: ramp_v[n] for n in STARTUP_V}, v_on={n: on_v[n] for n in STARTUP_V})
     print(f"# startup: {r['reason']}", file=sys.stderr)
     return ([("settle_us", r["settle"] * 1e6)]
@@ -102,6 +123,9 @@ def main(argv=None):
     ap.add_argument("--freq", type=float, help="hd3: tone frequency, Hz")
     ap.add_argument("--periods", type=int, help="hd3: whole periods analysed at the end")
     ap.add_argument("--ramp-end-us", type=float, default=10.0, help="startup: ramp end, us")
+    ap.add_argument("--event-file", default=None,
+                    help="startup: read the event time (s) from this file in the data folder "
+                         "instead of --ramp-end-us")
     ap.add_argument("--loop", type=int, help="cmfb: loop 1 or 2")
     args = ap.parse_args(argv)
     d = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")

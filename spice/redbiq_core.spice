@@ -15,7 +15,8 @@
 + cm1_drv cm1_ctl cm2_drv cm2_ctl ib_out ib_in su_out su_in
 
 * range (the 250 kHz range) is a port of the final order with nothing behind it yet
-* (signoff/pending range_250khz); en is wired to its blocks below.
+* (signoff/pending range_250khz). en (1 runs, 0 powers down) goes to every block that draws
+* current or must clamp: bias_core, mirror_tree and pin_tie, each with its own inverters.
 
 * bias chain: constant-gm core (replica of the OTA input device) -> 5-bit trim -> mirror tree
 xbias vdd vss pg pc su_out su_in bias_core
@@ -56,30 +57,10 @@ xc2n outn vss sky130_fd_pr__cap_mim_m3_1 W=42.38 L=42.38 MF=1 m=1
 xcnp outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 xcnn outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
-* input CM tie to vcm: sets the inputs' (and so the whole filter's) CM when the source is off,
-* high-impedance or AC-coupled. ~50 Mohm per side, 25 Mohm to the CM: each side eight
-* pfet_01v8_lvt W = 0.42 L = 20 um in series (the longest model bin), gate on vss (channel on, Vsg = vcm), n-well on
-* vcm. A res_high_po of 50 Mohm would be 54 mm of 0.35 um stripe; this is 67 um2 of gate a side.
-* Measured (tie bench, schematic): ~45 Mohm a side at tt; it follows vcm's Vsg and the lvt Vt,
-* so it runs from ~20 Mohm (ff_hot) to a few Gohm (ss_cold, vcm 0.53 V): only the CM's default
-* rests on it. With the source on, 25 mV of CM offset draws ~1 nA, 0.5 uV across the 1 kohm source
-* (the sensed reference moves by 2e-5 of the offset); vcm's 238 kohm divider moves by ~1% of it.
-xtp1 vcm  vss tp1  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp2 tp1  vss tp2  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp3 tp2  vss tp3  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp4 tp3  vss tp4  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp5 tp4  vss tp5  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp6 tp5  vss tp6  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp7 tp6  vss tp7  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtp8 tp7  vss inp  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn1 vcm  vss tn1  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn2 tn1  vss tn2  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn3 tn2  vss tn3  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn4 tn3  vss tn4  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn5 tn4  vss tn5  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn6 tn5  vss tn6  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn7 tn6  vss tn7  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xtn8 tn7  vss inn  vcm sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* input pins (pin_tie): the CM tie from inp/inn to vcm (~25 Mohm to the CM: the CM's default
+* when the source is off, high-impedance or AC-coupled), opened by en low, and the power-down
+* clamps that pull outp, outn and vcm to vss while en is low (n1p/n1n are left alone).
+xpins vdd vss en inp inn vcm outp outn pin_tie
 
 * estimated wire loads on the nets between blocks (schematic runs only; a drawn block's
 * extraction replaces its share): ~0.1 fF/um of metal2/3 over field at the macro's

@@ -244,3 +244,33 @@ def test_run_ends_before_ramp(work):
     wrdata.write(work / "startup_on_cm.dat",
                  {"time": T, **{n: np.full_like(T, v) for n, v in V_RUN.items()}})
     post_fails("startup", work, match="before the ramp end")
+
+
+# --- the restart bench's event file (benches/restart.sp writes t_event alone, in s) -------
+
+def test_event_file_known_answer(work):
+    # same run as test_ramp_end_option, the event at 5 us read from the file
+    write(work, start(10e-6), leg(12e-6))
+    (work / "event.txt").write_text("5E-06\n")
+    fig = post_ok("startup", work, "--event-file", "event.txt")
+    assert fig["settle_us"] == pytest.approx(9.605, abs=0.02)
+
+
+def test_event_file_overrides_ramp_end(work):
+    # a later event leaves less to settle: 12 us -> 2.605 us (the ramp end's 4.605 ignored)
+    write(work, start(10e-6), leg(12e-6))
+    (work / "event.txt").write_text("1.2e-05\n")
+    fig = post_ok("startup", work, "--ramp-end-us", "10", "--event-file", "event.txt")
+    assert fig["settle_us"] == pytest.approx(2.605, abs=0.02)
+
+
+def test_event_file_missing(work):
+    write(work, start(10e-6), leg(12e-6))
+    post_fails("startup", work, "--event-file", "event.txt", match="no event time")
+
+
+@pytest.mark.parametrize("text", ["", "abc\n", "5e-6\n6e-6\n", "-5e-6\n", "nan\n"])
+def test_event_file_garbled(work, text):
+    write(work, start(10e-6), leg(12e-6))
+    (work / "event.txt").write_text(text)
+    post_fails("startup", work, "--event-file", "event.txt")
