@@ -221,3 +221,16 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     reference halves' square term of the full input swing, which the CM loop puts on every
     pair's common level at 2f. Open: the row holds (-40 dBc); next step a scratch run with the
     reference halves on a fixed average to confirm, then longer (more linear) halves.
+
+## A linear CM sense (revision 2.1)
+
+55. **HD3 collapsed with level under the split-reference CM sense** (design review H1; failure
+    54's open cause). Symptom: -69.9 / -61.5 / -76.2 dBc at 200 mVpp and -23.2 / -20.2 / -29.1
+    dBc at 1 Vpp (tt / ss_cold / ff_hot, review's runs). Cause: two square-law reference halves
+    at cm +- vd/2 carry k vd^2/2 more than one device at cm, so each CMFB read the input's CM
+    low by about vd^2/(8 Vov), at DC and at 2f, and the loop put that on every pair. Fix: each
+    pair compares one output with its own input (M2B's gate to inp, M4A's to inn,
+    xschem/cmfb.sch): a differential signal now steers pairs A and B equal and opposite.
+    After (signoff sim signoff/redbiq.toml hd3 --corner ss_cold, extracted core): -84.3 dBc at
+    200 mVpp, -56.3 dBc at 1 Vpp; cm_window -0.28%, psrr 70.8 dB and psrr_low_held 71.1 dB
+    (10 samples), CMFB margins 65.0-78.4 deg at ss_cold, unchanged.
