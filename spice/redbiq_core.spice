@@ -1,13 +1,6 @@
-* redbiq_core: the Redbiq filter with its bias chain, hand-written SPICE level above the
-* xschem leaf cells (ota, cmfb, bias_core, trim_array, mirror_tree).
-*
-* Four probe port pairs are left open here and joined by the product top `redbiq`:
-*   cm1_drv/cm1_ctl  first integrator's CMFB output / the OTA sink gates it steers
-*   cm2_drv/cm2_ctl  second integrator's CMFB output / the OTA sink gates it steers
-*   ib_out/ib_in     trimmed bias current: trim_array output / mirror_tree input
-*   su_out/su_in     start-up leg current: the leg's end / the bias-core node it feeds
-* so that the cmfb bench can break one CM loop (Tian's probe) and the startup bench can put
-* ammeters in the bias current and the start-up leg, with no ideal element in the product.
+* redbiq_core: the Redbiq filter with its bias chain
+* The SPICE level above the xschem leaf cells; its ports and the four probe pairs that the
+* product top joins: docs/datasheet.md, "Ports".
 *
 * Filter (architecture, node equations): C1 s v1 = gm1 (vin - vout), C2 s vout = gm2 (v1 - vout)
 * per differential half; f0 = sqrt(gm1 gm2 / C1 C2) / 2pi, Q = sqrt(gm1 C2 / gm2 C1).

@@ -47,6 +47,22 @@ Q = sqrt(gm1 C2 / gm2 C1); gm1 = gm2 = 42.7 uS (the cell's at code 12), C1 = 9.7
 | outp, outn | out | differential low-pass output into the ADC input, 1 pF per side (0.8-1.2 pF characterised) |
 | vcm | out | the filter's CM reference, for the source in front; no DC load |
 | trim0..trim4 | in | static 1.8 V CMOS trim code, trim4 the MSB; nominal 12 |
+| range | in | static 1.8 V CMOS: 0 for f0 = 1.00 MHz, 1 for 250 kHz (not built yet: tie low) |
+| en | in | 1.8 V CMOS: 1 runs, 0 powers the macro down (see "Power-down, restart and AC coupling") |
+
+Port order: `vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4 range en`.
+
+`redbiq_core` (spice/redbiq_core.spice), the cell that the sign-off benches instantiate, has the
+same ports followed by four probe pairs, each joined by a wire in `redbiq`, so that a bench can
+break one CM loop (Tian's probe) or put an ammeter in a bias current with no ideal element in
+the product:
+
+| pair | what |
+|---|---|
+| cm1_drv / cm1_ctl | the first integrator's CMFB output / the OTA sink gates it steers |
+| cm2_drv / cm2_ctl | the second integrator's CMFB output / the OTA sink gates it steers |
+| ib_out / ib_in | the trimmed bias current: trim_array's output / mirror_tree's input |
+| su_out / su_in | the start-up leg's current: the leg's end / the bias-core node it feeds |
 
 ## Operating conditions
 
