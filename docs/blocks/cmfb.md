@@ -169,3 +169,27 @@ Open: HD3 rose (hd3 bench: -69.9 / -61.5 / -76.2 dBc at tt / ss_cold / ff_hot, -
 ss_cold code 31; before -92.5 / -84.0 / -101.8, -100.7); still inside -40 dBc. Suspected: the
 reference halves see the full input swing and their square term enters the CM loop at 2f, which
 the pairs' mismatch-free imbalance turns into a third harmonic; not isolated (failures.md 54).
+
+## Revision 2.1: each pair against its own input (design review H1)
+
+The split reference above read the input's CM low by about vd^2/(8 Vov): two square-law halves
+at cm +- vd/2 carry k vd^2/2 more than one device at cm, at DC and at 2f, and the CM loop put
+that on every pair (failures.md 55). Now M2B's gate is on inp and M4A's on inn, nothing else
+changed: pair A compares op with inp (M2A, M2B), pair B compares on with inn (M4A, M4B). A
+differential signal gives op - inp = -(on - inn), so pair A's reference current moves by an odd
+function of it and pair B's by the same function with the sign turned, and their sum on MD holds
+still at any level. The CM (the average of the two pairs) is sensed as before.
+
+hd3 bench, 100 kHz, `signoff sim signoff/redbiq.toml hd3 --corner C` (schematic cmfb, extracted
+core), HD3 in dBc:
+
+| corner | 200 mVpp, before | 200 mVpp, now | 1 Vpp, now (row hd3_1vpp) | code 31, 200 mVpp, now |
+|---|---|---|---|---|
+| tt | -69.9 | -92.8 | -64.4 | -108.2 |
+| ss_cold | -61.5 | -84.3 | -56.3 | -103.7 |
+| ff_hot | -76.2 | -102.3 | -74.2 | -122.0 |
+
+Unchanged within the runs' resolution: cm_window -0.28% and psrr 70.8 dB, psrr_low_held 71.1
+dB (10 samples) at ss_cold, loop margins 77.6 / 66.6 deg (ss_cold, code 12), 65.0 deg at code 31;
+margins at code 31: 121.9 mV at ss_cold (85 C), 127.5 mV at the fast-and-hot 1.62 V crossing
+(was 110.2 / 140.5). The HD3 curve against level beside the earlier sense: datasheet, curve 5.
