@@ -191,5 +191,5 @@ core), HD3 in dBc:
 
 Unchanged within the runs' resolution: cm_window -0.28% and psrr 70.8 dB, psrr_low_held 71.1
 dB (10 samples) at ss_cold, loop margins 77.6 / 66.6 deg (ss_cold, code 12), 65.0 deg at code 31;
-margins at code 31: 121.9 mV at ss_cold (85 C), 127.5 mV at the fast-and-hot 1.62 V crossing
-(was 110.2 / 140.5). The HD3 curve against level beside the earlier sense: datasheet, curve 5.
+margins at code 31 (`signoff sim signoff/redbiq.toml margins --corner ss_cold,ff_hot`): 127.5 /
+121.9 mV at ss_cold -40 / 85 C (was 111.8 / 110.2), 143.5 mV at ff_hot and 1.62 V (was 140.5). The HD3 curve against level beside the earlier sense: datasheet, curve 5.
