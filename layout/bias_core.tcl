@@ -22,7 +22,7 @@ set DEVICES {
     UR   pfet_01v8_lvt  3.25 5    1 2  pr      pr      vdd     vdd
     CR   pfet_01v8      2    0.5  1 2  pc      pc      pr      vdd
     PQ   pfet_01v8      0.42 1    1 1  x       su_core pp      vdd
-    PMS  pfet_01v8_lvt  0.42 4    1 1  ym      pp      vdd     vdd
+    PMS  pfet_01v8_lvt  0.42 2    1 1  ym      pp      vdd     vdd
     PI   pfet_01v8      0.42 1    1 1  xb      x       vdd     vdd
     PS   pfet_01v8      1    1    1 1  su_leg  xb      vdd     vdd
     MN2  nfet_01v8      8    16   1 1  ng      ng      vss     vss
@@ -34,8 +34,18 @@ set DEVICES {
     MNK  nfet_01v8      2    16   1 1  pk      ng      vss     vss
     MNC  nfet_01v8      2    16   1 1  pc      ng      vss     vss
     MND  nfet_01v8      0.42 2    1 1  ym      ym      vss     vss
-    MNM  nfet_01v8      0.42 0.5  1 1  x       ym      vss     vss
-    NI   nfet_01v8      0.42 1    1 1  xb      x       vss     vss
+    MNM  nfet_01v8      0.84 0.5  1 1  x       ym      vss     vss
+    NI   nfet_01v8      0.42 1    1 1  xb      x       xn      vss
+    NEX  nfet_01v8      0.42 1    1 1  xn      en      vss     vss
+    NEN  nfet_01v8      0.42 0.5  1 1  enb     en      vss     vss
+    SNG  nfet_01v8      0.42 0.5  1 1  ng      enb     vss     vss
+    SNS  nfet_01v8      0.42 0.5  1 1  su_core enb     vss     vss
+    PEX  pfet_01v8      0.42 1    1 1  xb      en      vdd     vdd
+    PU   pfet_01v8      0.42 20   1 1  x       ng      vdd     vdd
+    PEN  pfet_01v8      0.42 0.5  1 1  enb     en      vdd     vdd
+    SPP  pfet_01v8      0.42 0.5  1 1  pp      en      vdd     vdd
+    SPG  pfet_01v8      0.42 0.5  1 1  pg      en      vdd     vdd
+    SPC  pfet_01v8      0.42 0.5  1 1  pc      en      vdd     vdd
     R1   res_high_po    1    219.6 - -  vdd     -       _r1     -
     R2   res_high_po    1    219.6 - -  _r1     -       _r2     -
     R3   res_high_po    1    219.6 - -  _r2     -       _r3     -
@@ -48,7 +58,7 @@ set DEVICES {
 # 8 um tall (LVS merges parallel fingers; nf is not compared). _r1-_r3: the string's inner
 # nets (r1-r3 in the schematic), not labelled.
 set DRAWNF {MNPC 2}
-set PORTS {vdd vss pg pc su_leg su_core}
+set PORTS {vdd vss pg pc su_leg su_core en}
 set FIRST {x ym xb}    ;# the start-up nets: first after the ports (tracks nearest, spines nearest)
 
 # --- the resistor string: R1-R4 in series, each RSPLIT stripes of 219.6/RSPLIT um, one
@@ -93,11 +103,12 @@ set ROWS [subst {
     {W=vdd N d:UD UD UD UR N UR UD UD d:UD N}
     {W=vdd N d:UD UD UD UD N UD UD UD d:UD N}
     {W=vdd N d:UD d:UD d:UD d:UD N d:UD d:UD d:UD d:UD N}
-    {> W=dk N d:PKC PKC d:PKC N | W=k1 N PKD2 N | W=vdd N PKD1 PE CR CR N PMS PQ PI PS N}
-    {> P MNK P MNC P MNPC MNPC MNTC MNE P MND MNM NI P}
+    {> W=dk N d:PKC PKC d:PKC N | W=k1 N PKD2 N | W=vdd N PKD1 PE CR CR N PMS PQ PU PI PEX PS N}
+    {> P MNK P MNC P MNPC MNPC MNTC MNE P MND MNM NI NEX P}
     {P d:MN2 P MN1 P MNT P MN1 P d:MN2 P}
     {P d:MN2 P d:MN2 P MN2 P d:MN2 P d:MN2 P}
     {P d:MN2 P MN1 P MNT P MN1 P d:MN2 P}
+    {> W=vdd N PEN SPP SPG SPC N | P NEN SNG SNS P}
 }]
 
 set COLUMN {rd RES rd}

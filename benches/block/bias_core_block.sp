@@ -13,11 +13,15 @@
 *   idd_ua     the block's own supply current (copies excluded, uA)
 * Run by signoff on the cell's extraction (signoff/bias_core.toml) or its schematic
 * (--schematic); signoff supplies the models, corner and the bias_core subcircuit.
+* en is held high from the supply through 1 kohm (the block runs); the power-down row is
+* bias_core_pd.sp.
 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup vdd va 1
 vblk va vb 0
-xdut vb 0 pg pc su_leg su_core bias_core
+xdut vb 0 pg pc su_leg su_core en bias_core
+* en high: from the supply node through 1 kohm, as a CMOS driver on the same rail
+ren va en 1k
 vleg su_leg su_core 0
 
 * pg's load: 32 trim-unit copies at the pg diode's Vsd; their current is ib at code 12
