@@ -34,7 +34,7 @@ set DEVICES {
     MNK  nfet_01v8      2    16   1 1  pk      ng      vss     vss
     MNC  nfet_01v8      2    16   1 1  pc      ng      vss     vss
     MND  nfet_01v8      0.42 2    1 1  ym      ym      vss     vss
-    MNM  nfet_01v8      0.84 0.5  1 1  x       ym      vss     vss
+    MNM  nfet_01v8      3.36 2    1 1  x       ym      vss     vss
     NI   nfet_01v8      0.42 1    1 1  xb      x       xn      vss
     NEX  nfet_01v8      0.42 1    1 1  xn      en      vss     vss
     NEN  nfet_01v8      0.42 0.5  1 1  enb     en      vss     vss
