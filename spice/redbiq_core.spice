@@ -15,10 +15,10 @@
 + cm1_drv cm1_ctl cm2_drv cm2_ctl ib_out ib_in su_out su_in
 
 * range (the 250 kHz range) is a port of the final order with nothing behind it yet
-* (signoff/pending range_250khz); en is wired to its blocks below.
+* (signoff/pending range_250khz); en is wired to its blocks below (bias_core so far).
 
 * bias chain: constant-gm core (replica of the OTA input device) -> 5-bit trim -> mirror tree
-xbias vdd vss pg pc su_out su_in bias_core
+xbias vdd vss pg pc su_out su_in en bias_core
 xtrim vdd vss pg pc trim0 trim1 trim2 trim3 trim4 ib_out trim_array
 xtree vdd vss ib_in vbp vbpc vbn vbnc vcm mirror_tree
 
