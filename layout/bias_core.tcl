@@ -22,7 +22,7 @@ set DEVICES {
     UR   pfet_01v8_lvt  3.25 5    1 2  pr      pr      vdd     vdd
     CR   pfet_01v8      2    0.5  1 2  pc      pc      pr      vdd
     PQ   pfet_01v8      0.42 1    1 1  x       su_core pp      vdd
-    PMS  pfet_01v8_lvt  0.42 2    1 1  ym      pp      vdd     vdd
+    PMS  pfet_01v8_lvt  1.68 2    1 1  ym      pp      vdd     vdd
     PI   pfet_01v8      0.42 1    1 1  xb      x       vdd     vdd
     PS   pfet_01v8      1    1    1 1  su_leg  xb      vdd     vdd
     MN2  nfet_01v8      8    16   1 1  ng      ng      vss     vss
@@ -34,7 +34,7 @@ set DEVICES {
     MNK  nfet_01v8      2    16   1 1  pk      ng      vss     vss
     MNC  nfet_01v8      2    16   1 1  pc      ng      vss     vss
     MND  nfet_01v8      0.42 2    1 1  ym      ym      vss     vss
-    MNM  nfet_01v8      3.36 2    1 1  x       ym      vss     vss
+    MNM  nfet_01v8      0.84 2    1 1  x       ym      vss     vss
     NI   nfet_01v8      0.42 1    1 1  xb      x       xn      vss
     NEX  nfet_01v8      0.42 1    1 1  xn      en      vss     vss
     NEN  nfet_01v8      0.42 0.5  1 1  enb     en      vss     vss

@@ -14,7 +14,9 @@
 
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup vdd va 1
-xbias va 0 pg pc su_leg su_core bias_core
+xbias va 0 pg pc su_leg su_core en bias_core
+* en high: from the supply through 1 kohm, as a CMOS driver on the same rail
+ren va en 1k
 vleg su_leg su_core 0
 * its real load: trim_array at code 12 (51 unit gates, ~830 um2 of gate on pg; cascode gates on pc),
 * trim pins through 1 kohm (12 = trim2 and trim3 high), ib's node held at 0.65 V
