@@ -1,10 +1,12 @@
-# bias_core — constant-gm bias core, same-L copy to the trim units, start-up leg
+# bias_core — constant-gm bias core, same-L copy to the trim units, start-up leg, power-down
 
 Leaf cell, xschem: `xschem/bias_core.sch` (drawn with wires, the notes on sizes beside the
-devices; netlist `build/xschem/bias_core.spice` by `make build/xschem/bias_core.spice`). Every figure on this
-page is **schematic** (xschem netlist, junction areas from the kit symbols, no wire load),
+devices; netlist `build/xschem/bias_core.spice` by `make build/xschem/bias_core.spice`). Figures are
+**schematic** (xschem netlist, junction areas from the kit symbols, no wire load) unless a
+section says **extracted** (the layout's extraction, `make layout`, as signoff simulates it);
 ngspice 45 with `set ngbehavior=hsa` in the start-up file (as the kit's spinit). Commands are
-run from the project root; `build/bias/...` names the run folder that holds each figure.
+run from the project root; `build/bias/...` and `build/try/...` name the run folders that hold
+each figure.
 
 ## Ports (subckt order)
 
@@ -15,9 +17,10 @@ run from the project root; `build/bias/...` names the run folder that holds each
 | pc | out | std-Vt PMOS cascode gate for trim_array's unit cascodes: pg - Vsg(cascode) from a replica |
 | su_leg | out | end of the start-up leg: all the current the leg injects leaves here |
 | su_core | in | the core node the leg feeds (top of the NMOS cascode-gate stack); the product joins su_leg to su_core |
+| en | in | power-down, active low: a 1.8 V CMOS level from a driver on the same rail, through 1 kohm in the product; gates only (a local inverter), no static current at either rail |
 
-The ports are those of the first cut; pg now carries the trim units' own diode (L=5) instead
-of P1's gate (L=1). Nothing else uses pg.
+The ports are those of the first cut with en appended (revision 2); pg carries the trim units'
+own diode (L=5) instead of P1's gate (L=1). Nothing else uses pg.
 
 ## Circuit
 
@@ -46,17 +49,35 @@ PKC was in triode at ff, 85 C, 1.62 V). The P1 sink is cascoded by MNPC (W=16 L=
 the top of a two-diode stack (MNE over MN2, fed ~90 nA by PE), so MN1's drain sits at MN2's Vds;
 MNTC does the same for MNT.
 
-Start-up leg (design review R1, F5): acts at DC.
-- PQ (pfet_01v8, source pp, gate su_core) conducts only while pp - su_core exceeds its
-  threshold, i.e. with the core off.
-- PMS (pfet_01v8_lvt W=0.42 L=4, gate pp) copies ~I(P1)/200 (12 nA at ss_cold, 22 nA at tt,
-  37 nA at ff_hot) into the diode MND; MNM (4 x MND) pulls x low once P1 conducts. The first
-  cut's copy was 0.6-1.8 nA (three W=0.42 L=20 in series): 30 fF on ym and x held the leg on
-  for 16 us at ss_cold.
-- x drives an inverter (PI/NI) whose output gates PS, a pfet_01v8 from vdd into su_leg.
-- Zero current is not an operating point: with the core off pp is near vdd and su_core near 0,
-  PQ holds x high and PS injects. Once running, PS, PQ and PI sit at leakage; the standing
-  sense current is PMS's copy (0.5-0.9 % of I(P1), in the cell's supply, not in the leg).
+Start-up leg (design review R1, F5, G1; startup_slow_state): acts at DC, from every state.
+- x high turns the leg on. Two pull-ups raise it: PQ (pfet_01v8, source pp, gate su_core)
+  conducts while pp - su_core exceeds its threshold, i.e. with the core off and su_core low;
+  PU (pfet_01v8 W=0.42 L=20, source vdd, gate ng) conducts whenever the K branch's diode node
+  ng is low. PU is what makes every state start: PQ alone reads su_core, which holds its charge
+  (only the 0.42/1 diode MNE discharges it into ng), so with su_core left at 0.4-0.8 V and pp a
+  few tenths below vdd neither PQ nor anything else lifted x and the core crept up from ~1e-11 A
+  by its own loop gain (the slow state: ms at ss_cold; after a 20 us dropout to 0 V, ~20 us).
+  ng is a diode node of the NMOS mirror; PU's current running is 2 / 55 / 200 nA (ss_cold / tt
+  / ff_hot), in the cell's supply.
+- PMS (pfet_01v8_lvt W=1.68 L=2, gate pp) copies ~I(P1)/16 into the diode MND (0.42/2); MNM
+  (0.84/2, 2 x MND, same L) pulls x low once P1 conducts and outweighs PU by 2.5x or more once
+  running (ff_hot, the least). A large copy and a small MNM, not the reverse: ym, MNM's gate,
+  must follow P1 down within ~1 us from a stale level, or MNM holds x against PU after a dip.
+- x drives a NAND of x and en (PI/PEX, NI/NEX) whose output xb gates PS, a pfet_01v8 from vdd
+  into su_leg; with en low xb is held at vdd.
+- Zero current is not an operating point: with the core off pp is near vdd and ng near 0, PU
+  (and PQ while su_core is low) hold x high and PS injects. Once running, PS, PQ and PI sit at
+  leakage; the standing sense current is PMS's copy and PU's (in the cell's supply, not in the
+  leg).
+
+Power-down (architecture, revision 2, "Power-down (en)"): a local inverter PEN/NEN makes enb.
+en low pulls pp, pg and pc to vdd (SPP, SPG, SPC: P1, PK, PE, PMS, the pg diode and trim_array's
+units and cascodes off) and ng and su_core to vss (SNG, SNS: every NMOS mirror and cascode off);
+NEX opens NI's path and PEX holds xb at vdd, so the leg cannot inject into the clamped su_core.
+PQ and PU then hold x high, a gate node with no path (MNM is off). pc goes to vdd, not vss:
+at vss the replica UR-CR would conduct into it. With en high the switches are off beside
+diodes (P1, UD, MN2) or diode lines (pc, su_core), pA against the branches' uA; nothing is in
+series with a ratio. en rising releases them and the leg starts the core as at power-up.
 
 ## Sizes
 
@@ -77,28 +98,40 @@ Start-up leg (design review R1, F5): acts at DC.
 | PE | pfet_01v8_lvt | 2 / 4 | 90 nA feed of the stack |
 | MNE | nfet_01v8 | 0.42 / 1 | stack top diode |
 | PQ | pfet_01v8 | 0.42 / 1 | off-detector, well at vdd |
-| PMS | pfet_01v8_lvt | 0.42 / 4 | release copy, tens of nA |
-| MND / MNM | nfet_01v8 | 0.42 / 2, 0.42 / 0.5 | release diode and its 4x copy |
-| PI / NI | pfet / nfet_01v8 | 0.42 / 1 | inverter, input at a rail in both states |
+| PU | pfet_01v8 | 0.42 / 20 | pull-up of x gated by ng; L=20: 2-200 nA running, < 1/2.5 of MNM's reach |
+| PMS | pfet_01v8_lvt | 1.68 / 2 | release copy, ~I(P1)/16 (0.15-0.25 uA) |
+| MND / MNM | nfet_01v8 | 0.42 / 2, 0.84 / 2 | release diode and its 2x same-L copy |
+| PI, PEX / NI, NEX | pfet / nfet_01v8 | 0.42 / 1 | NAND of x and en, inputs at a rail in both states |
 | PS | pfet_01v8 | 1 / 1 | the leg |
+| PEN / NEN | pfet / nfet_01v8 | 0.42 / 0.5 | en's local inverter |
+| SPP, SPG, SPC | pfet_01v8 | 0.42 / 0.5 | en low: pp, pg, pc to vdd |
+| SNG, SNS | nfet_01v8 | 0.42 / 0.5 | en low: ng, su_core to vss |
 
 ## Operating point — `benches/block/bias_core_op.sp` (schematic)
 
-Committed deck at tt; ss_cold and ff_hot by swapping its `.lib`/`.temp`/`.param vdd` lines for
-a corner header (run folder build/bias/bcop_*.sp).
+`signoff sim benches/blocks.toml bias_core_op --corner tt,ss_cold,ff_hot --schematic` (run
+build/try/op1, revision 2 with en high). The first cut's figures beside it ("before") are the
+same conditions on main's netlist (build/try/opc.sp: I(P1), pg, pc and the cell's current).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| I(P1) (uA) | 3.099 | 2.453 | 3.943 |
-| gm of P1 (uS) | 44.0 | 42.7 | 47.3 |
+| I(P1) (uA) | 3.184 (before 3.184) | 2.518 (2.518) | 4.053 (4.053) |
+| gm of P1 (uS) | 45.0 | 43.7 | 48.3 |
 | R, bench copy of the string (kohm) | 293.9 | 321.5 | 261.7 |
-| gm R | 12.94 | 13.72 | 12.38 |
-| leg current once running (pA) | 0.47 | 0.18 | 1.17 |
-| sense branches once running, PMS + PQ + PI (nA) | 22.2 | 12.3 | 36.8 |
-| cell supply current (uA) | 5.76 | 4.44 | 7.37 |
-| pg (V) | 1.306 | 0.933 | 1.653 |
-| pc (V) | 0.368 | 0.007 | 0.866 |
-| I(P1) change 1.62 -> 1.98 V (%) | +0.65 | +1.11 | +0.61 |
+| gm R | 13.22 | 14.04 | 12.64 |
+| leg current once running (pA) | 0.47 | 0.18 | 1.16 |
+| PU running (nA) | 54.5 | 2.2 | 202.1 |
+| PMS copy (nA) | 191.1 | 149.4 | 253.1 |
+| sense branches once running, PMS + PQ + PI + PU (nA) | 245.7 | 151.5 | 455.3 |
+| cell supply current (uA) | 6.15 (before 5.92) | 4.69 (4.55) | 8.00 (7.58) |
+| pg (V) | 1.3046 (1.3046) | 0.9312 (0.9312) | 1.6508 (1.6507) |
+| pc (V) | 0.364 (0.364) | 0.007 (0.007) | 0.862 (0.862) |
+| x running (V) | 0.010 | 0.0004 | 0.037 |
+| I(P1) change 1.62 -> 1.98 V (%) | +0.66 | +1.13 | +0.60 |
+
+With en high the running core is the first cut's to four digits (I(P1), pg, pc); the switches
+add pA. The cell's own current rises 0.14-0.42 uA: PMS's larger copy and PU.
+MNM's reach (2 x PMS) against PU at ff_hot: 506 against 202 nA (x at 37 mV).
 
 tt process at 1.8 V, -40 / 85 C: gm(P1) 47.6 / 42.4 uS (+8.0 / -3.7 % from 27 C; the first
 cut: +3.7 / -2.4 %, gm R flat at 4.07). The new core's k = gm R rises 5 % at -40 C.
@@ -118,6 +151,10 @@ cut: +3.7 / -2.4 %, gm R flat at 4.07). The new core's k = gm R rises 5 % at -40
 
 What is left is in mirror_tree and ota: the tails (L=2, uncascoded, Vsd set by vcm) against the
 vbp diode (Vsd = Vsg).
+
+Revision 2, en high (`signoff sim benches/blocks.toml bias_ratio --corner tt,ss_cold,ff_hot
+--schematic`, run build/try/ratio): ib / I(P1) 0.9986 / 0.9877 / 0.9983, vbp diode / ib 0.501 /
+0.497 / 0.503: unchanged.
 
 ## Saturation margins — `benches/block/bias_margins.sp` (schematic)
 
@@ -164,8 +201,86 @@ differences of its pairs (build/bias/mm/analyse.py on dgb_* and dga_*):
 
 (Shares are of 20 draws and add to more than 100 % where stages correlate by chance.)
 
-## Start-up — whole filter, `signoff sim signoff/redbiq.toml startup --corner C --schematic`
+## Power-down — `benches/block/bias_core_pd.sp` (extracted; row idd_pd)
 
+The block running, en falls at 5 us; its own supply current 95 us later, from the transient.
+`signoff run signoff/bias_core.toml -j 2` (build/signoff/bias_core, layout at efd35e9):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply current, en low (nA) (row idd_pd, <= 500) | 0.35 | 0.20 | 12.9 |
+| supply current running (uA) | 6.04 | 4.63 | 7.83 |
+| pg, pc with en low | vdd, vdd | vdd, vdd | vdd, vdd |
+| su_core, xb with en low | 0, vdd | 0, vdd | 3 uV, vdd |
+| leg current with en low (pA) | 1.9 | 1.7 | 2.8 |
+
+Aims 0.02 uA at tt and 0.5 uA at ff_hot: met by 50x and 40x. What is left is leakage of devices
+off at Vgs = 0 (PE and the K branch through PKC at ff_hot).
+
+## Restart — `benches/block/bias_core_restart.sp` (extracted)
+
+`signoff sim signoff/bias_core.toml bias_restart --corner C` (runs build/try/rs_ext2 for tt and
+ss_cold, build/try/rs_ext3 for ff_hot; layout at efd35e9). The block alone at full supply with
+pg loaded by 51 trim-unit gates as trim_array loads it; time to the last exit of the bias current
+from +-1 % of its operating-point value.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| initial-state grid: states (x, xb, pp, ng, su_core, ym held by .ic, then released) | 486 | 486 | 486 |
+| grid: states slower than 5 us | 0 | 12 | 0 |
+| grid: slowest (us) | 3.78 | 6.46 | 3.62 |
+| dip to 1.2 V, 2 / 20 us (us after the rail is back) | 1.35 / 1.37 | 1.75 / 1.77 | 0.97 / 0.97 |
+| dip to 0.9 V | 1.63 / 1.63 | 2.01 / 2.03 | 1.49 / 1.49 |
+| dip to 0.6 V | 2.69 / 2.81 | 3.11 / 3.73 | 2.43 / 2.51 |
+| dip to 0.3 V | 3.67 / 3.54 | 4.29 / 4.39 | 3.42 / 3.36 |
+| dip to 0 V | 3.59 / 3.47 | 5.15 / 3.69 | 3.37 / 3.30 |
+| en rising after 40 us low (us) | 3.60 | 3.51 | 3.52 |
+
+The twelve states over 5 us at ss_cold all start with x low and ng at 0.6 V, near its running
+0.67 V, with the core not running: ng discharges only through MN2 in weak inversion, and PU,
+gated by it, lifts x by ~0.2 V/us until the leg fires (~4 us), then the loop settles. The 0 V,
+2 us dip at ss_cold (5.15 us) restarts by itself from the charge left on ng and su_core; the leg
+does not fire there (ym comes back with the supply edge and MNM holds x).
+
+Before (the first cut, schematic, ss_cold, ad hoc deck build/try/states_old.sp: the same six
+nodes on a 243-state grid, 30 us runs): 42 states over 5 us, 15 not started after 30 us, all
+with x held low and su_core stale (startup_slow_state). The first drawn revision of this one
+(PMS 0.42/2 with MNM 3.36/2, 8x: 85 fF on ym) read 19 states over 5 us, slowest 9.66 us, and a
+0.3 V, 20 us dip 7.67 us at ss_cold (run build/try/rs_ext).
+
+## Start-up and restart — whole filter (extracted core)
+
+`signoff sim signoff/redbiq.toml startup --corner C` (runs build/try/f_startup_*): settle_us
+from t = 0 of the 10 us ramp, the bias current last at every corner.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup: settle_us (= settle_ib_us) | 10.49 | 13.49 | 8.20 |
+| startup: vcm / cm1 / cm2 | 6.17 / 6.42 / 6.28 | 9.41 / 9.71 / 9.53 | 3.79 / 3.99 / 3.88 |
+| startup: leg at the end (pA) | 0.47 | 0.18 | 1.17 |
+
+Dips and en on the whole filter, from the running state (ad hoc deck build/try/fdip.sp through
+build/try/filter.toml, which includes signoff/redbiq.toml; runs build/try/f_dip_*, f_en_*):
+time after the rail is back or en rises for the bias current (ib_out) to stay within 1 % of its
+operating-point value; vcm and the outputs' CM for the record (mirror_tree's, not re-armed in
+this tree: design review V1).
+
+| case | bias current (us) | vcm / cm1 / cm2 (us) |
+|---|---|---|
+| tt, dip to 0.3 V for 20 us | 3.56 | 17.7 / 17.9 / 17.8 |
+| ss_cold, dip to 0 V for 20 us (G1: bias near 0 for ~20 us) | 3.15 | 35.0 / 35.3 / 35.2 |
+| ff_hot, dip to 1.2 V for 20 us | 0.97 | 23.3 / 23.5 / 23.4 |
+| tt, en low 40 us then high | 3.55 | > 39.9 (the run) |
+| ss_cold, en low 40 us | 5.12 | > 39.9 |
+| ff_hot, en low 40 us | 3.54 | > 39.0 |
+
+ac at tt (build/try/f_ac_tt): f0 995.6 kHz, Q 0.705; idd at tt (build/try/f_idd_tt): 63.6 uA.
+Planted fault 1 (PS's gate on vdd, tests/faults/startup_leg_cut.patch applied with patch -p1 to
+a copy, build/try/fc): startup at tt settle_us 30 (the whole run), bias current 2.4 nA.
+
+## Start-up — first cut (schematic), kept for the record
+
+`signoff sim signoff/redbiq.toml startup --corner C --schematic`, before revision 2.
 settle_ib_us (the trimmed bias current; settle_us also covers vcm and the outputs' CM, which
 mirror_tree owns). "+30 fF": 30 fF from each of the release nodes ym and x to vss added to a
 scratch copy of the netlist (build/bias/copies/*), never the product.
@@ -186,5 +301,9 @@ from t = 0; `bias_core_zerostart.sp` and the crossings were not rerun on this re
 
 ## Not run
 
-Noise of the bias current, supply rejection in ac, layout and extraction, mismatch beyond
-20 seeds, the forced-zero and 1 ms start-up runs and the start-up crossings on this revision.
+Noise of the bias current, supply rejection in ac, mismatch beyond 20 seeds (none on this
+revision), the forced-zero and 1 ms start-up block runs (bias_core_startup.sp and
+bias_core_zerostart.sp now drive en but were not rerun), the start-up crossings, the restart
+bench at the crossings, the whole dip grid on the whole filter (only the review's three worst
+cases), saturation margins on this revision (bias_margins.sp instantiates bias_core without
+en and was not run).
