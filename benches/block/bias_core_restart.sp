@@ -19,7 +19,8 @@
 * a dip (dip_<level in mV>mv_<width>us, e.g. dip_300mv_20us, in us), dip_worst_us and en_rise_us; and one
 * line a state ("state x xb pp ng su_core ym: t us").
 * Corner-free: `signoff sim signoff/bias_core.toml bias_restart --corner C [--schematic]`
-* (extraction by default; the .ic nodes are labelled in the layout); ~4 min a corner.
+* (extraction by default; the .ic nodes are labelled in the layout); 5-10 min a corner on the
+* extraction, 2 min on the schematic.
 
 .param ix=0 ixb=0 dpp=0 ing=0 isu=0 iym=0
 .param dt=1 dvm=0 dwu=2 ent=1 ent2=2

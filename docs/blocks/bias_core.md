@@ -275,6 +275,13 @@ this tree: design review V1).
 | ff_hot, en low 40 us | 3.54 | > 39.0 |
 
 ac at tt (build/try/f_ac_tt): f0 995.6 kHz, Q 0.705; idd at tt (build/try/f_idd_tt): 63.6 uA.
+
+Block benches with trim_array as pg's load (schematic, `signoff sim benches/blocks.toml
+bias_core_zerostart bias_core_startup --corner tt,ss_cold,ff_hot --schematic`, run
+build/try/bstart): forced zero at full supply 3.28 / 3.02 / 3.29 us; 10 us ramp 11.2 / 12.8 /
+10.1 us from t = 0 (first cut: 11.0 / 11.8 at tt / ss_cold); 1 ms ramp 839 / 960 / 760 us (the
+current follows the rising supply by its line sensitivity, so it is within 1 % only near the
+ramp's end); the leg at the end 0.47 / 0.18 / 1.16 pA.
 Planted fault 1 (PS's gate on vdd, tests/faults/startup_leg_cut.patch applied with patch -p1 to
 a copy, build/try/fc): startup at tt settle_us 30 (the whole run), bias current 2.4 nA.
 
@@ -302,8 +309,7 @@ from t = 0; `bias_core_zerostart.sp` and the crossings were not rerun on this re
 ## Not run
 
 Noise of the bias current, supply rejection in ac, mismatch beyond 20 seeds (none on this
-revision), the forced-zero and 1 ms start-up block runs (bias_core_startup.sp and
-bias_core_zerostart.sp now drive en but were not rerun), the start-up crossings, the restart
+revision), the start-up crossings, the restart
 bench at the crossings, the whole dip grid on the whole filter (only the review's three worst
 cases), saturation margins on this revision (bias_margins.sp instantiates bias_core without
 en and was not run).
