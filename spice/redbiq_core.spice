@@ -12,7 +12,7 @@
 * current or must clamp: bias_core, mirror_tree and pin_tie, each with its own inverters.
 
 * bias chain: constant-gm core (replica of the OTA input device) -> 5-bit trim -> mirror tree
-xbias vdd vss pg pc su_out su_in bias_core
+xbias vdd vss pg pc su_out su_in en bias_core
 xtrim vdd vss pg pc trim0 trim1 trim2 trim3 trim4 ib_out trim_array
 xtree vdd vss ib_in vbp vbpc vbn vbnc vcm mirror_tree
 

@@ -29,7 +29,7 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 * the product's bias chain (start-up leg joined, trimmed current straight into the tree)
-xbias vdd 0 pg pc su su bias_core
+xbias vdd 0 pg pc su su vdd bias_core
 xtrim vdd 0 pg pc t0 t1 t2 t3 t4 ib trim_array
 xtree vdd 0 ib vbp vbpc vbn vbnc vcm mirror_tree
 * the tree's load as in the filter: second OTA a follower of vcm, with its CMFB

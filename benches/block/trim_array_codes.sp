@@ -13,7 +13,7 @@
 vsup vdd 0 {vdd}
 rsup vdd va 1
 vsupt vdd vt 0
-xbias va 0 pg pc su_leg su_core bias_core
+xbias va 0 pg pc su_leg su_core va bias_core
 vleg su_leg su_core 0
 xtrim vt 0 pg pc t0 t1 t2 t3 t4 ib trim_array
 vib ib 0 0.65

@@ -9,7 +9,7 @@
 
 vsup vdd 0 {vdd}
 rsup vdd va 1
-xbias va 0 pg pc su_leg su_core bias_core
+xbias va 0 pg pc su_leg su_core va bias_core
 vleg su_leg su_core 0
 xtrim va 0 pg pc t0 t1 t2 t3 t4 ib trim_array
 vib ib 0 0.65
