@@ -55,19 +55,51 @@ set DEVICES {
     MI4N nfet_01v8      0.42 1    1 1   rld  rlb  vss  vss
     MCV  nfet_01v8_lvt  20   20   1 10  vss  vcm  vss  vss
     MTC  nfet_01v8_lvt  16   16   1 1   vss  tn   vss  vss
-    RT   res_high_po    0.35 80   - -   a6   -    vdd  -
+    MXS  pfet_01v8      8    0.15 2 1   rs   enb  vdd  vdd
+    MEI1P pfet_01v8     0.42 0.5  1 1   enb  en   vdd  vdd
+    MEI2P pfet_01v8     0.42 0.5  1 1   ena  enb  vdd  vdd
+    MXP1 pfet_01v8      0.42 0.5  1 1   vbp  ena  vdd  vdd
+    MXP2 pfet_01v8      0.42 0.5  1 1   vbpc ena  vdd  vdd
+    MRC  pfet_01v8_lvt  8    8    1 1   vdd  rr   vdd  vdd
+    MRI1P pfet_01v8     0.42 4    1 1   rrb  rr   vdd  vdd
+    MRI2P pfet_01v8     0.42 0.5  1 1   rrt  rrb  vdd  vdd
+    MWP1 pfet_01v8_lvt  14   2    7 1   wd1  vbp  vdd  vdd
+    MWP2 pfet_01v8_lvt  18   2    9 1   wd2  vbp  vdd  vdd
+    MWE1 pfet_01v8      0.42 0.5  1 1   wlo  rld  wd1  vdd
+    MWE2 pfet_01v8      0.42 0.5  1 1   whi  rld  wd2  vdd
+    MWCH pfet_01v8      0.42 0.5  1 1   whi  ena  vdd  vdd
+    MWIP pfet_01v8      0.42 0.5  1 1   whb  whi  vdd  vdd
+    MEI1N nfet_01v8     0.42 0.5  1 1   enb  en   vss  vss
+    MEI2N nfet_01v8     0.42 0.5  1 1   ena  enb  vss  vss
+    MXN1 nfet_01v8      0.42 0.5  1 1   vbn  enb  vss  vss
+    MXN2 nfet_01v8      0.42 0.5  1 1   vbnc enb  vss  vss
+    MXN3 nfet_01v8      0.42 0.5  1 1   ib   enb  vss  vss
+    MRE  nfet_01v8      0.42 0.5  1 1   tn   enb  vss  vss
+    MRK  nfet_01v8      0.42 16   1 1   rr   vbn  vss  vss
+    MRX  nfet_01v8      0.42 0.5  1 1   rr   enb  vss  vss
+    MRI1N nfet_01v8_lvt 1    0.5  1 1   rrb  rr   vss  vss
+    MRI2N nfet_01v8     0.42 0.5  1 1   rrt  rrb  vss  vss
+    MRR  nfet_01v8      0.42 0.5  1 1   tn   rrt  vss  vss
+    MWN1 nfet_01v8      2    8    1 1   wlo  qd   vss  vss
+    MWN2 nfet_01v8      2    8    1 1   whi  qd   vss  vss
+    MWCL nfet_01v8      0.42 0.5  1 1   whi  rld  vss  vss
+    MWIN nfet_01v8      0.42 0.5  1 1   whb  whi  vss  vss
+    MRW1 nfet_01v8      0.42 0.5  1 1   tn   wlo  wn   vss
+    MRW2 nfet_01v8      0.42 0.5  1 1   tn   whb  wn   vss
+    MRWS nfet_01v8      0.42 0.5  1 1   wn   rlb  vss  vss
+    RT   res_high_po    0.35 80   - -   a6   -    rs   -
     ROFF res_high_po    0.35 80   - -   vbnc -    t4   -
     RM1  res_high_po    0.35 540  - -   vm   -    ceil -
     RM2  res_high_po    0.35 490  - -   flr  -    vm   -
 }
-set PORTS {vdd vss ib vbp vbpc vbn vbnc vcm}
+set PORTS {vdd vss ib vbp vbpc vbn vbnc vcm en}
 
 # --- resistors: res_high_po stripes of RSTRIPE um in series (stripe ends joined on metal1
 # where two neighbours share an inner net), split into segments so RM1 and RM2 cross over two
 # rows. Segment: name resistor stripes net-from net-to ("_x": an inner net, not labelled).
 set RSTRIPE 10
 set RSEG {
-    RT   RT   8  vdd  a6
+    RT   RT   8  rs   a6
     ROFF ROFF 8  t4   vbnc
     RM1a RM1  27 ceil _m1
     RM1b RM1  27 _m1  vm
@@ -85,11 +117,17 @@ set ROWS {
     {pmos {W=vdd T d:MPA MPC3 MPA MPC4 d:MPA T d:MPB MTD MPB MTI d:MPB T d:MQE MQE d:MQE
            T d:MTF MTF MI1P MI2P MI3P MI4P d:MTF T}}
     {pmos {W=vdd T d:MQT MQT MQT MQT MQT T MQT MQT MQT MQT d:MQT T | W=qs T d:MQ1 MQ1 MQ2 MQ2 MQ1 d:MQ1 T}}
+    {pmos {W=vdd T d:MRC MRC d:MRC T d:MXS MXS MXS d:MXS T}}
+    {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
+    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWIP d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
     {nmos {T d:MS0 MS0 MS2 T MS5 MS0 d:MS0 T}}
     {nmos {T d:MS3 MS7 MS3 T MS6 MS7 d:MS3 T}}
     {nmos {T d:MQ3 MQ3 T MQ4 d:MQ3 T MTN T}}
     {nmos {T d:MA MC3 MA MC6 MF d:MA T d:MC0 MC0 MC2 MC0 MC0 MC2 MC0 d:MC0 T}}
     {nmos {T d:MB MB MI1N d:MB T d:MSW MSW d:MSW T d:MQC MQC MTS MI2N MI3N MI4N d:MQC T}}
+    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MXN3 MRE MRX MRI2N MRR MWCL MWIN MRW1 MRW2 MRWS d:MXN1
+           T d:MRI1N MRI1N d:MRI1N T}}
+    {nmos {T d:MWN1 MWN1 MWN2 d:MWN1 T MRK T}}
     {res  {rd RT RM1a RM2a rd}}
     {res  {rd RM2b RM1b ROFF rd}}
     {nmos {T MCV T MCV T MCV T MCV T} wide}

@@ -20,7 +20,7 @@
 * bias chain: constant-gm core (replica of the OTA input device) -> 5-bit trim -> mirror tree
 xbias vdd vss pg pc su_out su_in bias_core
 xtrim vdd vss pg pc trim0 trim1 trim2 trim3 trim4 ib_out trim_array
-xtree vdd vss ib_in vbp vbpc vbn vbnc vcm mirror_tree
+xtree vdd vss ib_in vbp vbpc vbn vbnc vcm en mirror_tree
 
 * integrator 1: error-fed pairs compare inp|outp and inn|outn; drives n1p/n1n into C1
 xota1 vdd vss inp outp inn outn n1p n1n vbp vbpc vbn vbnc cm1_ctl ota

@@ -74,7 +74,7 @@ N 480 -1130 480 -1020 {lab=vbp}
 N 480 -1020 520 -1020 {lab=vbp}
 N 520 -1050 520 -330 {lab=vbp}
 C {lab_pin.sym} 520 -500 0 1 {name=l11 lab=vbp}
-N 480 -1130 3780 -1130 {lab=vbp}
+N 480 -1130 1980 -1130 {lab=vbp}
 T {MP2: vbp diode, half unit (unit W=64 L=4 at
 Iu); plain diode: Vsd = Vsg (0.52 V tt) is near
 the tails' Vsd (0.6 V at 1.80 V, following vdd
@@ -194,7 +194,17 @@ fold-node voltage (0.28 V tt); a MOS, not a
 resistor, so it tracks Vdsat and not I R at
 high codes} 2060 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -1060 0 0 {name=RT W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
-N 2520 -1090 2520 -1200 {lab=vdd}
+N 2520 -1120 2520 -1090 {lab=rs}
+C {lab_wire.sym} 2520 -1100 0 0 {name=l106 lab=rs}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -1150 0 0 {name=MXS L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2520 -1150 2520 -1200 {lab=vdd}
+C {lab_pin.sym} 2480 -1150 0 0 {name=l60 lab=enb}
+T {MXS, string switch: opens the
+divider string (RT-MR-RM1-RM2)
+with en low (2.1 uA from vdd into
+the pulled-down vcm, review V2);
+8/0.15: ~0.6 kohm on, 1.5 mV
+on ceil against RT's 74 kohm} 2230 -1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 -1060 0 0 {name=l29 lab=vss}
 N 2520 -1030 2520 -940 {lab=a6}
 C {lab_pin.sym} 2520 -1000 0 0 {name=l30 lab=a6}
@@ -262,6 +272,7 @@ few kohm in series with ~250 kohm;
 minimum size, little channel charge} 3040 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -1080 0 0 {name=MQT L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3780 -1080 3780 -1130 {lab=vbp}
+C {lab_pin.sym} 3780 -1130 0 0 {name=l59 lab=vbp}
 N 3820 -1080 3820 -1200 {lab=vdd}
 N 3820 -1050 3820 -970 {lab=qt}
 C {lab_pin.sym} 3820 -1010 0 0 {name=l41 lab=qt}
@@ -427,3 +438,246 @@ two gate delays after MSW is
 on, so MQ1's gate charge (qs
 falls) lands on MCV through
 MSW, not on vm alone} 6640 -1000 0 0 0.2 0.2 {}
+N 7000 -1200 12800 -1200 {lab=vdd}
+N 7000 200 12800 200 {lab=vss}
+T {power-down (en)} 7300 -1260 0 0 0.35 0.35 {}
+T {lines off} 8180 -1260 0 0 0.35 0.35 {}
+T {rising rail / collapse} 9360 -1260 0 0 0.35 0.35 {}
+T {release window} 10780 -1260 0 0 0.35 0.35 {}
+T {timer resets} 12000 -1260 0 0 0.35 0.35 {}
+T {Power-down and re-arm (architecture, revision 2 "Power-down (en)", 2.1 "The release, a moving rail"; review V1, V2, R4): en low
+pulls vbp, vbpc to vdd and vbn, vbnc, ib to vss, opens the string (MXS), and holds the timer node tn at vss, so the follower is
+armed again (rel low: MSW open; rld low: follower on) when en rises. The timer only runs while vcm is inside its window
+(MWP/MWN compare the follower's halves): out of it, tn is held at vss, so the release comes a whole timer period (the hold,
+~9 us, ~25 follower time constants) after vcm last entered its window. A rising rail (the edge of a dip coming back, or the
+cold ramp) lifts rr through MRC and resets tn until the bias has drained rr again; with the core's current collapsed (vbn
+gone) rr is not drained, so the reset holds until the bias runs again. Static current once released: leakage only.} 7300 -1560 0 0 0.25 0.25 {}
+C {ipin.sym} 7300 -480 0 0 {name=p9 lab=en}
+N 7300 -480 7480 -480 {lab=en}
+T {en: CMOS level from the
+pin through 1 kohm} 7250 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7500 -600 0 0 {name=MEI1P L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7500 -350 0 0 {name=MEI1N L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7520 -600 7520 -1200 {lab=vdd}
+N 7520 -350 7520 200 {lab=vss}
+N 7480 -600 7480 -350 {lab=en}
+N 7520 -570 7520 -380 {lab=enb}
+N 7520 -480 7780 -480 {lab=enb}
+C {lab_wire.sym} 7650 -480 0 0 {name=l61 lab=enb}
+T {MEI1P/N, en inverter
+(enb high = powered
+down); L = 0.5: the
+pin's edge is slow} 7540 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -600 0 0 {name=MEI2P L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 -350 0 0 {name=MEI2N L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7820 -600 7820 -1200 {lab=vdd}
+N 7820 -350 7820 200 {lab=vss}
+N 7780 -600 7780 -350 {lab=enb}
+N 7820 -570 7820 -380 {lab=ena}
+N 7820 -480 7980 -480 {lab=ena}
+C {lab_pin.sym} 7980 -480 0 1 {name=l62 lab=ena}
+T {MEI2P/N: ena, en
+restored (low =
+powered down)} 7840 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8200 -1080 0 0 {name=MXP1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8180 -1080 0 0 {name=l63 lab=ena}
+N 8220 -1080 8220 -1200 {lab=vdd}
+N 8220 -1050 8220 -980 {lab=vbp}
+C {lab_pin.sym} 8220 -980 0 1 {name=l64 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 8500 -1080 0 0 {name=MXP2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8480 -1080 0 0 {name=l65 lab=ena}
+N 8520 -1080 8520 -1200 {lab=vdd}
+N 8520 -1050 8520 -980 {lab=vbpc}
+C {lab_pin.sym} 8520 -980 0 1 {name=l66 lab=vbpc}
+T {MXP1/MXP2 pull vbp and
+vbpc to vdd with en low:
+every PMOS source, cascode,
+the follower's tail and the
+window's references off.
+Regular Vt, 0.42/0.5: off
+they leak pA into lines
+that carry uA} 8180 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8200 0 0 0 {name=MXN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8180 0 0 0 {name=l67 lab=enb}
+N 8220 0 8220 200 {lab=vss}
+N 8220 -30 8220 -100 {lab=vbn}
+C {lab_pin.sym} 8220 -100 0 1 {name=l68 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 8500 0 0 0 {name=MXN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8480 0 0 0 {name=l69 lab=enb}
+N 8520 0 8520 200 {lab=vss}
+N 8520 -30 8520 -100 {lab=vbnc}
+C {lab_pin.sym} 8520 -100 0 1 {name=l70 lab=vbnc}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 0 0 0 {name=MXN3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8780 0 0 0 {name=l71 lab=enb}
+N 8820 0 8820 200 {lab=vss}
+N 8820 -30 8820 -100 {lab=ib}
+C {lab_pin.sym} 8820 -100 0 1 {name=l72 lab=ib}
+T {MXN1-MXN3 pull vbn, vbnc
+and ib to vss with en low:
+sinks, cascodes, the timer
+sink MTN and the rail
+detector's drain MRK off} 8180 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9100 0 0 0 {name=MRE L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9080 0 0 0 {name=l73 lab=enb}
+N 9120 0 9120 200 {lab=vss}
+N 9120 -30 9120 -100 {lab=tn}
+C {lab_pin.sym} 9120 -100 0 1 {name=l74 lab=tn}
+T {MRE: en low holds tn at vss
+(MTF overpowered: ~0.2 mA
+against its ~7 uA), so the
+release is re-armed as by a
+cold supply (review V1)} 8900 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9400 -1080 0 0 {name=MRC L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 9420 -1050 9420 -1200 {lab=vdd}
+N 9380 -1080 9380 -500 {lab=rr}
+N 9380 -500 9880 -500 {lab=rr}
+C {lab_wire.sym} 9650 -500 0 0 {name=l75 lab=rr}
+T {MRC, rail coupling: 8/8 lvt
+gate on rr, channel and well on
+vdd, ~0.5 pF while vdd - rr > Vt.
+A rising rail drives C dV/dt
+into rr: 0.6 V in 1 us is
+~0.3 uA against MRK's ~80 nA,
+so rr rises ~0.45 V; ripple
+and a 1 ms ramp (~1 nA) do not} 9460 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9400 0 0 0 {name=MRK L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9380 0 0 0 {name=l76 lab=vbn}
+N 9420 0 9420 200 {lab=vss}
+N 9420 -30 9420 -500 {lab=rr}
+T {MRK, rr drain: ~Iu/40 from vbn
+(0.42/16 against MS3's 4/8 at Iu/2);
+sets the slope that trips (~0.15 V/us)
+and drains rr after the edge (~1-5 us).
+With the core's current collapsed
+vbn is gone and rr stays up, so the
+reset holds until the bias runs again} 9440 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 0 0 0 {name=MRX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9580 0 0 0 {name=l77 lab=enb}
+N 9620 0 9620 200 {lab=vss}
+N 9620 -30 9620 -500 {lab=rr}
+T {MRX: rr at vss with en
+low (MRK is off then):
+no floating inverter input} 9640 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9900 -600 0 0 {name=MRI1P L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9900 -350 0 0 {name=MRI1N L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 9920 -600 9920 -1000 {lab=vdd}
+C {lab_pin.sym} 9920 -1000 0 1 {name=l78 lab=vdd}
+N 9920 -350 9920 200 {lab=vss}
+N 9880 -600 9880 -350 {lab=rr}
+N 9920 -570 9920 -380 {lab=rrb}
+N 9920 -480 10180 -480 {lab=rrb}
+C {lab_wire.sym} 10050 -480 0 0 {name=l79 lab=rrb}
+T {MRI1P/N: rr inverter, threshold
+~0.35 V (lvt NMOS 1/0.5 against a
+weak 0.42/4 PMOS): rr sits at vss
+when nothing moves, so no current} 9940 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10200 -600 0 0 {name=MRI2P L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10200 -350 0 0 {name=MRI2N L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 10220 -600 10220 -1000 {lab=vdd}
+C {lab_pin.sym} 10220 -1000 0 1 {name=l80 lab=vdd}
+N 10220 -350 10220 200 {lab=vss}
+N 10180 -600 10180 -350 {lab=rrb}
+N 10220 -570 10220 -380 {lab=rrt}
+N 10220 -480 10480 -480 {lab=rrt}
+N 10480 -480 10480 0 {lab=rrt}
+C {lab_wire.sym} 10350 -480 0 0 {name=l81 lab=rrt}
+C {sky130_fd_pr/nfet_01v8.sym} 10500 0 0 0 {name=MRR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 10520 0 10520 200 {lab=vss}
+N 10520 -30 10520 -100 {lab=tn}
+C {lab_pin.sym} 10520 -100 0 1 {name=l82 lab=tn}
+T {MRI2P/N, MRR: rrt high
+while the rail rises: tn to
+vss, MTF overpowered} 10240 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10800 -1080 0 0 {name=MWP1 L=2 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10780 -1080 0 0 {name=l83 lab=vbp}
+N 10820 -1080 10820 -1200 {lab=vdd}
+N 10820 -1050 10820 -970 {lab=wd1}
+C {lab_pin.sym} 10820 -1010 0 0 {name=l84 lab=wd1}
+C {sky130_fd_pr/pfet_01v8.sym} 10800 -940 0 0 {name=MWE1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10780 -940 0 0 {name=l85 lab=rld}
+N 10820 -940 10900 -940 {lab=vdd}
+C {lab_pin.sym} 10900 -940 0 1 {name=l86 lab=vdd}
+N 10820 -910 10820 -30 {lab=wlo}
+C {lab_pin.sym} 10820 -480 0 1 {name=l87 lab=wlo}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 0 0 0 {name=MWN1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10780 0 0 0 {name=l88 lab=qd}
+N 10820 0 10820 200 {lab=vss}
+T {MWP1 (7 fingers of 2/2 at MQT's L: 7/16 of a tail
+quarter) against MWN1 (2/8 on qd: half of MQ1's current,
+MQ3 4/8): wlo high while MQ1 carries less than 0.875 of
+half the tail, i.e. vcm more than ~8 mV (~1.2%) below vm
+(follower slewing up). 2 um fingers: 1.6 um ones have no
+valid lvt bin at ff, 85 C. MWE1 (gate rld) cuts the
+reference once released} 10860 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 11300 -1080 0 0 {name=MWP2 L=2 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 11280 -1080 0 0 {name=l89 lab=vbp}
+N 11320 -1080 11320 -1200 {lab=vdd}
+N 11320 -1050 11320 -970 {lab=wd2}
+C {lab_pin.sym} 11320 -1010 0 0 {name=l90 lab=wd2}
+C {sky130_fd_pr/pfet_01v8.sym} 11300 -940 0 0 {name=MWE2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11280 -940 0 0 {name=l91 lab=rld}
+N 11320 -940 11400 -940 {lab=vdd}
+C {lab_pin.sym} 11400 -940 0 1 {name=l92 lab=vdd}
+N 11320 -910 11320 -30 {lab=whi}
+N 11320 -480 11680 -480 {lab=whi}
+C {lab_wire.sym} 11400 -480 0 0 {name=l93 lab=whi}
+C {sky130_fd_pr/nfet_01v8.sym} 11300 0 0 0 {name=MWN2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11280 0 0 0 {name=l94 lab=qd}
+N 11320 0 11320 200 {lab=vss}
+T {MWP2 (9 fingers: 1.125 of
+half the tail, halved) against
+MWN2: whi low while MQ1 carries
+more than 1.125 of half the
+tail (vcm ~8 mV above vm: the
+rail fell)} 11340 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 11500 -760 0 1 {name=MWCH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11520 -760 0 1 {name=l95 lab=ena}
+N 11480 -760 11480 -1200 {lab=vdd}
+N 11480 -730 11480 -480 {lab=whi}
+C {sky130_fd_pr/nfet_01v8.sym} 11500 0 0 1 {name=MWCL L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11520 0 0 1 {name=l96 lab=rld}
+N 11480 0 11480 200 {lab=vss}
+N 11480 -30 11480 -480 {lab=whi}
+T {MWCH/MWCL hold whi at a rail
+when its comparison is off (en
+low: vdd; released: vss), so
+MWI never idles mid-rail} 11540 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 11700 -600 0 0 {name=MWIP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11700 -350 0 0 {name=MWIN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 11720 -600 11720 -1000 {lab=vdd}
+C {lab_pin.sym} 11720 -1000 0 1 {name=l97 lab=vdd}
+N 11720 -350 11720 200 {lab=vss}
+N 11680 -600 11680 -350 {lab=whi}
+N 11720 -570 11720 -380 {lab=whb}
+N 11720 -480 11980 -480 {lab=whb}
+N 11980 -480 11980 0 {lab=whb}
+C {lab_wire.sym} 11850 -480 0 0 {name=l98 lab=whb}
+T {MWIP/N: whb
+high = vcm
+above window} 11740 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 12000 0 0 0 {name=MRW2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 12020 0 12100 0 {lab=vss}
+C {lab_pin.sym} 12100 0 0 1 {name=l99 lab=vss}
+N 12020 -30 12020 -100 {lab=tn}
+C {lab_pin.sym} 12020 -100 0 1 {name=l100 lab=tn}
+N 12020 30 12020 100 {lab=wn}
+C {sky130_fd_pr/nfet_01v8.sym} 12300 0 0 0 {name=MRW1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12280 0 0 0 {name=l101 lab=wlo}
+N 12320 0 12400 0 {lab=vss}
+C {lab_pin.sym} 12400 0 0 1 {name=l102 lab=vss}
+N 12320 -30 12320 -100 {lab=tn}
+C {lab_pin.sym} 12320 -100 0 1 {name=l103 lab=tn}
+N 12320 30 12320 100 {lab=wn}
+N 12020 100 12620 100 {lab=wn}
+C {lab_wire.sym} 12450 100 0 0 {name=l104 lab=wn}
+C {sky130_fd_pr/nfet_01v8.sym} 12600 150 0 0 {name=MRWS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12580 150 0 0 {name=l105 lab=rlb}
+N 12620 150 12620 200 {lab=vss}
+N 12620 120 12620 100 {lab=wn}
+T {MRW1/MRW2: vcm out of its window holds
+tn at vss, so the timer (MTI ~0.1 uA into
+MTC) only runs while the follower is
+balanced and the release waits a whole
+timer period (the hold) inside the window.
+MRWS (gate rlb): only while armed; once
+released the follower is off} 12000 -400 0 0 0.2 0.2 {}

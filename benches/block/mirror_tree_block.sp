@@ -22,7 +22,9 @@
 
 vsup vdd 0 {vdd}
 vtree vdd vt 0
-xdut vt 0 ib vbp vbpc vbn vbnc vcm mirror_tree
+xdut vt 0 ib vbp vbpc vbn vbnc vcm en mirror_tree
+* en high, from a driver on the rail through 1 kohm as in the filter
+ren vdd en 1k
 iib vdd ib {ibn}
 
 * loads: two OTAs as followers of vcm, each with its CMFB
