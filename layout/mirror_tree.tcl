@@ -63,11 +63,12 @@ set DEVICES {
     MRC  pfet_01v8_lvt  8    8    1 1   vdd  rr   vdd  vdd
     MRI1P pfet_01v8     0.42 4    1 1   rrb  rr   vdd  vdd
     MRI2P pfet_01v8     0.42 0.5  1 1   rrt  rrb  vdd  vdd
-    MWP1 pfet_01v8_lvt  14   2    7 1   wd1  vbp  vdd  vdd
-    MWP2 pfet_01v8_lvt  18   2    9 1   wd2  vbp  vdd  vdd
+    MWP1 pfet_01v8_lvt  24   2    3 1   wd1  vbp  vdd  vdd
+    MWP2 pfet_01v8_lvt  32   2    4 1   wd2  vbp  vdd  vdd
     MWE1 pfet_01v8      0.42 0.5  1 1   wlo  rld  wd1  vdd
     MWE2 pfet_01v8      0.42 0.5  1 1   whi  rld  wd2  vdd
     MWCH pfet_01v8      0.42 0.5  1 1   whi  ena  vdd  vdd
+    MWCR pfet_01v8      0.42 0.5  1 1   whi  rlb  vdd  vdd
     MWIP pfet_01v8      0.42 0.5  1 1   whb  whi  vdd  vdd
     MEI1N nfet_01v8     0.42 0.5  1 1   enb  en   vss  vss
     MEI2N nfet_01v8     0.42 0.5  1 1   ena  enb  vss  vss
@@ -80,9 +81,9 @@ set DEVICES {
     MRI1N nfet_01v8_lvt 1    0.5  1 1   rrb  rr   vss  vss
     MRI2N nfet_01v8     0.42 0.5  1 1   rrt  rrb  vss  vss
     MRR  nfet_01v8      0.42 0.5  1 1   tn   rrt  vss  vss
-    MWN1 nfet_01v8      2    8    1 1   wlo  qd   vss  vss
-    MWN2 nfet_01v8      2    8    1 1   whi  qd   vss  vss
-    MWCL nfet_01v8      0.42 0.5  1 1   whi  rld  vss  vss
+    MWN1 nfet_01v8      3.4  8    1 1   wlo  qd   vss  vss
+    MWN2 nfet_01v8      3.4  8    1 1   whi  qd   vss  vss
+    MWCW nfet_01v8      0.42 0.5  1 1   wlo  rld  vss  vss
     MWIN nfet_01v8      0.42 0.5  1 1   whb  whi  vss  vss
     MRW1 nfet_01v8      0.42 0.5  1 1   tn   wlo  wn   vss
     MRW2 nfet_01v8      0.42 0.5  1 1   tn   whb  wn   vss
@@ -118,14 +119,14 @@ set ROWS {
            T d:MTF MTF MI1P MI2P MI3P MI4P d:MTF T}}
     {pmos {W=vdd T d:MQT MQT MQT MQT MQT T MQT MQT MQT MQT d:MQT T | W=qs T d:MQ1 MQ1 MQ2 MQ2 MQ1 d:MQ1 T}}
     {pmos {W=vdd T d:MRC MRC d:MRC T d:MXS MXS MXS d:MXS T}}
-    {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
-    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWIP d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
+    {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
+    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWIP d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
     {nmos {T d:MS0 MS0 MS2 T MS5 MS0 d:MS0 T}}
     {nmos {T d:MS3 MS7 MS3 T MS6 MS7 d:MS3 T}}
     {nmos {T d:MQ3 MQ3 T MQ4 d:MQ3 T MTN T}}
     {nmos {T d:MA MC3 MA MC6 MF d:MA T d:MC0 MC0 MC2 MC0 MC0 MC2 MC0 d:MC0 T}}
     {nmos {T d:MB MB MI1N d:MB T d:MSW MSW d:MSW T d:MQC MQC MTS MI2N MI3N MI4N d:MQC T}}
-    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MXN3 MRE MRX MRI2N MRR MWCL MWIN MRW1 MRW2 MRWS d:MXN1
+    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MXN3 MRE MRX MRI2N MRR MWCW MWIN MRW1 MRW2 MRWS d:MXN1
            T d:MRI1N MRI1N d:MRI1N T}}
     {nmos {T d:MWN1 MWN1 MWN2 d:MWN1 T MRK T}}
     {res  {rd RT RM1a RM2a rd}}

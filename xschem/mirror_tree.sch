@@ -588,7 +588,7 @@ C {lab_pin.sym} 10520 -100 0 1 {name=l82 lab=tn}
 T {MRI2P/N, MRR: rrt high
 while the rail rises: tn to
 vss, MTF overpowered} 10240 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 10800 -1080 0 0 {name=MWP1 L=2 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10800 -1080 0 0 {name=MWP1 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 10780 -1080 0 0 {name=l83 lab=vbp}
 N 10820 -1080 10820 -1200 {lab=vdd}
 N 10820 -1050 10820 -970 {lab=wd1}
@@ -599,17 +599,18 @@ N 10820 -940 10900 -940 {lab=vdd}
 C {lab_pin.sym} 10900 -940 0 1 {name=l86 lab=vdd}
 N 10820 -910 10820 -30 {lab=wlo}
 C {lab_pin.sym} 10820 -480 0 1 {name=l87 lab=wlo}
-C {sky130_fd_pr/nfet_01v8.sym} 10800 0 0 0 {name=MWN1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 0 0 0 {name=MWN1 L=8 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10780 0 0 0 {name=l88 lab=qd}
 N 10820 0 10820 200 {lab=vss}
-T {MWP1 (7 fingers of 2/2 at MQT's L: 7/16 of a tail
-quarter) against MWN1 (2/8 on qd: half of MQ1's current,
-MQ3 4/8): wlo high while MQ1 carries less than 0.875 of
-half the tail, i.e. vcm more than ~8 mV (~1.2%) below vm
-(follower slewing up). 2 um fingers: 1.6 um ones have no
-valid lvt bin at ff, 85 C. MWE1 (gate rld) cuts the
-reference once released} 10860 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 11300 -1080 0 0 {name=MWP2 L=2 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MWP1: 3 fingers of MQT's own 8/2 (3/8 of the tail)
+against MWN1 (3.4/8 on qd: 0.85 of MQ1's current, beside
+MQ3 4/8): wlo high while MQ1 carries less than 0.88 of
+half the tail, i.e. vcm more than ~9 mV (~1.3%) below vm
+(follower slewing up). Same fingers as MQT: 2 um ones ran
+7% strong and held wlo high with vcm settled (failure
+note). ~2.2 uA while armed; MWE1 (gate rld) cuts it
+once released} 10860 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 11300 -1080 0 0 {name=MWP2 L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 11280 -1080 0 0 {name=l89 lab=vbp}
 N 11320 -1080 11320 -1200 {lab=vdd}
 N 11320 -1050 11320 -970 {lab=wd2}
@@ -621,27 +622,38 @@ C {lab_pin.sym} 11400 -940 0 1 {name=l92 lab=vdd}
 N 11320 -910 11320 -30 {lab=whi}
 N 11320 -480 11680 -480 {lab=whi}
 C {lab_wire.sym} 11400 -480 0 0 {name=l93 lab=whi}
-C {sky130_fd_pr/nfet_01v8.sym} 11300 0 0 0 {name=MWN2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11300 0 0 0 {name=MWN2 L=8 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11280 0 0 0 {name=l94 lab=qd}
 N 11320 0 11320 200 {lab=vss}
-T {MWP2 (9 fingers: 1.125 of
-half the tail, halved) against
-MWN2: whi low while MQ1 carries
-more than 1.125 of half the
-tail (vcm ~8 mV above vm: the
+T {MWP2 (4 fingers: 1/2 of
+the tail) against MWN2: whi
+low while MQ1 carries more
+than 1.18 of half the tail
+(vcm ~12 mV above vm: the
 rail fell)} 11340 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 11500 -760 0 1 {name=MWCH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11520 -760 0 1 {name=l95 lab=ena}
 N 11480 -760 11480 -1200 {lab=vdd}
 N 11480 -730 11480 -480 {lab=whi}
-C {sky130_fd_pr/nfet_01v8.sym} 11500 0 0 1 {name=MWCL L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11520 0 0 1 {name=l96 lab=rld}
-N 11480 0 11480 200 {lab=vss}
-N 11480 -30 11480 -480 {lab=whi}
-T {MWCH/MWCL hold whi at a rail
+C {sky130_fd_pr/pfet_01v8.sym} 11580 -760 0 1 {name=MWCR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11600 -760 0 1 {name=l96 lab=rlb}
+N 11560 -760 11560 -1200 {lab=vdd}
+N 11560 -730 11560 -480 {lab=whi}
+T {MWCH/MWCR hold whi at vdd
 when its comparison is off (en
-low: vdd; released: vss), so
-MWI never idles mid-rail} 11540 -700 0 0 0.2 0.2 {}
+low; released: rlb low), so MWI
+never idles mid-rail and MRW2
+stays off} 11340 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10900 0 0 0 {name=MWCW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10880 0 0 0 {name=l108 lab=rld}
+N 10920 0 10920 200 {lab=vss}
+N 10920 -30 10920 -200 {lab=wlo}
+C {lab_pin.sym} 10920 -200 0 1 {name=l109 lab=wlo}
+T {MWCW: wlo at vss once
+released (MRW1 off): a
+floating wlo held a mid-rail
+latch in the operating
+point at ff_hot} 10940 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 11700 -600 0 0 {name=MWIP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 11700 -350 0 0 {name=MWIN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 11720 -600 11720 -1000 {lab=vdd}
