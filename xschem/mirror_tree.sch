@@ -342,8 +342,24 @@ drives vcm and MCV to vm; then MSW joins them.} 4400 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4760 0 0 0 {name=MTN L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4740 0 0 0 {name=l48 lab=ib}
 N 4780 0 4780 200 {lab=vss}
-N 4780 -270 4780 -30 {lab=tk}
-C {lab_pin.sym} 4780 -150 0 1 {name=l49 lab=tk}
+N 4780 -270 4780 -240 {lab=tw1}
+C {lab_wire.sym} 4780 -255 0 0 {name=l110 lab=tw1}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 -210 0 0 {name=MTW1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4740 -210 0 0 {name=l102 lab=wlb}
+N 4780 -210 4860 -210 {lab=vss}
+C {lab_pin.sym} 4860 -210 0 1 {name=l103 lab=vss}
+N 4780 -180 4780 -140 {lab=tw2}
+C {lab_wire.sym} 4780 -160 0 0 {name=l111 lab=tw2}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 -110 0 0 {name=MTW2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4740 -110 0 0 {name=l104 lab=whi}
+N 4780 -110 4860 -110 {lab=vss}
+C {lab_pin.sym} 4860 -110 0 1 {name=l105 lab=vss}
+N 4780 -80 4780 -30 {lab=tk}
+C {lab_pin.sym} 4780 -50 0 1 {name=l49 lab=tk}
+T {MTW1/MTW2: the release
+window's gates (wlb, whi):
+no timer current while vcm
+is out of its window} 4560 -560 0 0 0.2 0.2 {}
 T {MTN, timer sink, ~0.1 uA (Iu/30-40)
 from the ib diode: no current, so no
 timing, until the bias chain runs} 4820 -110 0 0 0.2 0.2 {}
@@ -438,18 +454,18 @@ two gate delays after MSW is
 on, so MQ1's gate charge (qs
 falls) lands on MCV through
 MSW, not on vm alone} 6640 -1000 0 0 0.2 0.2 {}
-N 7000 -1200 12800 -1200 {lab=vdd}
-N 7000 200 12800 200 {lab=vss}
+N 7000 -1200 12000 -1200 {lab=vdd}
+N 7000 200 12000 200 {lab=vss}
 T {power-down (en)} 7300 -1260 0 0 0.35 0.35 {}
 T {lines off} 8180 -1260 0 0 0.35 0.35 {}
 T {rising rail / collapse} 9360 -1260 0 0 0.35 0.35 {}
 T {release window} 10780 -1260 0 0 0.35 0.35 {}
-T {timer resets} 12000 -1260 0 0 0.35 0.35 {}
+
 T {Power-down and re-arm (architecture, revision 2 "Power-down (en)", 2.1 "The release, a moving rail"; review V1, V2, R4): en low
-pulls vbp, vbpc to vdd and vbn, vbnc, ib to vss, opens the string (MXS), and holds the timer node tn at vss, so the follower is
-armed again (rel low: MSW open; rld low: follower on) when en rises. The timer only runs while vcm is inside its window
-(MWP/MWN compare the follower's halves): out of it, tn is held at vss, so the release comes a whole timer period (the hold,
-~9 us, ~25 follower time constants) after vcm last entered its window. A rising rail (the edge of a dip coming back, or the
+pulls vbp, vbpc to vdd and vbn, vbnc, ib to vss, opens the string (MXS), and holds the timer node tn at vss (MRE), so the follower
+is armed again (rel low: MSW open; rld low: follower on) when en rises. The timer only runs while vcm is inside its window
+(MWP/MWN compare the follower's halves; MTW1/MTW2 pause the timer out of it), so the release comes a timer period (~9 us,
+~25 follower time constants) of vcm inside its window after the re-arm. A rising rail (the edge of a dip coming back, or the
 cold ramp) lifts rr through MRC and resets tn until the bias has drained rr again; with the core's current collapsed (vbn
 gone) rr is not drained, so the reset holds until the bias runs again. Static current once released: leakage only.} 7300 -1560 0 0 0.25 0.25 {}
 C {ipin.sym} 7300 -480 0 0 {name=p9 lab=en}
@@ -620,7 +636,7 @@ C {lab_pin.sym} 11280 -940 0 0 {name=l91 lab=rld}
 N 11320 -940 11400 -940 {lab=vdd}
 C {lab_pin.sym} 11400 -940 0 1 {name=l92 lab=vdd}
 N 11320 -910 11320 -30 {lab=whi}
-N 11320 -480 11680 -480 {lab=whi}
+N 11320 -480 11560 -480 {lab=whi}
 C {lab_wire.sym} 11400 -480 0 0 {name=l93 lab=whi}
 C {sky130_fd_pr/nfet_01v8.sym} 11300 0 0 0 {name=MWN2 L=8 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11280 0 0 0 {name=l94 lab=qd}
@@ -641,55 +657,39 @@ N 11560 -760 11560 -1200 {lab=vdd}
 N 11560 -730 11560 -480 {lab=whi}
 T {MWCH/MWCR hold whi at vdd
 when its comparison is off (en
-low; released: rlb low), so MWI
-never idles mid-rail and MRW2
-stays off} 11340 -680 0 0 0.2 0.2 {}
+low; released: rlb low)} 11340 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10900 0 0 0 {name=MWCW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10880 0 0 0 {name=l108 lab=rld}
 N 10920 0 10920 200 {lab=vss}
 N 10920 -30 10920 -200 {lab=wlo}
 C {lab_pin.sym} 10920 -200 0 1 {name=l109 lab=wlo}
-T {MWCW: wlo at vss once
-released (MRW1 off): a
-floating wlo held a mid-rail
-latch in the operating
-point at ff_hot} 10940 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 11700 -600 0 0 {name=MWIP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 11700 -350 0 0 {name=MWIN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MWCW/MWCX: wlo at vss
+once released or with en
+low, so MWJ's input never
+floats} 10940 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MWCX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11080 0 0 0 {name=l97 lab=enb}
+N 11120 0 11120 200 {lab=vss}
+N 11120 -30 11120 -200 {lab=wlo}
+C {lab_pin.sym} 11120 -200 0 1 {name=l98 lab=wlo}
+C {sky130_fd_pr/pfet_01v8.sym} 11700 -600 0 0 {name=MWJP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11700 -350 0 0 {name=MWJN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 11720 -600 11720 -1000 {lab=vdd}
-C {lab_pin.sym} 11720 -1000 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 11720 -1000 0 1 {name=l99 lab=vdd}
 N 11720 -350 11720 200 {lab=vss}
-N 11680 -600 11680 -350 {lab=whi}
-N 11720 -570 11720 -380 {lab=whb}
-N 11720 -480 11980 -480 {lab=whb}
-N 11980 -480 11980 0 {lab=whb}
-C {lab_wire.sym} 11850 -480 0 0 {name=l98 lab=whb}
-T {MWIP/N: whb
-high = vcm
-above window} 11740 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 12000 0 0 0 {name=MRW2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 12020 0 12100 0 {lab=vss}
-C {lab_pin.sym} 12100 0 0 1 {name=l99 lab=vss}
-N 12020 -30 12020 -100 {lab=tn}
-C {lab_pin.sym} 12020 -100 0 1 {name=l100 lab=tn}
-N 12020 30 12020 100 {lab=wn}
-C {sky130_fd_pr/nfet_01v8.sym} 12300 0 0 0 {name=MRW1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 12280 0 0 0 {name=l101 lab=wlo}
-N 12320 0 12400 0 {lab=vss}
-C {lab_pin.sym} 12400 0 0 1 {name=l102 lab=vss}
-N 12320 -30 12320 -100 {lab=tn}
-C {lab_pin.sym} 12320 -100 0 1 {name=l103 lab=tn}
-N 12320 30 12320 100 {lab=wn}
-N 12020 100 12620 100 {lab=wn}
-C {lab_wire.sym} 12450 100 0 0 {name=l104 lab=wn}
-C {sky130_fd_pr/nfet_01v8.sym} 12600 150 0 0 {name=MRWS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 12580 150 0 0 {name=l105 lab=rlb}
-N 12620 150 12620 200 {lab=vss}
-N 12620 120 12620 100 {lab=wn}
-T {MRW1/MRW2: vcm out of its window holds
-tn at vss, so the timer (MTI ~0.1 uA into
-MTC) only runs while the follower is
-balanced and the release waits a whole
-timer period (the hold) inside the window.
-MRWS (gate rlb): only while armed; once
-released the follower is off} 12000 -400 0 0 0.2 0.2 {}
+N 11680 -600 11680 -350 {lab=wlo}
+N 11620 -480 11680 -480 {lab=wlo}
+C {lab_pin.sym} 11620 -480 0 0 {name=l100 lab=wlo}
+N 11720 -570 11720 -380 {lab=wlb}
+N 11720 -480 11900 -480 {lab=wlb}
+C {lab_pin.sym} 11900 -480 0 1 {name=l101 lab=wlb}
+T {MWJP/N: wlb high
+while vcm is not
+below its window} 11740 -820 0 0 0.2 0.2 {}
+T {The window pauses the timer: MTW1 (wlb) and MTW2 (whi) in
+the timer sink's path (release timer, left) stop its current
+while vcm is out of its window, so tn only climbs while the
+follower is balanced. The window never sinks tn itself: a
+sink on tn gated by the release chain gave the operating
+point a mid-rail equilibrium (failure note); with only
+sources on tn the released state is the only DC state} 11940 -400 0 0 0.2 0.2 {}
