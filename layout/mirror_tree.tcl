@@ -34,7 +34,7 @@ set DEVICES {
     MR   pfet_01v8_lvt  8    1    2 1   ceil ceil a6   a6
     MQE  pfet_01v8      4    1    1 1   qs   rld  qt   vdd
     MTD  pfet_01v8_lvt  1    2    1 1   tp   tp   vdd  vdd
-    MTI  pfet_01v8_lvt  1    2    1 1   tn   tp   vdd  vdd
+    MTI  pfet_01v8_lvt  1    2    1 1   ti1  tp   vdd  vdd
     MTF  pfet_01v8      0.42 1    1 1   tn   rlb  vdd  vdd
     MI1P pfet_01v8      0.42 1    1 1   ra   tn   vdd  vdd
     MI2P pfet_01v8      0.42 1    1 1   rel  ra   vdd  vdd
@@ -48,7 +48,7 @@ set DEVICES {
     MSW  nfet_01v8      0.42 0.15 1 1   vm   rel  vcm  vss
     MQC  nfet_01v8      0.42 1    1 1   qd   rld  vss  vss
     MTN  nfet_01v8      0.42 16   1 1   tk   ib   vss  vss
-    MTS  nfet_01v8      0.42 1    1 1   tp   rlb  tw1  vss
+    MTS  nfet_01v8      0.42 1    1 1   tp   rlb  tk   vss
     MI1N nfet_01v8      0.42 4    1 1   ra   tn   vss  vss
     MI2N nfet_01v8      0.42 1    1 1   rel  ra   vss  vss
     MI3N nfet_01v8      0.42 1    1 1   rlb  rel  vss  vss
@@ -69,7 +69,9 @@ set DEVICES {
     MWE2 pfet_01v8      0.42 0.5  1 1   whi  rld  wd2  vdd
     MWCH pfet_01v8      0.42 0.5  1 1   whi  ena  vdd  vdd
     MWCR pfet_01v8      0.42 0.5  1 1   whi  rlb  vdd  vdd
-    MWJP pfet_01v8      0.42 0.5  1 1   wlb  wlo  vdd  vdd
+    MWIP pfet_01v8      0.42 0.5  1 1   whb  whi  vdd  vdd
+    MTW1 pfet_01v8      0.42 0.5  1 1   ti2  wlo  ti1  vdd
+    MTW2 pfet_01v8      0.42 0.5  1 1   tn   whb  ti2  vdd
     MEI1N nfet_01v8     0.42 0.5  1 1   enb  en   vss  vss
     MEI2N nfet_01v8     0.42 0.5  1 1   ena  enb  vss  vss
     MXN1 nfet_01v8      0.42 0.5  1 1   vbn  enb  vss  vss
@@ -84,10 +86,8 @@ set DEVICES {
     MWN1 nfet_01v8      3.4  8    1 1   wlo  qd   vss  vss
     MWN2 nfet_01v8      3.4  8    1 1   whi  qd   vss  vss
     MWCW nfet_01v8      0.42 0.5  1 1   wlo  rld  vss  vss
-    MWJN nfet_01v8      0.42 0.5  1 1   wlb  wlo  vss  vss
+    MWIN nfet_01v8      0.42 0.5  1 1   whb  whi  vss  vss
     MWCX nfet_01v8      0.42 0.5  1 1   wlo  enb  vss  vss
-    MTW1 nfet_01v8      0.42 0.5  1 1   tw1  wlb  tw2  vss
-    MTW2 nfet_01v8      0.42 0.5  1 1   tw2  whi  tk   vss
     RT   res_high_po    0.35 80   - -   a6   -    rs   -
     ROFF res_high_po    0.35 80   - -   vbnc -    t4   -
     RM1  res_high_po    0.35 540  - -   vm   -    ceil -
@@ -120,13 +120,13 @@ set ROWS {
     {pmos {W=vdd T d:MQT MQT MQT MQT MQT T MQT MQT MQT MQT d:MQT T | W=qs T d:MQ1 MQ1 MQ2 MQ2 MQ1 d:MQ1 T}}
     {pmos {W=vdd T d:MRC MRC d:MRC T d:MXS MXS MXS d:MXS T}}
     {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
-    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWJP d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
+    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWIP MTW1 MTW2 d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
     {nmos {T d:MS0 MS0 MS2 T MS5 MS0 d:MS0 T}}
     {nmos {T d:MS3 MS7 MS3 T MS6 MS7 d:MS3 T}}
     {nmos {T d:MQ3 MQ3 T MQ4 d:MQ3 T MTN T}}
     {nmos {T d:MA MC3 MA MC6 MF d:MA T d:MC0 MC0 MC2 MC0 MC0 MC2 MC0 d:MC0 T}}
     {nmos {T d:MB MB MI1N d:MB T d:MSW MSW d:MSW T d:MQC MQC MTS MI2N MI3N MI4N d:MQC T}}
-    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MXN3 MRE MRX MRI2N MRR MWCW MWCX MWJN MTW1 MTW2 d:MXN1
+    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MXN3 MRE MRX MRI2N MRR MWCW MWCX MWIN d:MXN1
            T d:MRI1N MRI1N d:MRI1N T}}
     {nmos {T d:MWN1 MWN1 MWN2 d:MWN1 T MRK T}}
     {res  {rd RT RM1a RM2a rd}}

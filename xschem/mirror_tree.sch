@@ -342,24 +342,8 @@ drives vcm and MCV to vm; then MSW joins them.} 4400 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4760 0 0 0 {name=MTN L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4740 0 0 0 {name=l48 lab=ib}
 N 4780 0 4780 200 {lab=vss}
-N 4780 -270 4780 -240 {lab=tw1}
-C {lab_wire.sym} 4780 -255 0 0 {name=l110 lab=tw1}
-C {sky130_fd_pr/nfet_01v8.sym} 4760 -210 0 0 {name=MTW1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4740 -210 0 0 {name=l102 lab=wlb}
-N 4780 -210 4860 -210 {lab=vss}
-C {lab_pin.sym} 4860 -210 0 1 {name=l103 lab=vss}
-N 4780 -180 4780 -140 {lab=tw2}
-C {lab_wire.sym} 4780 -160 0 0 {name=l111 lab=tw2}
-C {sky130_fd_pr/nfet_01v8.sym} 4760 -110 0 0 {name=MTW2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4740 -110 0 0 {name=l104 lab=whi}
-N 4780 -110 4860 -110 {lab=vss}
-C {lab_pin.sym} 4860 -110 0 1 {name=l105 lab=vss}
-N 4780 -80 4780 -30 {lab=tk}
-C {lab_pin.sym} 4780 -50 0 1 {name=l49 lab=tk}
-T {MTW1/MTW2: the release
-window's gates (wlb, whi):
-no timer current while vcm
-is out of its window} 4560 -560 0 0 0.2 0.2 {}
+N 4780 -270 4780 -30 {lab=tk}
+C {lab_pin.sym} 4780 -150 0 1 {name=l49 lab=tk}
 T {MTN, timer sink, ~0.1 uA (Iu/30-40)
 from the ib diode: no current, so no
 timing, until the bias chain runs} 4820 -110 0 0 0.2 0.2 {}
@@ -382,7 +366,24 @@ supply ramp with a few nA} 4820 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 -1080 0 0 {name=MTI L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 4820 -1080 5080 -1080 {lab=tp}
 N 5120 -1080 5120 -1200 {lab=vdd}
-N 5120 -1050 5120 0 {lab=tn}
+N 5120 -1050 5120 -1030 {lab=ti1}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -1000 0 0 {name=MTW1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5080 -1000 0 0 {name=l102 lab=wlo}
+N 5120 -1000 5200 -1000 {lab=vdd}
+C {lab_pin.sym} 5200 -1000 0 1 {name=l103 lab=vdd}
+N 5120 -970 5120 -930 {lab=ti2}
+C {lab_wire.sym} 5120 -950 0 0 {name=l110 lab=ti2}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -900 0 0 {name=MTW2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5080 -900 0 0 {name=l104 lab=whb}
+N 5120 -900 5200 -900 {lab=vdd}
+C {lab_pin.sym} 5200 -900 0 1 {name=l105 lab=vdd}
+N 5120 -870 5120 0 {lab=tn}
+C {lab_wire.sym} 5120 -1040 0 0 {name=l111 lab=ti1}
+T {MTW1 (wlo) / MTW2 (whb): the release
+window's gates between the timer
+mirror and MTC: no timer current into
+tn while vcm is out of its window; the
+sink MTN runs on (no step on ib)} 4560 -580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5120 -700 0 1 {name=l53 lab=tn}
 T {MTI, timer current ~0.1 uA (tt) into
 MTC: release 8-10 us after the bias
@@ -391,8 +392,8 @@ of wiring moves it ~1.5%)} 5160 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 -1080 0 1 {name=MTF L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 -1080 0 1 {name=l54 lab=rlb}
 N 5380 -1080 5380 -1200 {lab=vdd}
-N 5380 -1050 5380 -980 {lab=tn}
-N 5380 -980 5120 -980 {lab=tn}
+N 5380 -1050 5380 -800 {lab=tn}
+N 5380 -800 5120 -800 {lab=tn}
 T {MTF, positive feedback: once released
 it pulls tn to vdd (a fast edge, and
 tn held at vdd with no current)} 5160 -860 0 0 0.2 0.2 {}
@@ -657,7 +658,8 @@ N 11560 -760 11560 -1200 {lab=vdd}
 N 11560 -730 11560 -480 {lab=whi}
 T {MWCH/MWCR hold whi at vdd
 when its comparison is off (en
-low; released: rlb low)} 11340 -680 0 0 0.2 0.2 {}
+low; released: rlb low), so
+MWI never idles mid-rail} 11340 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10900 0 0 0 {name=MWCW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10880 0 0 0 {name=l108 lab=rld}
 N 10920 0 10920 200 {lab=vss}
@@ -665,30 +667,31 @@ N 10920 -30 10920 -200 {lab=wlo}
 C {lab_pin.sym} 10920 -200 0 1 {name=l109 lab=wlo}
 T {MWCW/MWCX: wlo at vss
 once released or with en
-low, so MWJ's input never
-floats} 10940 -150 0 0 0.2 0.2 {}
+low (MTW1 on, no floating
+gate)} 10940 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MWCX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11080 0 0 0 {name=l97 lab=enb}
 N 11120 0 11120 200 {lab=vss}
 N 11120 -30 11120 -200 {lab=wlo}
 C {lab_pin.sym} 11120 -200 0 1 {name=l98 lab=wlo}
-C {sky130_fd_pr/pfet_01v8.sym} 11700 -600 0 0 {name=MWJP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 11700 -350 0 0 {name=MWJN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 11700 -600 0 0 {name=MWIP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11700 -350 0 0 {name=MWIN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 11720 -600 11720 -1000 {lab=vdd}
 C {lab_pin.sym} 11720 -1000 0 1 {name=l99 lab=vdd}
 N 11720 -350 11720 200 {lab=vss}
-N 11680 -600 11680 -350 {lab=wlo}
-N 11620 -480 11680 -480 {lab=wlo}
-C {lab_pin.sym} 11620 -480 0 0 {name=l100 lab=wlo}
-N 11720 -570 11720 -380 {lab=wlb}
-N 11720 -480 11900 -480 {lab=wlb}
-C {lab_pin.sym} 11900 -480 0 1 {name=l101 lab=wlb}
-T {MWJP/N: wlb high
-while vcm is not
-below its window} 11740 -820 0 0 0.2 0.2 {}
-T {The window pauses the timer: MTW1 (wlb) and MTW2 (whi) in
-the timer sink's path (release timer, left) stop its current
-while vcm is out of its window, so tn only climbs while the
+N 11680 -600 11680 -350 {lab=whi}
+N 11620 -480 11680 -480 {lab=whi}
+C {lab_pin.sym} 11620 -480 0 0 {name=l100 lab=whi}
+N 11720 -570 11720 -380 {lab=whb}
+N 11720 -480 11900 -480 {lab=whb}
+C {lab_pin.sym} 11900 -480 0 1 {name=l101 lab=whb}
+T {MWIP/N: whb high
+while vcm is above
+its window} 11740 -820 0 0 0.2 0.2 {}
+T {The window pauses the timer: MTW1 (wlo) and MTW2 (whb)
+between the timer mirror MTI and MTC (release timer, left)
+stop its current while vcm is out of its window (in the sink's
+path they stepped ib 5% for 5 ns), so tn only climbs while the
 follower is balanced. The window never sinks tn itself: a
 sink on tn gated by the release chain gave the operating
 point a mid-rail equilibrium (failure note); with only
