@@ -54,7 +54,7 @@ set DEVICES {
     MI3N nfet_01v8      0.42 1    1 1   rlb  rel  vss  vss
     MI4N nfet_01v8      0.42 1    1 1   rld  rlb  vss  vss
     MCV  nfet_01v8_lvt  20   20   1 10  vss  vcm  vss  vss
-    MTC  nfet_01v8_lvt  16   16   1 1   vss  tn   vss  vss
+    MTC  nfet_01v8_lvt  16   6    1 1   vss  tn   vss  vss
     MXS  pfet_01v8      8    0.15 2 1   rs   enb  vdd  vdd
     MEI1P pfet_01v8     0.42 0.5  1 1   enb  en   vdd  vdd
     MEI2P pfet_01v8     0.42 0.5  1 1   ena  enb  vdd  vdd
@@ -80,6 +80,7 @@ set DEVICES {
     MRE  nfet_01v8      0.42 0.5  1 1   tn   enb  vss  vss
     MRK  nfet_01v8      0.42 16   1 1   rr   vbn  vss  vss
     MRX  nfet_01v8      0.42 0.5  1 1   rr   enb  vss  vss
+    MRD  nfet_01v8      0.42 1    1 1   rr   rr   vss  vss
     MRI1N nfet_01v8_lvt 1    0.5  1 1   rrb  rr   vss  vss
     MRI2N nfet_01v8     0.42 0.5  1 1   rrt  rrb  vss  vss
     MRR  nfet_01v8      0.42 0.5  1 1   tn   rrt  vss  vss
@@ -114,19 +115,19 @@ set RSEG {
 # Matching: each mirror group is mirror-symmetric about its centre (interdigitated, common
 # centroid in one dimension) with dummies at its ends.
 set ROWS {
+    {pmos {W=vdd T d:MRC MRC d:MRC T d:MXS MXS MXS d:MXS T}}
+    {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
+    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWIP MTW1 MTW2 d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
     {pmos {W=vdd T d:MP2 MP3 MP4 MP2 T MP2 MP4 MP3 d:MP2 T | W=a6 T d:MR MR MR d:MR T}}
     {pmos {W=vdd T d:MPA MPC3 MPA MPC4 d:MPA T d:MPB MTD MPB MTI d:MPB T d:MQE MQE d:MQE
            T d:MTF MTF MI1P MI2P MI3P MI4P d:MTF T}}
     {pmos {W=vdd T d:MQT MQT MQT MQT MQT T MQT MQT MQT MQT d:MQT T | W=qs T d:MQ1 MQ1 MQ2 MQ2 MQ1 d:MQ1 T}}
-    {pmos {W=vdd T d:MRC MRC d:MRC T d:MXS MXS MXS d:MXS T}}
-    {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
-    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWIP MTW1 MTW2 d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
     {nmos {T d:MS0 MS0 MS2 T MS5 MS0 d:MS0 T}}
     {nmos {T d:MS3 MS7 MS3 T MS6 MS7 d:MS3 T}}
     {nmos {T d:MQ3 MQ3 T MQ4 d:MQ3 T MTN T}}
-    {nmos {T d:MA MC3 MA MC6 MF d:MA T d:MC0 MC0 MC2 MC0 MC0 MC2 MC0 d:MC0 T}}
+    {nmos {T d:MA MC3 MA MC6 MF d:MA T d:MC0 MC0 MC2 MC0 MC0 MC2 MC0 d:MC0 T MXN3 T}}
     {nmos {T d:MB MB MI1N d:MB T d:MSW MSW d:MSW T d:MQC MQC MTS MI2N MI3N MI4N d:MQC T}}
-    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MXN3 MRE MRX MRI2N MRR MWCW MWCX MWIN d:MXN1
+    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MRE MRX MRI2N MRR MWCW MWCX MWIN MRD d:MXN1
            T d:MRI1N MRI1N d:MRI1N T}}
     {nmos {T d:MWN1 MWN1 MWN2 d:MWN1 T MRK T}}
     {res  {rd RT RM1a RM2a rd}}
