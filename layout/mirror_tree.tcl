@@ -61,7 +61,7 @@ set DEVICES {
     MXP1 pfet_01v8      0.42 0.5  1 1   vbp  ena  vdd  vdd
     MXP2 pfet_01v8      0.42 0.5  1 1   vbpc ena  vdd  vdd
     MRC  pfet_01v8_lvt  8    8    1 1   vdd  rr   vdd  vdd
-    MRI1P pfet_01v8     0.42 4    1 1   rrb  rr   vdd  vdd
+    MRI1P pfet_01v8     0.42 16   1 1   rrb  rr   vdd  vdd
     MRI2P pfet_01v8     0.42 0.5  1 1   rrt  rrb  vdd  vdd
     MWP1 pfet_01v8_lvt  24   2    3 1   wd1  vbp  vdd  vdd
     MWP2 pfet_01v8_lvt  32   2    4 1   wd2  vbp  vdd  vdd
@@ -82,7 +82,7 @@ set DEVICES {
     MRX  nfet_01v8      0.42 0.5  1 1   rr   enb  vss  vss
     MRD1 nfet_01v8      0.42 1    1 1   rr   rr   rd1  vss
     MRD2 nfet_01v8      0.42 1    1 1   rd1  rd1  vss  vss
-    MRI1N nfet_01v8_lvt 1    0.5  1 1   rrb  rr   vss  vss
+    MRI1N nfet_01v8_lvt 4    0.5  1 1   rrb  rr   vss  vss
     MRI2N nfet_01v8     0.42 0.5  1 1   rrt  rrb  vss  vss
     MRR  nfet_01v8      0.42 0.5  1 1   tn   rrt  vss  vss
     MWN1 nfet_01v8      3.4  8    1 1   wlo  qd   vss  vss
