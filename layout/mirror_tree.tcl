@@ -80,8 +80,7 @@ set DEVICES {
     MRE  nfet_01v8      0.42 0.5  1 1   tn   enb  vss  vss
     MRK  nfet_01v8      0.42 16   1 1   rr   vbn  vss  vss
     MRX  nfet_01v8      0.42 0.5  1 1   rr   enb  vss  vss
-    MRD1 nfet_01v8      0.42 1    1 1   rr   rr   rd1  vss
-    MRD2 nfet_01v8      0.42 1    1 1   rd1  rd1  vss  vss
+    MRD  nfet_01v8      0.42 1    1 1   rr   rr   vss  vss
     MRI1N nfet_01v8_lvt 4    0.5  1 1   rrb  rr   vss  vss
     MRI2N nfet_01v8     0.42 0.5  1 1   rrt  rrb  vss  vss
     MRR  nfet_01v8      0.42 0.5  1 1   tn   rrt  vss  vss
@@ -118,7 +117,7 @@ set RSEG {
 set ROWS {
     {pmos {W=vdd T d:MRC MRC d:MRC T d:MXS MXS MXS d:MXS T}}
     {pmos {W=vdd T d:MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 MWP1 MWP2 d:MWP1 T}}
-    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWIP MTW1 MTW2 d:MXP1 T d:MRI1P MRI1P d:MRI1P T}}
+    {pmos {W=vdd T d:MXP1 MEI1P MEI2P MXP1 MXP2 MRI2P MWE1 MWE2 MWCH MWCR MWIP MTW1 MTW2 d:MXP1 T MRI1P T}}
     {pmos {W=vdd T d:MP2 MP3 MP4 MP2 T MP2 MP4 MP3 d:MP2 T | W=a6 T d:MR MR MR d:MR T}}
     {pmos {W=vdd T d:MPA MPC3 MPA MPC4 d:MPA T d:MPB MTD MPB MTI d:MPB T d:MQE MQE d:MQE
            T d:MTF MTF MI1P MI2P MI3P MI4P d:MTF T}}
@@ -128,7 +127,7 @@ set ROWS {
     {nmos {T d:MQ3 MQ3 T MQ4 d:MQ3 T MTN T}}
     {nmos {T d:MA MC3 MA MC6 MF d:MA T d:MC0 MC0 MC2 MC0 MC0 MC2 MC0 d:MC0 T MXN3 T}}
     {nmos {T d:MB MB MI1N d:MB T d:MSW MSW d:MSW T d:MQC MQC MTS MI2N MI3N MI4N d:MQC T}}
-    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MRE MRX MRI2N MRR MWCW MWCX MWIN MRD1 MRD2 d:MXN1
+    {nmos {T d:MXN1 MEI1N MEI2N MXN1 MXN2 MRE MRX MRI2N MRR MWCW MWCX MWIN MRD d:MXN1
            T d:MRI1N MRI1N d:MRI1N T}}
     {nmos {T d:MWN1 MWN1 MWN2 d:MWN1 T MRK T}}
     {res  {rd RT RM1a RM2a rd}}
