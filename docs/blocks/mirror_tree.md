@@ -1,8 +1,8 @@
 # mirror_tree — bias distribution and the CM reference vcm
 
 Schematic: `xschem/mirror_tree.sch` (netlist `build/xschem/mirror_tree.spice`). Figures are
-**schematic** simulation with junction areas and estimated wire loads (the tree is to be drawn;
-until then its schematic is what is simulated).
+**schematic** simulation with junction areas and estimated wire loads unless marked extracted
+(the tree is drawn: layout/mirror_tree.tcl).
 
 *Retired decks.* `ota_<corner>.sp`, `cmfb_<corner>.sp`, `mirror_tree_<corner>.sp`, `mirror_tree_margins_*.sp` and `signal_path_<corner>.sp` were per-corner copies written by benches/block/gen/benches.py; they retired with their generator (the git history holds them). Figures quoted from them below are of the revision that ran them (schematic, ideal ib). The block benches now are plain decks with no corner of their own: benches/block/ota.sp and caps.sp (the model's, `signoff sim signoff/redbiq.toml ota_block --corner C`) and those in benches/blocks.toml.
 
@@ -17,6 +17,7 @@ until then its schematic is what is simulated).
 | vbn | out | NMOS fixed-sink gates |
 | vbnc | out | NMOS cascode gates |
 | vcm | out | CM reference for both CMFBs and for the source in front; drives no DC load (MCV on it) |
+| en | in | power-down, CMOS level from the pin through 1 kohm; low = off (revision 2) |
 
 ## Branches (Iu = ib; every branch but the input carries Iu/2)
 
@@ -71,6 +72,9 @@ joins vm to vcm and the follower stops, so running vcm is the filtered midpoint 
 | MTN nfet 0.42/16 (gate ib), MTS 0.42/1, MTD/MTI lvt 1/2 mirror, MTC nfet_01v8_lvt 16/16 (~2 pF) | timer: ~0.1 uA from the ib diode charges MTC, so nothing is timed until the bias chain runs; ~2 pF at ~0.1 uA (+30 fF of wiring: ~1.5%) |
 | MI1-MI4 inverters (MI1N 0.42/4, weak; others 0.42/1), MTF pfet 0.42/1 | tn -> ra -> rel -> rlb -> rld; MTF latches tn at vdd; MSW turns on (rel) two gate delays before the follower turns off (rld), so the follower's turn-off charge lands on MCV |
 
+(Revision 2 changed the timer: MTC is 16/6 and the release waits for vcm inside its window; see
+"Power-down and re-arm" below. The release figures in this section are of the first timer.)
+
 Once released the path draws no current but leakage: the tree's supply current moved +0.03 nA
 (tt), +0.01 nA (ss_cold), +2.4 nA (ff_hot), and vcm -0.6 mV at ff_hot (MQ4 leakage), block
 operating point at code 12 (`benches/block/mirror_tree_<corner>.sp` run with the old and new
@@ -95,6 +99,52 @@ Limit: the release is timed from the bias start, not from the supply reaching it
 long enough that the release comes well before its end, yet short against MCV's tau, leaves vcm
 lagging: a 100 us ramp settles 18.6 us after its end at tt (30 us: 0.97 us; 1 ms: settled),
 proto runs of the startup deck with sup_tr changed (build/vcm/proto/ramp*, schematic).
+
+## Power-down and re-arm (revision 2: review V1, V2, R4; architecture "Power-down (en)")
+
+en low turns every branch off and re-arms the start-up path; the release then waits for vcm
+inside its window for a hold time, and a rising rail re-arms it as en does.
+
+| devices | does |
+|---|---|
+| MEI1, MEI2 (0.42/0.5 inverters) | enb, ena from the pin (en through 1 kohm from a driver on the rail) |
+| MXP1, MXP2 pfet 0.42/0.5 (gate ena) | vbp, vbpc to vdd: every PMOS source and cascode off, the follower tail and the window references too |
+| MXN1-MXN3 nfet 0.42/0.5 (gate enb) | vbn, vbnc, ib to vss: sinks, cascodes, the timer sink MTN and the rail detector's drain MRK off |
+| MXS pfet_01v8 8/0.15 nf=2 (gate enb), between vdd and RT | opens the divider string (review V2: 2.1 uA at tt into the pulled-down vcm); ~0.6 kohm on against RT's 74 kohm |
+| MRE nfet 0.42/0.5 (gate enb) | holds tn at vss: the follower is armed again (rel low: MSW open; rld low: follower on) when en rises (review V1) |
+| MRC pfet_01v8_lvt 8/8 (gate rr, channel and well on vdd, ~0.5 pF), MRK nfet 0.42/16 (gate vbn, ~Iu/40), MRD diode 0.42/1, MRX 0.42/0.5 (gate enb) | rising-rail detector: C dV/dt into rr against MRK's drain; a 1 us edge of 0.6-0.8 V lifts rr 0.5-0.7 V, a 1 ms ramp ~1 nA (no trip). MRD clamps rr near a Vt on a cold ramp so it drains in ~2 us; with the core's current collapsed vbn is gone and rr stays up, so the reset holds until the bias runs again; MRX holds rr at vss with en low |
+| MRI1 (lvt nfet 4/0.5 against pfet 0.42/16: threshold 0.37 / 0.41 / 0.45 V at ff_hot / tt / ss_cold), MRI2 (0.42/0.5), MRR nfet 0.42/0.5 | rr -> rrb -> rrt; rrt holds tn at vss (MTF overpowered) |
+| MWP1 / MWP2 pfet_01v8_lvt, 3 and 4 fingers of MQT's own 8/2 (gate vbp), MWE1/MWE2 0.42/0.5 (gate rld), MWN1/MWN2 nfet 3.4/8 (gate qd, beside MQ3 4/8) | release window: wlo high while MQ1 carries less than 0.88 of half the tail (vcm ~9 mV, ~1.3%, below vm), whi low while it carries more than 1.18 (vcm ~12 mV above vm); ~5 uA while armed, cut by MWE1/MWE2 once released |
+| MWIP/MWIN (whi -> whb), MWCH (gate ena) / MWCR (gate rlb) on whi, MWCW (gate rld) / MWCX (gate enb) on wlo | whb; clamps so no inverter input or switch gate floats with en low or once released |
+| MTW1 (gate wlo) / MTW2 (gate whb) pfet 0.42/0.5, between MTI and tn | the window pauses the timer: no current into MTC while vcm is out of its window |
+| MTC nfet_01v8_lvt 16/6 (was 16/16) | the hold: ~4 us (tt) of vcm inside its window after the re-arm, ~10 follower time constants |
+
+Only sources act on tn in the running state (MTI through the window's gates, MTF); the resets
+(MRE, MRR) are off unless en is low or the rail rises, so the released state is the only DC
+state. Once released the new devices carry leakage only.
+
+Figures (runs in build/try/, ad-hoc decks made from the startup bench's run.sp with en and the
+fixture's dip settable and the filter's vcm pull-down emulated by an nfet 0.42/0.5 on
+v(vsup)*(1-en); extracted core: bias_core, trim_array and mirror_tree from their layouts).
+Settled = bias current, vcm and both output CMs within 1% of the running values (redbiq.post
+startup, the startup row's rule), time from the event's end:
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup row, 10 us ramp (`signoff sim signoff/redbiq.toml startup`, extracted) | 12.07 us | 16.81 us | 8.61 us |
+| en rising after 40 us low (bias_core still without en in this tree) | 12.52 us | 14.03 us | 11.02 us |
+| dip to 0.3 V for 20 us | 9.88 us | | |
+| dip to 0 V for 20 us | | 34.7 us (missed: ib returns ~21 us after the rail, bias_core's restart; vcm held 1.4% low on MCV meanwhile) | |
+| dip to 1.2 V for 20 us | | | 5.84 us |
+| dip to 1.2 V for 20 us starting 5 us after en rises | | | 7.69 us |
+
+In the extracted runs the release's edge steps ib by ~1% for ~20 ns through the wiring, so the
+ib settling time is the release time (the startup row counts it): release 10-14 us after en
+rising, 7-15 us after a rail comes back. Schematic runs of the same decks settle in 1-9 us.
+
+Block (benches/block/mirror_tree_pd.sp, row tree_pd_current, `signoff run
+signoff/mirror_tree.toml`, extracted): the tree's own supply current with en low, ib = 0 and vcm
+held at 0 V: see the run's table (aim 0.03 uA tt, 0.5 uA ff_hot).
 
 ## Block figures (deck `benches/block/mirror_tree_<corner>.sp`, schematic, ideal ib)
 
