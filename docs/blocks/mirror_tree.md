@@ -143,8 +143,19 @@ ib settling time is the release time (the startup row counts it): release 10-14 
 rising, 7-15 us after a rail comes back. Schematic runs of the same decks settle in 1-9 us.
 
 Block (benches/block/mirror_tree_pd.sp, row tree_pd_current, `signoff run
-signoff/mirror_tree.toml`, extracted): the tree's own supply current with en low, ib = 0 and vcm
-held at 0 V: see the run's table (aim 0.03 uA tt, 0.5 uA ff_hot).
+signoff/mirror_tree.toml -j 2`, extracted): the tree's own supply current with en low, ib = 0
+and vcm held at 0 V: 0.18 nA (tt), 0.06 nA (ss_cold), 31.7 nA (ff_hot), leakage (aim 0.03 uA
+tt, 0.5 uA ff_hot; macro budget 0.1 / 2 uA). Row tree_ratio_err on the same run: 2.45 / 4.44 /
+2.61 % (tt / ss_cold / ff_hot).
+
+Running state, unchanged: vcm at the block bench (tree_block, schematic) 0.71567 / 0.53658 /
+0.87902 V against 0.71614 / 0.53705 / 0.87950 V with the first revision's netlist (the same deck
+on `git show a859bb6:xschem/mirror_tree.sch`): -0.47 mV at every corner, MXS's drop; the tree's
+current 10.73 / 10.48 / 10.93 uA, unchanged. Whole filter, extracted core: idd 63.3 uA at tt
+(`signoff sim signoff/redbiq.toml idd`); vcm's supply gain at 100 kHz 0.072 / 0.075 / 0.077
+(psrr bench, nominal); psrr at ss_cold over 10 mismatch samples, worst 73.7 dB (psrr_100k),
+72.8 dB (psrr_low_held). A 1 ms supply ramp (startup_long, extracted): settled 0.81 / 2.30 /
+0 us after its end.
 
 ## Block figures (deck `benches/block/mirror_tree_<corner>.sp`, schematic, ideal ib)
 
