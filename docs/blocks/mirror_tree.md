@@ -133,10 +133,26 @@ startup, the startup row's rule), time from the event's end:
 |---|---|---|---|
 | startup row, 10 us ramp (`signoff sim signoff/redbiq.toml startup`, extracted) | 12.07 us | 16.81 us | 8.61 us |
 | en rising after 40 us low (bias_core still without en in this tree) | 12.52 us | 14.03 us | 11.02 us |
-| dip to 0.3 V for 20 us | 9.88 us | | |
-| dip to 0 V for 20 us | | 34.7 us (missed: ib returns ~21 us after the rail, bias_core's restart; vcm held 1.4% low on MCV meanwhile) | |
-| dip to 1.2 V for 20 us | | | 5.84 us |
-| dip to 1.2 V for 20 us starting 5 us after en rises | | | 7.69 us |
+| dip to 1.2 V for 20 us starting 5 us after en rises (inside the release window) | | | 7.69 us |
+
+Supply dips, 1 us edges, time from the rail's return (build/try/g_CORNER_LEVEL_WIDTH; rows of the
+review in bold):
+
+| dip to | tt 2 us | tt 20 us | ss_cold 2 us | ss_cold 20 us | ff_hot 2 us | ff_hot 20 us |
+|---|---|---|---|---|---|---|
+| 1.2 V | 10.53 | 24.15 (missed) | 10.12 | 23.18 (missed) | 6.50 | **6.84** |
+| 0.9 V | 8.56 | 8.58 | 10.55 | 11.15 | 6.95 | 6.83 |
+| 0.6 V | 9.17 | 9.63 | 12.33 | 13.32 | 7.36 | 7.49 |
+| 0.3 V | 11.78 | **10.88** | 14.58 | 18.96 | 6.62 | 7.07 |
+| 0 V | 9.80 | 9.41 | 17.61 | **35.70** (missed) | 6.78 | 7.27 |
+
+The misses: at 1.2 V for 20 us at tt and ss_cold the return (0.6 / 0.42 V in 1 us) lifts rr to
+~0.37 / ~0.3 V, under MRI1's threshold (0.41 / 0.45 V): no re-arm, and vcm, dragged down with vm
+through the closed MSW, recharges through the divider (tau ~7 us). A larger MRC (16/8) would
+lift rr ~0.1 V more but doubles the drain time after a cold ramp (startup at ss_cold 16.8 us
+now). At ss_cold 0 V for 20 us the bias current returns ~21 us after the rail (bias_core's
+restart on its extraction; the schematic core restarts in 1.7 us), and vcm, held 1.4% low on MCV
+through the dropout, follows it.
 
 In the extracted runs the release's edge steps ib by ~1% for ~20 ns through the wiring, so the
 ib settling time is the release time (the startup row counts it): release 10-14 us after en
