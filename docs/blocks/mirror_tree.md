@@ -147,7 +147,8 @@ review in bold):
 | 0 V | 9.80 | 9.41 | 17.61 | **35.70** (missed) | 6.78 | 7.27 |
 
 The misses: at 1.2 V for 20 us at tt and ss_cold the return (0.6 / 0.42 V in 1 us) lifts rr to
-~0.37 / ~0.3 V, under MRI1's threshold (0.41 / 0.45 V): no re-arm, and vcm, dragged down with vm
+0.43 / 0.32 V (ff_hot: 0.48 V, which trips), at or under MRI1's DC threshold (0.41 / 0.45 V)
+and too briefly: no re-arm, and vcm, dragged down with vm
 through the closed MSW, recharges through the divider (tau ~7 us). A larger MRC (16/8) would
 lift rr ~0.1 V more but doubles the drain time after a cold ramp (startup at ss_cold 16.8 us
 now). At ss_cold 0 V for 20 us the bias current returns ~21 us after the rail (bias_core's
