@@ -18,7 +18,7 @@
 vsup vdd 0 {vrun}
 xbias vdd 0 pg pc su su vdd bias_core
 xtrim vdd 0 pg pc vdd vdd vdd vdd vdd ib trim_array
-xtree vdd 0 ib vbp vbpc vbn vbnc vcm mirror_tree
+xtree vdd 0 ib vbp vbpc vbn vbnc vcm vdd mirror_tree
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 xbias vdd 0 pg pc su su vdd bias_core
 xtrim vdd 0 pg pc t0 t1 t2 t3 t4 ib trim_array
-xtree vdd 0 ib vbp vbpc vbn vbnc vcm mirror_tree
+xtree vdd 0 ib vbp vbpc vbn vbnc vcm vdd mirror_tree
 * held nodes: the filter input and OTA2's moved feedback gates, at vcm
 einp inp 0 vcm 0 1
 einn inn 0 vcm 0 1

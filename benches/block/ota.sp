@@ -31,7 +31,7 @@ vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 * the product's bias chain (start-up leg joined, trimmed current straight into the tree)
 xbias vdd 0 pg pc su su vdd bias_core
 xtrim vdd 0 pg pc t0 t1 t2 t3 t4 ib trim_array
-xtree vdd 0 ib vbp vbpc vbn vbnc vcm mirror_tree
+xtree vdd 0 ib vbp vbpc vbn vbnc vcm vdd mirror_tree
 * the tree's load as in the filter: second OTA a follower of vcm, with its CMFB
 ein2 vin2 0 vcm 0 1
 xo2 vdd 0 vin2 op2 vin2 on2 op2 on2 vbp vbpc vbn vbnc cmc2 ota
