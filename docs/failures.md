@@ -234,3 +234,45 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     After (signoff sim signoff/redbiq.toml hd3 --corner ss_cold, extracted core): -84.3 dBc at
     200 mVpp, -56.3 dBc at 1 Vpp; cm_window -0.28%, psrr 70.8 dB and psrr_low_held 71.1 dB
     (10 samples), CMFB margins 65.0-78.4 deg at ss_cold, unchanged.
+
+## Power-down and restart (revision 2: en, the release's re-arm)
+
+56. **The start-up leg did not act from a stale state** (bias_core at ss_cold, first cut of en,
+    schematic: 42 of 243 initial states over 5 us, 15 not started in 30 us). Cause: PQ, x's only
+    pull-up, compares pp with su_core, which keeps its charge (only the 0.42/1 MNE discharges it),
+    so x stayed low and the core crept up on its own loop gain. Fix: PU, a pull-up of x gated by
+    the diode node ng (docs/blocks/bias_core.md).
+57. **x hung mid-rail at ff_hot with the leg half on** (bias_block on the extraction: settle_us
+    39.4, the whole run, block current 9.8 uA). Cause: MNM at 0.84/0.5 against MND at L = 2 had
+    a higher threshold at the short L, so it reached only about PU's 200 nA. Fix: MNM at MND's L.
+58. **A stale ym held x low** (MNM 3.36/2, 85 fF on ym: 9.66 us from a grid state, 7.67 us after
+    a 0.3 V, 20 us dip at ss_cold, extracted). Cause: ym discharged through a small copy only, so
+    the leg never fired and the core crept back by itself. Fix: a larger release copy PMS
+    (1.68/2) with a small MNM (0.84/2, twice MND): 6.46 and 4.39 us. A small PMS (0.42/4) had
+    also lost to PU (x at 0.69-0.78 V with the leg on at tt and ff_hot).
+59. **The block restart bench ran with empty levels.** Cause: `vdd` in `.control` is not the
+    `.param`. Fix: the deck reads v(vdd).
+60. **Ad-hoc decks of mirror_tree read ib 5% high and vcm 1% low against signoff's runs.** Cause:
+    signoff runs ngspice in HSPICE-compatibility mode with scaled models. Fix: `set
+    ngbehavior=hsa` in an ad-hoc deck's .spiceinit.
+61. **An lvt window reference of 1.6 um fingers stopped a run at ff_hot** ("u0 not positive"):
+    no valid model bin for that finger size. Fix: 2 um and wider fingers.
+62. **The release never came** (window references of 2 um fingers against the tail's 8 um ran
+    ~7% strong, so wlo stayed high with vcm settled). Fix: references drawn from the follower
+    tail's own 8/2 fingers, and the copy 3.4/8 beside MQ3.
+63. **The operating point sat on a mid-rail state of the release chain** (tt: rel 0.69 V, vcm
+    27 mV high; ff_hot: vcm 330 mV low), kept for over 10 us in a transient. Cause: the window's
+    reset pulled current out of tn through a switch gated by the chain itself. Fix: the window
+    pauses the timer (MTW1/MTW2 between MTI and MTC) instead, so only current sources act on tn.
+64. **ib stepped 5% for 5 ns at the window's edges.** Cause: the window gates sat in the timer
+    sink's path and their charge reached ib through MTN's gate. Fix: gates between MTI and MTC.
+65. **The startup row missed on the extraction (22.9 / 28.6 us) with the window.** Cause: the
+    release edge steps ib about 1% for about 20 ns through the extracted wiring, and the release
+    came more than 20 us after the ramp's end (MTC 16/16 plus the rail detector's hold). Fix:
+    shorter hold (MTC 16/6) and a clamp on the detector node rr. The 1% step remains and sets
+    settle_us at the release (en_start 13.0 / 16.6 / 10.4 us with vcm settled at 7.9 / 11.5 /
+    5.8 us; restart bench).
+66. **No re-arm on the ff_hot 1.2 V dip's return** (22.6 us): rr reached 0.52 V against a 0.50 V
+    inverter threshold. Fix: threshold lowered to 0.37 V (MRI1: lvt 4/0.5 against 0.42/16). A
+    two-diode clamp on rr then pushed the startup row at ss_cold to 21.5 us: back to one diode.
+67. **DRC failed on a 114 um row** (a 0.42/16 device with its dummies). Fix: drawn without dummies.
