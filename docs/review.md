@@ -64,5 +64,25 @@ figures are in the README's results table.
 |---|---|---|---|
 | G2 the source's CM moves f0 and opens a low-frequency supply path | xschem/cmfb.sch: each sense pair's reference split into matched halves gated by inp and inn (all eight sense devices one 2/1 unit); spice/redbiq_core.spice: both CMFBs on inp/inn, a long-channel MOS tie from the inputs to vcm (docs/cm_window.md, docs/failures.md 52-53) | rows cm_window (benches/cm_window.sp, post mode with tests/test_post_cm_window.py) and psrr_low_held (benches/psrr.sp's held run at 1, 10, 100 kHz, 10 samples); `signoff sim` of every row at the three corners, schematic ota and cmfb, extracted core | cm_window -0.17 / -0.28 / -0.10% (was -2.5 / -4.2 / -1.6%); psrr_low_held 78.6 / 71.1 / 82.3 dB (was 37.1 dB at 1 kHz, ss_cold). Side effects: margins 110-140 mV (limit 60, was 141-169), HD3 -69.9 / -61.5 / -76.2 dBc (limit -40, was -92.5 / -84.0 / -101.8; cause not isolated, failures 54). CI figures: the closing run |
 | G5 source files open with summaries | redbiq/*.py open with one-line titles; their procedure text in docs/trim.md, docs/model.md, docs/python.md | pytest | done for redbiq/; the SPICE tops' port lists stay (to move with the en wiring) |
-| G1, V1, V2 dips, en and the power-down current | not on main (signoff/pending power_down, dip_recovery, fault_release_rearm): a first cut on the schematic met its rows at tt but the drawn bias_core and mirror_tree do not draw its devices yet | | open |
+| G1, V1, V2 dips, en and the power-down current | see "Review of the landed input-CM reference" below (G1, V1, V2 rows) | | |
 | V3 | the 250 kHz range | | open (range_250khz) |
+
+## Review of the landed input-CM reference (H1-H3, R1-R6) and the power-down (G1, V1, V2)
+
+Each finding of design-review, "Review of the landed input-CM reference", and the owed parts of
+G1, V1 and V2, with the change, the test or run and its result. Runs: `signoff sim
+signoff/redbiq.toml BENCH --corner C` (ota, cmfb and pin_tie schematic, bias_core, trim_array
+and mirror_tree extracted), before the closing CI run; the CI figures are in the README.
+
+| finding | change | test or run | result |
+|---|---|---|---|
+| H1 the CM sense's square term | xschem/cmfb.sch: M2B's gate to inp, M4A's to inn, so pair A compares op with inp and pair B on with inn (docs/blocks/cmfb.md; failures 55). The split sense is kept as docs/cmfb_split_reference.patch for the HD3-level curve | rows hd3_linear (200 mVpp, <= -80 dBc) and hd3_1vpp (1 Vpp, <= -50 dBc) on the hd3 bench, every corner; cm_window, psrr, psrr_low_held, margins, cmfb rows rerun | HD3 at 200 mVpp -92.8 / -84.3 / -102.3 dBc (tt / ss_cold / ff_hot; was -69.9 / -61.5 / -76.2), at 1 Vpp -64.4 / -56.3 / -74.2 dBc; cm_window -0.28% and psrr 70.8 dB at ss_cold, unchanged; margins 121.9 mV at worst (was 110.2) |
+| H2 the input pins in power-down | new leaf xschem/pin_tie.sch: the tie (eight pfet_01v8_lvt 0.42/20 a side, wells on vcm) behind an nfet switch MSP/MSN (0.42/2, gate en buffered), so the only junction on inp or inn is n+ in the p-substrate; the clamps of outp, outn and vcm (nfet 0.42/0.5, gate enb) in the same cell | rows iin_pd (tt, ss_cold, <= 0.01 uA) and iin_pd_hot (ff_hot, <= 0.1 uA) on benches/power_down.sp: en low from 2 us, means over 50-60 us, the source at its own CM of vss, mid-rail and the supply through 1 kohm a side | worst pin current 4.1e-5 / 5.1e-5 / 2.7e-5 uA (41 / 51 / 27 pA; tt / ss_cold / ff_hot) against 14.5 uA at 0.9 V in the review's case |
+| H3 an AC-coupled source | none in the macro (R1-R3); the datasheet tells the user to bias AC-coupled inputs from the vcm pin through their own resistors | `make ac-coupled` (benches/ac_coupled.sp: 10 pF a side, source at 0 V, 10 us supply ramp, 5 ms) at three corners, recorded in docs/power_down.md | see docs/power_down.md |
+| R1-R3 a precharge | none built (a precharge conducts through power-down, is stiffer than the vcm follower, and leaves a differential step when it opens) | | no precharge |
+| R4 the release fires on a moving rail | mirror_tree: the release timer runs only while vcm is inside a window of about -9 / +12 mV around its target (MWP/MWN compare the follower's halves; MTW1/MTW2 pause the timer), hold about 4 us (MTC 16/6); a rising-rail detector (MRC into rr, drained by MRK from vbn, inverter MRI1, MRR on tn) re-arms it | rows dip_recovery_release (ff_hot, the dip 5 us after en rises) and ramp_start (1 ms ramp, every corner) on benches/restart.sp | dip_recovery_release 7.58 us (ff_hot); ramp_start 0.78 / 2.28 / 0 us after the ramp |
+| R5 range 1's en rising | belongs to the range (signoff/pending range_250khz) | | open |
+| R6 range toggling with an AC-coupled source | belongs to the range | | open |
+| G1 supply dips | bias_core: PU (x pulled up, gated by ng) so the start-up leg acts from every state, PMS 1.68/2 with MNM 0.84/2; mirror_tree: the re-arm on a rising rail and on a collapse of the core's current (vbn gone: rr not drained) | rows dip_recovery_ss_cold (0 V, 20 us), dip_recovery_tt (0.3 V, 20 us), dip_recovery_ff_hot (1.2 V, 20 us); `make dips` for the grid (docs/power_down.md); bias_core's initial-state grid (benches/block/bias_core_restart.sp, 486 states a corner, docs/blocks/bias_core.md), which closes startup_slow_state | 16.62 / 9.39 / 6.74 us (limit 20); every one of the 486 states starts, slowest 3.78 / 6.46 / 3.62 us (block, extracted); the grid: docs/power_down.md |
+| V1 en rising leaves vcm on its slow path | mirror_tree: en low holds the timer node at vss (MRE), so the follower charges vcm again when en rises; planted fault 4 (tests/faults/release_rearm_cut.patch, MRE's gate on vss in schematic and layout) | row en_start (every corner), fault release_rearm_cut (fails = spec:en_start) | en_start 12.97 / 16.62 / 10.36 us (settled on the bias current's 1% step at the release; vcm itself at 7.9 / 11.5 / 5.8 us); with the fault 39.2 us at tt |
+| V2 power-down current through the vcm divider | mirror_tree: MXS (pfet 8/0.15) in series with the string, the lines to their off rails; bias_core: pp, pg, pc to vdd and ng, su_core to vss, the leg held off by a NAND of x and en; pin_tie's clamps | rows idd_pd (tt, ss_cold, <= 0.1 uA) and idd_pd_hot (ff_hot, <= 2 uA) on benches/power_down.sp, from a transient; block rows idd_pd (bias_core) and tree_pd_current (mirror_tree) | 0.0020 / 0.0009 / 0.18 uA (tt / ss_cold / ff_hot); 0.21 uA at ff_hot with the source CM at vss |
