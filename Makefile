@@ -23,7 +23,7 @@
 #   make overload   input overload recovery (design review L5) at tt, ss_cold, ff_hot
 #                   (benches/extra.toml; not in CI); build/tone/, recorded in docs/overload.md
 #   make dips       supply dips to 1.2, 0.9, 0.6, 0.3 and 0 V for 2 and 20 us (1 us edges) at
-#                   tt, ss_cold, ff_hot, restart bench (not in CI); build/dips/, recorded in
+#                   tt, ss_cold, ff_hot, the restart deck (benches/extra.toml; not in CI); build/dips/, recorded in
 #                   docs/power_down.md; fails if a run gave no value (misses are listed there)
 #   make ac-coupled an AC-coupled source's CM for 5 ms after power-up (design review H3) at
 #                   tt, ss_cold, ff_hot (benches/extra.toml; not in CI); build/ac_coupled/,
@@ -152,10 +152,10 @@ stepped-tone: netlists layout
 dips: netlists layout
 	@mkdir -p build/dips; rc=0; for c in tt ss_cold ff_hot; do \
 	  echo "== dips at $$c"; \
-	  signoff sim signoff/redbiq.toml restart --corner $$c -j 2 --out build/dips/$$c \
+	  signoff sim benches/extra.toml dips --corner $$c -j 3 --out build/dips/$$c \
 	    --at en_t=1 --at en_t2=2 --at dip_t=10u --at dip_v=1.2,0.9,0.6,0.3,0 --at dip_w=2u,20u \
 	    > build/dips/$$c.txt 2>&1 || rc=1; \
-	  grep -E "^restart " build/dips/$$c.txt | sed 's/, settle_ib_us.*//' || rc=1; \
+	  grep -E "^dips " build/dips/$$c.txt | sed 's/, settle_ib_us.*//' || rc=1; \
 	  grep -q "not measured\|exited\|failed" build/dips/$$c.txt && rc=1; \
 	done; exit $$rc
 
