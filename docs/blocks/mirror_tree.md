@@ -155,6 +155,20 @@ now). At ss_cold 0 V for 20 us the bias current returns ~21 us after the rail (b
 restart on its extraction; the schematic core restarts in 1.7 us), and vcm, held 1.4% low on MCV
 through the dropout, follows it.
 
+*A stronger rail-rise detector does not reach ss_cold* (ad-hoc runs build/adhoc/V0-V5 of
+dip-rearm: the restart bench's deck for the 1.2 V, 20 us dip at ss_cold, extracted core, with
+the extracted mirror_tree netlist edited by hand, rr saved; baseline settle 23.17 us, `signoff
+sim ... restart --corner ss_cold`, run build/base12_ss_cold; tt 24.11 us, build/base12_tt). At
+ss_cold the rail is 1.62 V, so the return from 1.2 V is only 0.42 V: rr peaks at 0.322 V (MRC
+8/8, as drawn), 0.363 V (MRC 16/8), 0.380 V (24/8), 0.358 V (16/8 with MRI1N 16/0.5), none
+near MRI1's 0.45 V threshold, and none re-armed (settle unchanged). The rise is bounded by the
+edge itself, less the node's other capacitance (rr-rrb 32 fF, rr-ena 26 fF, rr-enb 14 fF of
+wiring) and MRK's drain. MRK cannot simply be switched off once released: the dip's falling
+edge drives rr to -0.16 V (MRC 8/8) / -0.38 V (MRK off), and MRK, conducting backwards, is
+what returns rr to vss before the rail comes back (rr at 30.95 us: 0.000 V with MRK, -0.37 V
+without). A re-arm for this dip at ss_cold has to see something other than the rail's rise
+against a MOS threshold: vcm against an unfiltered copy of its target after the release.
+
 In the extracted runs the release's edge steps ib by ~1% for ~20 ns through the wiring, so the
 ib settling time is the release time (the startup row counts it): release 10-14 us after en
 rising, 7-15 us after a rail comes back. Schematic runs of the same decks settle in 1-9 us.
