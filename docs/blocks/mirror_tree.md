@@ -164,8 +164,8 @@ ss_cold the rail is 1.62 V, so the return from 1.2 V is only 0.42 V: rr peaks at
 near MRI1's 0.45 V threshold, and none re-armed (settle unchanged). The rise is bounded by the
 edge itself, less the node's other capacitance (rr-rrb 32 fF, rr-ena 26 fF, rr-enb 14 fF of
 wiring) and MRK's drain. MRK cannot simply be switched off once released: the dip's falling
-edge drives rr to -0.16 V (MRC 8/8) / -0.38 V (MRK off), and MRK, conducting backwards, is
-what returns rr to vss before the rail comes back (rr at 30.95 us: 0.000 V with MRK, -0.37 V
+edge drives rr to -0.16 V (MRC 8/8; with MRK off it sits at ~-0.37 V), and MRK, conducting backwards, is
+what returns rr to vss before the rail comes back (rr at 30.95 us: 0.000 V with MRK, ~-0.37 V
 without). A re-arm for this dip at ss_cold has to see something other than the rail's rise
 against a MOS threshold: vcm against an unfiltered copy of its target after the release.
 
