@@ -160,8 +160,8 @@ dip-rearm: the restart bench's deck for the 1.2 V, 20 us dip at ss_cold, extract
 the extracted mirror_tree netlist edited by hand, rr saved; baseline settle 23.17 us, `signoff
 sim ... restart --corner ss_cold`, run build/base12_ss_cold; tt 24.11 us, build/base12_tt). At
 ss_cold the rail is 1.62 V, so the return from 1.2 V is only 0.42 V: rr peaks at 0.322 V (MRC
-8/8, as drawn), 0.363 V (MRC 16/8), 0.380 V (24/8), 0.358 V (16/8 with MRI1N 16/0.5), none
-near MRI1's 0.45 V threshold, and none re-armed (settle unchanged). The rise is bounded by the
+8/8, as drawn), 0.363 V (MRC 16/8), 0.380 V (24/8), 0.358 V (16/8 with MRI1N 16/0.5), all
+under MRI1's 0.45 V threshold (MRI1N 16/0.5 lowers it too little), and none re-armed (settle unchanged). The rise is bounded by the
 edge itself, less the node's other capacitance (rr-rrb 32 fF, rr-ena 26 fF, rr-enb 14 fF of
 wiring) and MRK's drain. MRK cannot simply be switched off once released: the dip's falling
 edge drives rr to -0.16 V (MRC 8/8; with MRK off it sits at ~-0.37 V), and MRK, conducting backwards, is
