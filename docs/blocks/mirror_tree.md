@@ -168,6 +168,12 @@ edge drives rr to -0.16 V (MRC 8/8; with MRK off it sits at ~-0.37 V), and MRK, 
 what returns rr to vss before the rail comes back (rr at 30.95 us: 0.000 V with MRK, ~-0.37 V
 without). A re-arm for this dip at ss_cold has to see something other than the rail's rise
 against a MOS threshold: vcm against an unfiltered copy of its target after the release.
+A re-arm at the return would meet the row with margin: the same decks with tn forced to vss
+for 0.5 us at 32 us, the rail's return (build/adhoc/F_ss, F_tt; a 0.42/0.5 nfet added by hand on
+tn) settle vcm in 1.67 / 1.88 us and both output CMs in 1.93 / 2.10 us (ss_cold / tt), the
+follower driving MCV; the release 10.0 / 8.1 us later steps ib, whose settling, 10.1 / 8.2 us,
+then sets the figure (1% against the run's last microsecond, not the bench's running values:
+the unforced deck reads 21.7 us here against the bench's 23.17 us).
 
 In the extracted runs the release's edge steps ib by ~1% for ~20 ns through the wiring, so the
 ib settling time is the release time (the startup row counts it): release 10-14 us after en
