@@ -5,7 +5,8 @@
 #   make test       pytest on the Python package
 #   make check      what CI runs: netlists, tests, then signoff on every configuration
 #   make plots      the datasheet's curves (docs/img/*.png; docs/curves.md) from their own runs
-#                   of benches/plots.toml at every corner, 2 cores, ~45 min (not in CI; PLOTRUN=DIR);
+#                   of benches/plots.toml at every corner, 2 cores (PLOTJ=N for N), ~45 min
+#                   (not in CI; PLOTRUN=DIR);
 #                   hd3_level also on a copy of the tree with docs/cmfb_split_reference.patch
 #   make startup-long   design review R1's owed runs: a 1 ms supply ramp and a forced zero
 #                   state at full supply, whole filter, every corner (not in CI)
@@ -80,22 +81,23 @@ signoff: netlists layout
 
 check: netlists layout test signoff
 
+PLOTJ ?= 2
 plots: netlists layout
-	@set -e; r=$(or $(PLOTRUN),build/plotrun); s="signoff sim benches/plots.toml"; \
+	@set -e; r=$(or $(PLOTRUN),build/plotrun); s="signoff sim benches/plots.toml"; j=$(PLOTJ); \
 	c=tt,ss_cold,ff_hot; \
-	$$s ac_code --corner $$c -j 2 --at code=$$(seq -s, 0 31) --out $$r/ac_code; \
-	$$s trim --corner $$c -j 2 --samples 0 --at temp=27 --at vdd=1.62,1.8,1.98 --out $$r/trim; \
-	$$s psrr_sweep --corner $$c -j 2 --samples 10 --out $$r/psrr_sweep; \
-	$$s hd3_level --corner $$c -j 2 --out $$r/hd3_level \
+	$$s ac_code --corner $$c -j $$j --at code=$$(seq -s, 0 31) --out $$r/ac_code; \
+	$$s trim --corner $$c -j $$j --samples 0 --at temp=27 --at vdd=1.62,1.8,1.98 --out $$r/trim; \
+	$$s psrr_sweep --corner $$c -j $$j --samples 10 --out $$r/psrr_sweep; \
+	$$s hd3_level --corner $$c -j $$j --out $$r/hd3_level \
 	  --at in_amp=0.0125,0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275,0.3,0.325,0.35,0.375,0.4; \
 	rm -rf $$r/landed_tree; mkdir -p $$r/landed_tree; \
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C $$r/landed_tree; \
 	(cd $$r/landed_tree && patch -s -p1 < docs/cmfb_split_reference.patch && \
 	  $(MAKE) -s netlists layout >/dev/null && \
-	  signoff sim benches/plots.toml hd3_level --corner $$c -j 2 --out $(abspath $(or $(PLOTRUN),build/plotrun))/hd3_landed \
+	  signoff sim benches/plots.toml hd3_level --corner $$c -j $$j --out $(abspath $(or $(PLOTRUN),build/plotrun))/hd3_landed \
 	  --at in_amp=0.025,0.05,0.075,0.1,0.125,0.15,0.2,0.25,0.3,0.35); \
-	$$s noise --corner $$c -j 2 --out $$r/noise; \
-	$$s startup --corner tt,ss_cold -j 2 --out $$r/startup; \
+	$$s noise --corner $$c -j $$j --out $$r/noise; \
+	$$s startup --corner tt,ss_cold -j $$j --out $$r/startup; \
 	$(PYTHON) docs/plots.py --run $$r; \
 	for b in bias_core trim_array mirror_tree; do $(or $(PYTHON_EXE),python3) docs/layout_png.py $$b; done
 
@@ -152,7 +154,7 @@ stepped-tone: netlists layout
 dips: netlists layout
 	@mkdir -p build/dips; rc=0; for c in tt ss_cold ff_hot; do \
 	  echo "== dips at $$c"; \
-	  signoff sim benches/extra.toml dips --corner $$c -j 3 --out build/dips/$$c \
+	  signoff sim benches/extra.toml dips --corner $$c -j 5 --out build/dips/$$c \
 	    --at en_t=1 --at en_t2=2 --at dip_t=10u --at dip_v=1.2,0.9,0.6,0.3,0 --at dip_w=2u,20u \
 	    > build/dips/$$c.txt 2>&1 || rc=1; \
 	  grep -E "^dips " build/dips/$$c.txt | sed 's/, settle_ib_us.*//' || rc=1; \
