@@ -162,9 +162,9 @@ dips: netlists layout
 	done; exit $$rc
 
 ac-coupled: netlists layout
-	@mkdir -p build/ac_coupled; \
+	@rm -rf build/ac_coupled; \
 	signoff sim benches/extra.toml ac_coupled --corner tt,ss_cold,ff_hot -j 3 --out build/ac_coupled \
-	  > build/ac_coupled/sim.txt 2>&1; rc=$$?; grep -E "^ac_coupled " build/ac_coupled/sim.txt; \
+	  > build/ac_coupled.txt 2>&1; rc=$$?; grep -E "^ac_coupled " build/ac_coupled.txt; \
 	test $$rc -eq 0 && $(PYTHON) docs/plots.py --run build --only ac_coupled
 
 overload: netlists layout

@@ -469,8 +469,8 @@ def ac_coupled(run):
     ax.axvline(10e-3, color="grey", ls=":", lw=0.8)
     ax.set(xlabel="time after the start of a 10 us supply ramp (ms)",
            ylabel="CM minus vcm (mV)", xlim=(5e-3, 5),
-           title="Redbiq AC-coupled source (10 pF a side, no bias resistors), ac_coupled bench, "
-                 "tt / ss_cold / ff_hot (extracted core)")
+           title="Redbiq, AC-coupled source (10 pF a side, no bias resistors),\n"
+                 "ac_coupled bench, tt / ss_cold / ff_hot (extracted core)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6)
     finish(fig, "ac_coupled.png")
