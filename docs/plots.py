@@ -345,7 +345,7 @@ def hd3_curve(folder, c):
 def hd3_level(run):
     folder = run / "hd3_level/spec/hd3_level"
     landed = run / "hd3_landed/spec/hd3_level"
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+    fig, ax = plt.subplots(figsize=(6, 4.6))
     print("5 HD3 against input level, hd3_level (100 kHz); dynamic range over the noise "
           f"bench's {NOISE_BAND} output noise at the same corner:")
     for c in CORNERS:
@@ -386,7 +386,7 @@ def hd3_level(run):
            title="Redbiq HD3 against level, hd3 bench (hd3_level), tt / ss_cold / ff_hot "
                  "(extracted core)")
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(loc="lower right")
+    ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2, fontsize=6)
     finish(fig, "hd3_level.png")
 
 
