@@ -3,14 +3,16 @@
 Every PNG in docs/img/ is made by `make plots`: the curves by [docs/plots.py](plots.py) from
 runs that `make plots` makes itself, the layouts by docs/layout_png.py from the GDS it
 rebuilds. Every figure below is read off those runs as docs/plots.py prints them, from the run
-`make plots PLOTRUN=build/ds/plots` (PLOTRUN defaults to build/plotrun). It remakes the
-netlists and layouts, runs `signoff sim benches/plots.toml BENCH --corner C -j 2 --out
-$PLOTRUN/BENCH` for each bench below (two ngspice processes at a time; 35 minutes on this
-machine), then docs/plots.py and docs/layout_png.py. Not in CI.
+`make plots PLOTJ=8` (PLOTRUN defaults to build/plotrun), made on the design with power-down
+and the linear CM sense (revision 2.1). It remakes the netlists and layouts, runs `signoff sim
+benches/plots.toml BENCH --corner C -j $PLOTJ --out $PLOTRUN/BENCH` for each bench below (8
+ngspice processes at a time: 15 min 17 s on this machine; PLOTJ defaults to 2), then
+docs/plots.py and docs/layout_png.py. Not in CI. In the runs below read build/ds/plots as
+build/plotrun and `-j 2` as `-j 8`.
 
 **Netlist: extracted core.** Every run simulates the drawn core (bias_core, trim_array,
-mirror_tree) from the extraction of its layout (layout/CELL.tcl, `make layout`) and ota and
-cmfb from their xschem schematics (kit devices, junction areas, estimated wire loads), as the
+mirror_tree) from the extraction of its layout (layout/CELL.tcl, `make layout`) and ota,
+cmfb and pin_tie from their xschem schematics (kit devices, junction areas, estimated wire loads), as the
 sign-off rows do. Corners: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high),
 ff_hot (ff, 1.98 V, 85 C, R and C low); the trim bench sets its own temperatures and supplies.
 
@@ -25,7 +27,7 @@ benches/plots.toml is the sign-off configuration plus three benches that no row 
 | 2 | f0_code.png | ac_code (ac deck) | tt, ss_cold, ff_hot | `--at code=0,1,..,31` (every code) |
 | 3 | trim_temp.png | trim (command) | tt, ss_cold, ff_hot | `--samples 0 --at temp=27 --at vdd=1.62,1.8,1.98` |
 | 4 | psrr.png | psrr_sweep | tt, ss_cold, ff_hot | `--samples 10` (fixed seeds 1..10) |
-| 5 | hd3_level.png | hd3_level (hd3 deck) | tt, ss_cold, ff_hot | `--at in_amp=0.0125,..,0.4` (50 mVpp to 1.6 Vpp differential, 17 levels) |
+| 5 | hd3_level.png | hd3_level (hd3 deck) | tt, ss_cold, ff_hot | `--at in_amp=0.0125,..,0.4` (50 mVpp to 1.6 Vpp differential, 17 levels); the same deck on a copy of the tree with docs/cmfb_split_reference.patch, 10 levels 0.1-1.4 Vpp, into $PLOTRUN/hd3_landed |
 | 6 | noise_density.png | noise | tt, ss_cold, ff_hot | none |
 | 7 | startup.png, startup_ss_cold.png | startup | tt, ss_cold | none |
 | 8 | layout_bias_core.png, layout_trim_array.png, layout_mirror_tree.png | docs/layout_png.py | | build/layout/CELL.gds from `make layout` |
@@ -38,11 +40,11 @@ core. Differential |H| from the 1 kohm-per-side source to the outputs, 1 pF ADC 
 
 | code | -3 dB | at 10 MHz | at 100 MHz | deepest |
 |---|---|---|---|---|
-| 0 | 674.5 kHz | -47.5 dB | -58.7 dB | -69.7 dB at 28.2 MHz |
-| 12 (nominal) | 997.1 kHz | -40.6 dB | -61.0 dB | -74.9 dB at 35.5 MHz |
-| 31 | 1437.6 kHz | -34.0 dB | -60.8 dB | -85.3 dB at 42.2 MHz |
+| 0 | 673.7 kHz | -50.2 dB | -59.2 dB | -74.3 dB at 17.8 MHz |
+| 12 (nominal) | 995.6 kHz | -41.8 dB | -57.0 dB | -74.7 dB at 22.4 MHz |
+| 31 | 1435.5 kHz | -34.7 dB | -54.2 dB | -73.8 dB at 28.2 MHz |
 
-Above a notch at 28-42 MHz the response climbs back to about -60 dB at 100 MHz: the
+Above a notch at 18-28 MHz the response climbs back to -54 to -59 dB at 100 MHz: the
 stopband floor of the review of the first cut (F8), not the -80 dB of an ideal second-order
 low-pass at 100 x f0.
 
@@ -54,9 +56,9 @@ nearest 1.00 MHz here is not the code the 27 C trim finds (curve 3).
 
 | corner | code 0 | code 12 | code 31 | span | steps | nearest 1.00 MHz |
 |---|---|---|---|---|---|---|
-| tt | 674.5 kHz | 997.1 kHz | 1437.6 kHz | x2.131 | 1.47-4.24% | code 12, 997.1 kHz |
-| ss_cold | 552.1 kHz | 840.6 kHz | 1246.1 kHz | x2.257 | 1.65-4.53% | code 19, 996.5 kHz |
-| ff_hot | 849.8 kHz | 1231.2 kHz | 1739.8 kHz | x2.047 | 1.43-4.04% | code 5, 1016.0 kHz |
+| tt | 673.7 kHz | 995.6 kHz | 1435.5 kHz | x2.131 | 1.46-4.23% | code 12, 995.6 kHz |
+| ss_cold | 551.6 kHz | 839.8 kHz | 1244.8 kHz | x2.257 | 1.65-4.53% | code 19, 995.5 kHz |
+| ff_hot | 848.4 kHz | 1228.9 kHz | 1736.3 kHz | x2.047 | 1.42-4.02% | code 5, 1014.3 kHz |
 
 f0 rises with every code at every corner; the largest step is code 0 -> 1 at each. At tt the
 range is -32% / +44% of the nominal code's f0 (the specification asks at least +-25%).
@@ -71,20 +73,21 @@ against 1.00 MHz).
 
 | corner (code) | supply | -40 C | 27 C | 85 C |
 |---|---|---|---|---|
-| tt (12) | 1.62 V | +4.68% | -1.01% | -3.60% |
-| | 1.80 V | +6.17% | -0.29% | -3.01% |
-| | 1.98 V | +6.87% | +0.26% | -2.52% |
-| ss_cold (21) | 1.62 V | +3.91% | -1.72% | -4.15% |
-| | 1.80 V | +5.90% | -0.89% | -3.51% |
-| | 1.98 V | +6.84% | -0.27% | -3.00% |
-| ff_hot (4) | 1.62 V | +5.14% | -0.11% | -2.74% |
-| | 1.80 V | +6.21% | +0.50% | -2.14% |
-| | 1.98 V | +6.83% | +1.00% | -1.63% |
+| tt (12) | 1.62 V | +4.56% | -1.14% | -3.74% |
+| | 1.80 V | +6.05% | -0.44% | -3.16% |
+| | 1.98 V | +6.75% | +0.12% | -2.67% |
+| ss_cold (22) | 1.62 V | +6.01% | +0.15% | -2.46% |
+| | 1.80 V | +7.89% | +0.93% | -1.79% |
+| | 1.98 V | +8.87% | +1.51% | -1.26% |
+| ff_hot (4) | 1.62 V | +5.01% | -0.27% | -2.90% |
+| | 1.80 V | +6.07% | +0.35% | -2.31% |
+| | 1.98 V | +6.69% | +0.85% | -1.81% |
 
-Worst: -1.72% at 27 C (limit +-4%), +6.87% at -40 C and -4.15% at 85 C (limit +-12%).
-From -40 to 85 C f0 falls by 7.9-9.8 points of error at every corner and supply (the poly
+Worst: +1.51% / -1.14% at 27 C (limit +-4%), +8.87% at -40 C and -3.74% at 85 C (limit +-12%).
+From -40 to 85 C f0 falls by 8.3-10.1 points of error at every corner and supply (the poly
 resistor's +514 ppm/K accounts for about 6.4 of them); from 1.62 to 1.98 V it rises by
-1.1-1.5 points at 27 and 85 C and 1.7-2.9 points at -40 C. The same figures
+1.0-1.4 points at 27 and 85 C and 1.7-2.9 points at -40 C. At ss_cold the search now lands on
+code 22 (was 21): f0 at 27 C moves to the other side of 1.00 MHz. The same figures
 on 10 mismatch samples are the *_mm rows (README).
 
 ## 4. Supply rejection against frequency (psrr.png)
@@ -96,24 +99,18 @@ cases (source CM on the vcm pin, "track"; source CM held at vcm's DC value, "hel
 lines: each sample, the worse of the two cases; thick: the worst sample at each frequency;
 dashed: the worst sample of the track case alone.
 
-| corner | 1 kHz (least) | 100 kHz | 1 MHz | 10 MHz | 100 MHz | track case alone, least |
-|---|---|---|---|---|---|---|
-| tt | 40.1 dB | 55.4 dB | 65.0 dB | 79.5 dB | 83.2 dB | 65.0 dB at 1 MHz |
-| ss_cold | 37.1 dB | 52.2 dB | 59.5 dB | 77.0 dB | 81.3 dB | 59.1 dB at 794 kHz |
-| ff_hot | 42.2 dB | 57.0 dB | 67.8 dB | 81.6 dB | 84.7 dB | 67.8 dB at 1 MHz |
+| corner | held, 1 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | least (where) | track case alone, least |
+|---|---|---|---|---|---|---|---|
+| tt | 85.5 dB | 80.3 dB | 70.4 dB | 79.2 dB | 82.2 dB | 69.2 dB (1.26 MHz) | 70.3 dB at 1.58 MHz |
+| ss_cold | 77.8 dB | 74.6 dB | 62.9 dB | 76.8 dB | 80.2 dB | 62.9 dB (1.00 MHz) | 63.5 dB at 631 kHz |
+| ff_hot | 88.9 dB | 82.7 dB | 74.8 dB | 81.0 dB | 83.6 dB | 71.5 dB (1.58 MHz) | 72.6 dB at 1.58 MHz |
 
-The 100 kHz values equal the psrr bench's on the same seeds (row psrr, `signoff sim
-signoff/redbiq.toml psrr --corner ss_cold --samples 10 -j 2 --out build/ds/psrr_check`, and
-the same at tt,ff_hot into build/ds/psrr_check2: 55.36 / 52.17 / 56.97 dB, sample 6 at each).
-Going down from 100 kHz the held case loses 20 dB/decade to a floor below about 10 kHz: at ss_cold
-the worst sample is under 40 dB from 1 kHz up to about 16 kHz (37.1 dB; samples 2 and 6),
-at tt 40.1 dB at 1 kHz. Cause: vcm carries 0.44 of the supply ripple at 1 kHz (0.07 at
-100 kHz, where the vcm filter capacitor of mirror_tree works; failures.md 6), and a source
-whose CM holds still leaves that ripple as CM error at OTA1's pairs, which their gm mismatch
-converts. With the source CM taken from the vcm pin the rejection is at least 59 dB over the
-whole band. The row is set at 100 kHz only. From 1 MHz up the rejection rises to 81-85 dB at
-100 MHz; ota and cmfb are schematic here, so layout coupling between the halves and the
-supply's package inductance are not in these figures.
+With both CMFBs sensing the source's own CM, the held case no longer loses 20 dB/decade below
+100 kHz (the first revision read 37.1 dB at 1 kHz at ss_cold): vcm still carries 0.44 of the
+ripple at 1 kHz and 0.07-0.08 at 100 kHz, but the pairs are balanced against the source's CM,
+not vcm's. The least is now near f0, 62.9 dB at ss_cold. ota, cmfb and pin_tie are schematic
+here, so layout coupling between the halves and the supply's package inductance are not in
+these figures.
 
 ## 5. HD3 against input level, dynamic range (hd3_level.png)
 
@@ -128,14 +125,17 @@ noise bench's output noise (10 kHz-2 MHz) at the same corner (curve 6).
 
 | corner | HD3 at 200 mVpp | HD3 = -40 dBc at | output there | noise | dynamic range |
 |---|---|---|---|---|---|
-| tt | -92.5 dBc | not reached; -55.1 dBc at 1.6 Vpp | 564.6 mVrms (1.6 Vpp) | 119.4 uVrms | at least 73.5 dB |
-| ss_cold | -84.0 dBc | 1.326 Vpp | 464.6 mVrms | 102.1 uVrms | 73.2 dB |
-| ff_hot | -101.8 dBc | not reached; -66.3 dBc at 1.6 Vpp | 565.4 mVrms (1.6 Vpp) | 131.4 uVrms | at least 72.7 dB |
+| tt | -92.8 dBc | not reached; -56.1 dBc at 1.6 Vpp | 564.7 mVrms (1.6 Vpp) | 119.4 uVrms | at least 73.5 dB |
+| ss_cold | -84.3 dBc | 1.478 Vpp | 515.6 mVrms | 102.1 uVrms | 74.1 dB |
+| ff_hot | -102.3 dBc | not reached; -66.0 dBc at 1.6 Vpp | 565.3 mVrms (1.6 Vpp) | 131.4 uVrms | at least 72.7 dB |
 
-Up to about 1 Vpp HD3 rises 12 dB per doubling of the level (a cubic term); at ss_cold it
-leaves that line above 1.1 Vpp (-52.6 dBc at 1.1, -42.6 at 1.3, -32.7 at 1.4 Vpp), where each
-output, centred on vcm's 0.53 V there, swings down to about 0.2 V. The margin to the row
-(-40 dBc at 200 mVpp) is 44 dB at the worst corner (ss_cold).
+The dotted curves are revision 2's split-reference CM sense (docs/cmfb_split_reference.patch
+applied to a copy of the tree by `make plots`, the same deck): -69.9 / -61.5 / -76.2 dBc at
+200 mVpp and -23.2 / -20.2 / -29.1 dBc at 1 Vpp (tt / ss_cold / ff_hot), against -92.8 / -84.3 /
+-102.3 and -64.4 / -56.3 / -74.2 with each output sensed against its own input (rows hd3_linear
+and hd3_1vpp, design review H1). Up to about 1 Vpp HD3 rises 12 dB per doubling of the level (a
+cubic term); at ss_cold it leaves that line above 1.2 Vpp, where each output, centred on vcm's
+0.53 V there, swings down to about 0.2 V.
 
 ## 6. Output noise density (noise_density.png)
 
@@ -161,14 +161,16 @@ bench and post). The dashed red line marks settle_us after the ramp's end.
 
 | corner | settle_us (row) | bias current | vcm | integrator 1 CM | integrator 2 CM |
 |---|---|---|---|---|---|
-| tt | 10.0 us | 10.0 | 5.5 | 5.8 | 5.6 us |
-| ss_cold | 12.8 us | 12.8 | 8.5 | 8.8 | 8.6 us |
+| tt | 12.6 us | 12.6 | 6.2 | 6.5 | 6.3 us |
+| ss_cold | 17.7 us | 17.7 | 9.5 | 9.8 | 9.6 us |
 
-Limit 20 us. The last signal to settle is the trimmed bias current at both corners.
+Limit 20 us. The last signal to settle is the trimmed bias current at both corners: its ~1%
+step when the vcm follower is released (failures 65); vcm and the CMs settle several
+microseconds before.
 
 ## 8. Layouts (layout_bias_core.png, layout_trim_array.png, layout_mirror_tree.png)
 
 `$PYTHON_EXE docs/layout_png.py CELL` (defaults, 800 px wide) on build/layout/CELL.gds, which
-`make layout` rebuilds from layout/CELL.tcl in the same `make plots`: bias_core 105.8 x 138.7
-um, trim_array 134.3 x 90.8 um, mirror_tree 89.1 x 216.4 um (as docs/layout_png.py measures
-the drawn shapes).
+`make layout` rebuilds from layout/CELL.tcl in the same `make plots`: bias_core 108.6 x 149.9
+um, trim_array 134.3 x 90.8 um, mirror_tree 95.3 x 280.9 um (as docs/layout_png.py measures
+the drawn shapes; bias_core and mirror_tree grew with their power-down and re-arm devices).
