@@ -276,3 +276,12 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     inverter threshold. Fix: threshold lowered to 0.37 V (MRI1: lvt 4/0.5 against 0.42/16). A
     two-diode clamp on rr then pushed the startup row at ss_cold to 21.5 us: back to one diode.
 67. **DRC failed on a 114 um row** (a 0.42/16 device with its dummies). Fix: drawn without dummies.
+
+## Open
+
+68. **The stopband floor at 100 MHz rose by 2-7 dB** (make plots, ac_code at tt, extracted core:
+    -59.2 / -57.0 / -54.2 dB at codes 0 / 12 / 31, against -58.7 / -61.0 / -60.8 dB in the
+    previous plots run). Between the two runs the CM sense was rewired (H1), pin_tie replaced the
+    tie, and bias_core and mirror_tree grew. Cause: not isolated (suspected: the input-side
+    gate capacitance against the neutralising MIMs, which were not re-balanced). No row binds
+    the floor; the datasheet states it.
