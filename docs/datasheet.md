@@ -5,19 +5,26 @@ it and what was simulated: **extracted** = the drawn core (bias_core, trim_array
 from its layout extraction with ota and cmfb as xschem schematics (kit devices, junction
 areas, estimated wire loads); **schematic** = all five leaf cells from xschem; **model** = the
 Python model (redbiq/model.py) fed by block benches. "CI" is `signoff run
-signoff/redbiq.toml` in `.ci/run` on a clean clone at 25208b5 (extracted; SIGNOFF PASS). Nothing here is silicon.
+signoff/redbiq.toml` in `.ci/run` on a clean clone at 19b07cb (extracted; SIGNOFF PASS); ota,
+cmfb and pin_tie are schematic in every "extracted" run. Rows marked "earlier design" come from
+runs of an earlier revision (make mc, make crossings, make overload, make stepped-tone) that were
+not repeated on this one. Nothing here is silicon.
 
 ## Features
 
 - Second-order Butterworth low-pass, f0 = 1.00 MHz (-3 dB), Q = 0.707, differential.
 - Canonic two-integrator-loop OTA-C biquad; fully differential PMOS-input folded-cascode OTAs
   with error-fed (differential-difference) input pairs: each pair sees only the loop error,
-  so the filter is linear (HD3 <= -84 dBc at 200 mVpp) without source degeneration.
+  so the filter is linear (HD3 -84.3 dBc at 200 mVpp, -56.3 dBc at 1 Vpp, worst corner)
+  without source degeneration.
 - Own constant-gm bias (beta multiplier on res_high_po, replica of the OTA input device), so
   gm = k/R and f0 = k'/(RC) by ratios; one trim at 27 C takes out the R.C spread.
 - 5-bit current trim, pin-programmed (static CMOS code), -32% / +44% of f0 around the
   nominal code 12 (tt); production trim procedure and its tester back end (stepped tone) supplied.
-- Each integrator has its own continuous-time CM feedback; vcm reference output for the source.
+- Each integrator has its own continuous-time CM feedback against the source's own CM (sensed
+  on inp/inn, each output against its own input); vcm reference output for the source.
+- Power-down pin en: 0.002 uA at tt, input pins at tens of pA; back within 20 us of en rising,
+  of a supply dip and of a 1 ms supply ramp.
 - 1.62-1.98 V, -40 to 85 C; 63 uA at 1.80 V.
 - Core drawn in Magic (common-centroid), DRC clean and LVS matched.
 
@@ -85,47 +92,50 @@ extremes of the runs named, not statistical limits.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.72 | -0.29 | +1.00 | % of 1.00 MHz | CI f0_trimmed, extracted |
-| the same, mismatch | 10 samples a corner (CI: -1.88..+1.73); 20 at tt, ss_cold (make mc) | -2.07 | | +1.84 | % | CI f0_trimmed_mm; make mc, extracted |
-| the same, crossings | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted |
-| -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +3.48 | | +9.60 | % | CI f0_cold, f0_cold_mm, extracted |
-| | 85 C, the same; and crossings | -4.86 | | -0.89 | % | CI f0_hot, f0_hot_mm; make crossings, extracted |
-| untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 840.6 | 997.1 | 1231.2 | kHz | CI function_tt; model bench, extracted |
-| | crossings | 756.6 | | 1382.2 | kHz | make crossings, extracted |
-| | mismatch, tt (sigma 2.3%) | 963 | 996 | 1060 | kHz | make mc, extracted |
-| trim range at tt | code 0 / 31 against code 12 | -32.4 | | +44.2 | % | curve 2, extracted |
-| trim step in f0 | any code, tt / ss_cold / ff_hot | 1.43 | | 4.53 | % | curve 2, extracted |
+| -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.14 | -0.44 | +1.51 | % of 1.00 MHz | CI f0_trimmed, extracted |
+| the same, mismatch | 10 samples a corner | -2.05 | | +1.97 | % | CI f0_trimmed_mm, extracted |
+| | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
+| the same, crossings | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
+| -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +2.91 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
+| | 85 C, the same | -4.35 | | -0.65 | % | CI f0_hot, f0_hot_mm, extracted |
+| untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 839.8 | 995.6 | 1228.9 | kHz | CI function_tt; curve 2, extracted |
+| | crossings | 756.6 | | 1382.2 | kHz | make crossings, extracted, earlier design |
+| | mismatch, tt (sigma 2.3%) | 963 | 996 | 1060 | kHz | make mc, extracted, earlier design |
+| trim range at tt | code 0 / 31 against code 12 | -32.3 | | +44.2 | % | curve 2, extracted |
+| trim step in f0 | any code, tt / ss_cold / ff_hot | 1.42 | | 4.53 | % | curve 2, extracted |
 | trim step | any code | 2.0 | | 5.0 | % of ib | CI trim_step_max; trim_array_codes, extracted / schematic |
-| pole Q | tt / ss_cold / ff_hot | 0.691 | 0.702 | 0.716 | | CI function_q, extracted |
-| | ADC load 0.8-1.2 pF | 0.677 | | 0.732 | | CI q_adc_load, extracted |
-| passband gain | 1 kHz, tt / ss_cold / ff_hot | -0.006 | -0.005 | -0.004 | dB | ac bench, extracted |
-| stopband at 10 MHz | tt, code 12 | | -40.6 | | dB | curve 1, extracted |
-| stopband floor, 30-100 MHz | tt, codes 0 / 12 / 31 (100 MHz) | | | -58.7 / -61.0 / -60.8 | dB | curve 1, extracted |
-| | above 30 MHz, tt / ss_cold / ff_hot, code 12 | | | -64 / -57 / -54 | dB | ac bench, schematic (F8) |
-| HD3, 200 mVpp differential, 100 kHz | tt / ss_cold / ff_hot | | -92.5 | -84.0 | dBc | CI hd3, extracted |
-| | mismatch, 20 samples | | | -82.8 | dBc | make mc, extracted |
+| pole Q | tt / ss_cold / ff_hot | 0.693 | 0.705 | 0.719 | | CI function_q, extracted |
+| | ADC load 0.8-1.2 pF | 0.679 | | 0.735 | | CI q_adc_load, extracted |
+| passband gain | 1 kHz, tt / ss_cold / ff_hot | -0.006 | -0.005 | -0.004 | dB | ac bench, extracted, earlier design |
+| stopband at 10 MHz | tt, code 12 | | -41.8 | | dB | curve 1, extracted |
+| stopband floor, 30-100 MHz | tt, codes 0 / 12 / 31 (100 MHz) | | | -59.2 / -57.0 / -54.2 | dB | curve 1, extracted |
+| | above 30 MHz, tt / ss_cold / ff_hot, code 12 | | | -64 / -57 / -54 | dB | ac bench, schematic (F8), earlier design |
+| HD3, 200 mVpp differential, 100 kHz | tt / ss_cold / ff_hot | | -92.8 | -84.3 | dBc | CI hd3, hd3_linear, extracted |
+| HD3, 1 Vpp differential, 100 kHz | tt / ss_cold / ff_hot | | -64.4 | -56.3 | dBc | CI hd3_1vpp, extracted |
+| | mismatch, 200 mVpp, 20 samples | | | -82.8 | dBc | make mc, extracted, earlier design (before revision 2's sense) |
 | output noise, 10 kHz-2 MHz | tt / ss_cold / ff_hot | 102.1 | 119.4 | 131.4 | uVrms | CI noise, extracted |
 | | model | 102.1 | 119.5 | 131.6 | uVrms | model bench, model |
-| dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | | dB | curves 5, 6, extracted |
-| supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 52.2 | 55.4 | 57.0 | dB | CI psrr, extracted |
-| | 1 kHz-100 MHz, 10 samples, source CM on the vcm pin | 59.1 | | | dB | curve 4, extracted |
-| | 1 kHz-100 MHz, 10 samples, source CM held still | 61.1 | | | dB | curve 4 (the least near 1 MHz at ss_cold; first revision 37.1 dB at 1 kHz), schematic ota/cmfb, extracted core |
-| | 10 MHz / 100 MHz, worst sample | 77.0 / 81.3 | | | dB | curve 4, extracted |
-| start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp | 8.0 | 10.0 | 12.8 | us | CI startup, extracted |
-| | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted |
-| CMFB phase margin, codes 0 / 12 / 31 | loop 1 | 72.6 | | 78.2 | deg | CI cmfb, extracted |
-| | loop 2 | 60.1 | | 67.7 | deg | CI cmfb, extracted |
-| output CM against vcm | mismatch, 20 samples | -14.6 | | +9.9 | mV | make mc, extracted |
-| differential output offset | mismatch, 20 samples | -7.0 | | +11.1 | mV | make mc, extracted |
-| supply current | tt, code 12 | | 63.3 | | uA | CI idd, extracted |
-| | code 12, ss_cold / ff_hot | 48.7 | | 81.5 | uA | curve 2 run (idd_op_ua), extracted |
-| | code 31, ff_hot (1.98 V) / fast and hot at 1.62 V | | | 125.1 / 123.5 | uA | curve 2 run; make crossings, extracted |
-| saturation margins, top code | ss_cold -40 / 85 C; ff_hot at 1.62 V | 141.0 | | | mV | CI margins rows, extracted |
-| input overload recovery | 4x full-scale 100 kHz burst / 1 V differential step | 0.58 / 1.71 | | 0.91 / 2.82 | us | make overload, extracted |
-| stepped tone against AC, 50 mVpp | tt / ss_cold | -0.39 | | -0.23 | % | make stepped-tone, extracted |
-| model against transistors, -3 dB | tt / ss_cold / ff_hot | -0.10 | +0.04 | +0.24 | % | model bench, model vs extracted |
-| f0 after the stepped-tone trim on the model | 100 seeded R, C, mismatch samples, tt | -1.28 | | | % | model bench, model |
-| area, drawn core | bias_core / trim_array / mirror_tree | | 14,667 / 12,203 / 19,274 | | um2 | CI, layout |
+| dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | 74.1 | dB | curves 5, 6, extracted |
+| supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 74.6 | 80.3 | 82.7 | dB | CI psrr, extracted |
+| | 1-100 kHz, 10 samples, source CM held still | 77.2 | | | dB | CI psrr_low_held, extracted |
+| | 1 kHz-100 MHz, 10 samples, either source CM | 62.9 | | | dB | curve 4 (the least near 1 MHz at ss_cold; first revision 37.1 dB at 1 kHz with the CM held), extracted |
+| | 10 MHz / 100 MHz, worst sample | 76.8 / 80.2 | | | dB | curve 4, extracted |
+| f0 against the source CM, vcm +- 25 mV | tt / ss_cold / ff_hot, the larger move | -0.28 | -0.17 | -0.10 | % | CI cm_window, extracted |
+| start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, tt / ss_cold / ff_hot | 8.9 | 12.6 | 17.7 | us | CI startup, extracted |
+| | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted, earlier design |
+| CMFB phase margin, codes 0 / 12 / 31 | loop 1 | 72.5 | | 78.4 | deg | CI cmfb, extracted |
+| | loop 2 | 60.0 | | 67.9 | deg | CI cmfb, extracted |
+| output CM against vcm | mismatch, 20 samples | -14.6 | | +9.9 | mV | make mc, extracted, earlier design |
+| differential output offset | mismatch, 20 samples | -7.0 | | +11.1 | mV | make mc, extracted, earlier design |
+| supply current | tt, code 12 | | 63.6 | | uA | CI idd, extracted |
+| | code 12, ss_cold / ff_hot | 48.7 | | 81.5 | uA | curve 2 run (idd_op_ua), extracted, earlier design |
+| | code 31, ff_hot (1.98 V) / fast and hot at 1.62 V | | | 125.1 / 123.5 | uA | curve 2 run; make crossings, extracted, earlier design |
+| saturation margins, top code | ss_cold -40 / 85 C; ff_hot at 1.62 V | 121.4 | | | mV | CI margins rows, extracted |
+| input overload recovery | 4x full-scale 100 kHz burst / 1 V differential step | 0.58 / 1.71 | | 0.91 / 2.82 | us | make overload, extracted, earlier design |
+| stepped tone against AC, 50 mVpp | tt / ss_cold | -0.39 | | -0.23 | % | make stepped-tone, extracted, earlier design |
+| model against transistors, -3 dB | tt | | +0.19 | | % | CI model_f0, model vs extracted |
+| f0 after the stepped-tone trim on the model | 100 seeded R, C, mismatch samples, tt | -1.28 | | | % | CI model_trim_stretch, model |
+| area, drawn core | bias_core / trim_array / mirror_tree | | 16,271 / 12,203 / 26,773 | | um2 | CI, layout |
 
 ## Trim procedure and its tester back end
 
@@ -170,62 +180,88 @@ model and at the tester (redbiq/stepped.py):
 ## Source CM tolerance and ADC load
 
 The source in front should take its CM from the vcm pin; the port tolerance is vcm +- 25 mV.
-Both CMFBs compare their integrator's output CM with the source's CM (sense halves gated by inp
-and inn), so every error-fed pair stays balanced whatever the source's CM; a long-channel MOS tie
-to vcm sets the CM with no source. f0's move at -25 / +25 mV, the larger (row cm_window):
--0.17 / -0.28 / -0.10% at tt / ss_cold / ff_hot; at +-50 mV at most -0.33 / -0.57 / -0.20%
-(signoff sim of cm_window and of ac with --at cm_err, schematic ota and cmfb with the extracted
-core; docs/cm_window.md). The first revision, with the CMFBs on vcm, moved -2.4 / -4.2 / -1.6% at
+Both CMFBs compare their integrator's outputs with the source's own inputs (one pair op against
+inp, the other on against inn), so every error-fed pair stays balanced whatever the source's CM
+and the sense adds no distortion with level; a long-channel MOS tie to vcm (pin_tie) sets the CM
+with no source. f0's move at -25 / +25 mV, the larger (row cm_window):
+-0.17 / -0.28 / -0.10% at tt / ss_cold / ff_hot (CI); at +-50 mV at most -0.33 / -0.57 /
+-0.20% (signoff sim of ac with --at cm_err, earlier design with the split sense;
+docs/cm_window.md). The first revision, with the CMFBs on vcm, moved -2.4 / -4.2 / -1.6% at
 +-25 mV and up to -15.7% at +-50 mV. ADC load 0.8-1.2 pF: Q
-0.677-0.732 over the three corners (CI, row q_adc_load), f0 996.2-997.1 kHz at tt.
+0.679-0.735 over the three corners (CI, row q_adc_load).
 
 ## Stopband floor (design review F8)
 
 With the two 20 fF neutralising MIMs the response above 30 MHz stays below -64 dB (tt), -57 dB
 (ss_cold), -54 dB (ff_hot) on the schematic (ac bench, build/me/f8_*); without them it
-flattened near -47 dB. On the extracted core at tt it has a notch at 28-42 MHz and climbs back
-to -58.7 / -61.0 / -60.8 dB at 100 MHz (codes 0 / 12 / 31; curve 1). An ideal second-order low-pass would reach -80 dB at 100 MHz. The floor is OTA1's
+flattened near -47 dB. On the extracted core at tt it has a notch at 18-28 MHz and climbs back
+to -59.2 / -57.0 / -54.2 dB at 100 MHz (codes 0 / 12 / 31; curve 1; before the linear CM sense
+and the pin leaf -58.7 / -61.0 / -60.8 dB; cause not isolated, failures 68). An ideal second-order low-pass would reach -80 dB at 100 MHz. The floor is OTA1's
 feedthrough from the input, through the output devices' Cgs, which the neutralisers cancel to
 within the mismatch of ~20 fF capacitances. See the response curve.
+
+## Power-down, restart and AC coupling
+
+en low turns every branch off (bias core, trim array, mirror tree and so the OTAs and CMFBs),
+opens the input tie, and pulls outp, outn and vcm to vss; en high restarts the core and the vcm
+follower as at power-up. The vcm release is re-armed by en low, by a rising rail and by a
+collapse of the core's current, and waits for vcm inside its window (docs/power_down.md).
+
+| parameter | conditions | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|---|
+| supply current, en low | source CM mid-rail | 0.0020 uA | 0.0009 uA | 0.18 uA | 0.1 / 0.1 / 2 uA | CI idd_pd, idd_pd_hot, extracted |
+| input pin current, en low | source at its own CM of vss, mid-rail, supply | 41 pA | 51 pA | 27 pA | 10 / 10 / 100 nA | CI iin_pd, iin_pd_hot, extracted |
+| en rising to settled | after 40 us low: bias current, vcm, both output CMs within 1% | 13.0 us | 16.6 us | 10.4 us | 20 us | CI en_start, extracted |
+| supply dip to settled | the review's worst cases: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us each; ff_hot 1.2 V inside the release window | 9.4 us | 16.6 us | 6.7 / 7.6 us | 20 us | CI dip_recovery_*, extracted |
+| | the grid: 1.2, 0.9, 0.6, 0.3, 0 V for 2 and 20 us | 8.5-10.4; 24.1 at 1.2 V, 20 us | 10.0-17.2; 23.2 at 1.2 V, 20 us | 6.5-7.4 | 20 us | make dips, extracted |
+| 1 ms supply ramp to settled | after the ramp's end | 0.8 us | 2.3 us | 0 us | 20 us | CI ramp_start, extracted |
+
+Two dips of the grid miss 20 us (1.2 V for 20 us at tt and ss_cold: the rail's return does not
+re-arm the release; pending dips_shallow). **AC-coupled inputs:** the macro has no precharge;
+with 10 pF a side and nothing else the inputs' CM is set by the tie alone and stays 0.5 V low
+for over 5 ms at ss_cold (make ac-coupled, docs/power_down.md). Bias AC-coupled inputs from the
+vcm pin through resistors of your own, one per input (e.g. 1 Mohm with 10 pF: ~10 us, and a
+16 kHz high-pass corner).
 
 ## Not built
 
 - The planned second, programmable 250 kHz range (a range pin): not built (pending range_250khz).
-- The en pin (power-down) is in the port list but does nothing yet: keep it high (pending power_down,
-  dip_recovery).
 
 ## Curves
 
-Drawn by docs/plots.py from the runs `make plots` makes (benches/plots.toml; about 40
-minutes, not in CI); each run, its command and the figures read off it are in
+Drawn by docs/plots.py from the runs `make plots` makes (benches/plots.toml; 15 minutes at
+PLOTJ=8, not in CI); each run, its command and the figures read off it are in
 [curves.md](curves.md). All on the extracted core.
 
-1. Response at codes 0, 12, 31 (tt): -3 dB 674.5 / 997.1 / 1437.6 kHz; a notch at 28-42 MHz,
-   then the stopband floor near -60 dB at 100 MHz (F8).
+1. Response at codes 0, 12, 31 (tt): -3 dB 673.7 / 995.6 / 1435.5 kHz; a notch at 18-28 MHz,
+   then the stopband floor at -54 to -59 dB at 100 MHz (F8).
    ![response](img/ac_response.png)
 2. f0 against trim code, three corners: monotonic at every code, steps 1.4-4.5%.
    ![f0 against code](img/f0_code.png)
 3. f0 after trim against temperature and supply (code found at 27 C, 1.80 V; read at each
-   supply at -40, 27, 85 C): within -1.72..+1.00% at 27 C, +3.91..+6.87% at -40 C,
-   -4.15..-1.63% at 85 C.
+   supply at -40, 27, 85 C): within -1.14..+1.51% at 27 C, +4.56..+8.87% at -40 C,
+   -3.74..-1.26% at 85 C.
    ![f0 after trim against temperature](img/trim_temp.png)
 4. Supply rejection, 1 kHz-100 MHz, 10 fixed-seed mismatch samples at each corner, the source's
-   CM on vcm and held still (dotted): with the CMFBs on the input CM the held case never falls
-   below 61 dB (the least near 1 MHz at ss_cold); row psrr_low_held (1, 10, 100 kHz, held):
-   78.6 / 71.1 / 82.3 dB, row psrr at 100 kHz 76.8 / 70.8 / 80.2 dB (tt / ss_cold / ff_hot;
-   signoff sim psrr with 10 samples, schematic ota and cmfb, extracted core). The first revision
-   read 37.1 dB at 1 kHz at ss_cold with the source CM held.
+   CM on vcm and held still (dotted): never below 62.9 dB (near 1 MHz at ss_cold); 74.6 dB at
+   100 kHz and 77.8 dB at 1 kHz with the source CM held at ss_cold. The first revision read
+   37.1 dB at 1 kHz at ss_cold with the source CM held.
    ![PSRR](img/psrr.png)
-5. HD3 against input level, three corners, 100 kHz: -84.0 dBc at 200 mVpp at ss_cold (row
-   -40 dBc); -40 dBc reached at 1.33 Vpp at ss_cold, not by 1.6 Vpp at tt and ff_hot.
-   Dynamic range over the 10 kHz-2 MHz noise: 73.5 / 73.2 / 72.7 dB (tt / ss_cold / ff_hot,
-   the tt and ff_hot figures at least that).
+5. HD3 against input level, three corners, 100 kHz, beside revision 2's split-reference CM
+   sense (dotted): -84.3 dBc at 200 mVpp and -56.3 dBc at 1 Vpp at ss_cold (rows -80 and
+   -50 dBc; the split sense -61.5 and -20.2); -40 dBc reached at 1.48 Vpp at ss_cold, not by
+   1.6 Vpp at tt and ff_hot. Dynamic range over the 10 kHz-2 MHz noise: 73.5 / 74.1 / 72.7 dB
+   (tt / ss_cold / ff_hot, the tt and ff_hot figures at least that).
    ![HD3 against level](img/hd3_level.png)
 6. Output noise density, three corners: 119.4 / 102.1 / 131.4 uVrms over 10 kHz-2 MHz.
    ![noise density](img/noise_density.png)
-7. Start-up after a 10 us supply ramp (tt, ss_cold): settled 10.0 / 12.8 us after the ramp.
+7. Start-up after a 10 us supply ramp (tt, ss_cold): settled 12.6 / 17.7 us after the ramp
+   (the bias current's step at the vcm release is the last; vcm 6.2 / 9.5 us).
    ![start-up](img/startup.png) ![start-up at ss_cold](img/startup_ss_cold.png)
-8. The drawn core (Magic, DRC clean, LVS matched): bias_core 105.8 x 138.7 um, trim_array
-   134.3 x 90.8 um, mirror_tree 89.1 x 216.4 um.
+8. The drawn core (Magic, DRC clean, LVS matched): bias_core 108.6 x 149.9 um, trim_array
+   134.3 x 90.8 um, mirror_tree 95.3 x 280.9 um.
    ![bias_core](img/layout_bias_core.png) ![trim_array](img/layout_trim_array.png)
    ![mirror_tree](img/layout_mirror_tree.png)
+9. An AC-coupled source (10 pF a side, no bias resistors), the inputs' and outputs' CM after
+   power-up (make ac-coupled; docs/power_down.md).
+   ![AC-coupled source](img/ac_coupled.png)
