@@ -95,7 +95,8 @@ extremes of the runs named, not statistical limits.
 | -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.14 | -0.44 | +1.51 | % of 1.00 MHz | CI f0_trimmed, extracted |
 | the same, mismatch | 10 samples a corner | -2.05 | | +1.97 | % | CI f0_trimmed_mm, extracted |
 | | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
-| the same, crossings | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
+| the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted |
+| | the other two crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
 | -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +2.91 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
 | | 85 C, the same | -4.35 | | -0.65 | % | CI f0_hot, f0_hot_mm, extracted |
 | untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 839.8 | 995.6 | 1228.9 | kHz | CI function_tt; curve 2, extracted |
@@ -106,7 +107,7 @@ extremes of the runs named, not statistical limits.
 | trim step | any code | 2.0 | | 5.0 | % of ib | CI trim_step_max; trim_array_codes, extracted / schematic |
 | pole Q | tt / ss_cold / ff_hot | 0.693 | 0.705 | 0.719 | | CI function_q, extracted |
 | | ADC load 0.8-1.2 pF | 0.679 | | 0.735 | | CI q_adc_load, extracted |
-| passband gain | 1 kHz, tt / ss_cold / ff_hot | -0.006 | -0.005 | -0.004 | dB | ac bench, extracted, earlier design |
+| passband gain | 1 kHz, tt / ss_cold / ff_hot | -0.006 | -0.005 | -0.005 | dB | curve 2 run (dc_gain_db), extracted |
 | stopband at 10 MHz | tt, code 12 | | -41.8 | | dB | curve 1, extracted |
 | stopband floor, 30-100 MHz | tt, codes 0 / 12 / 31 (100 MHz) | | | -59.2 / -57.0 / -54.2 | dB | curve 1, extracted |
 | | above 30 MHz, tt / ss_cold / ff_hot, code 12 | | | -64 / -57 / -54 | dB | ac bench, schematic (F8), earlier design |
@@ -128,8 +129,9 @@ extremes of the runs named, not statistical limits.
 | output CM against vcm | mismatch, 20 samples | -14.6 | | +9.9 | mV | make mc, extracted, earlier design |
 | differential output offset | mismatch, 20 samples | -7.0 | | +11.1 | mV | make mc, extracted, earlier design |
 | supply current | tt, code 12 | | 63.6 | | uA | CI idd, extracted |
-| | code 12, ss_cold / ff_hot | 48.7 | | 81.5 | uA | curve 2 run (idd_op_ua), extracted, earlier design |
-| | code 31, ff_hot (1.98 V) / fast and hot at 1.62 V | | | 125.1 / 123.5 | uA | curve 2 run; make crossings, extracted, earlier design |
+| | code 12, ss_cold / ff_hot | 48.8 | | 81.9 | uA | curve 2 run (idd_op_ua), extracted |
+| | code 31, ff_hot (1.98 V) | | | 125.5 | uA | curve 2 run, extracted |
+| | code 31, fast and hot at 1.62 V | | | 123.5 | uA | make crossings, extracted, earlier design |
 | saturation margins, top code | ss_cold -40 / 85 C; ff_hot at 1.62 V | 121.4 | | | mV | CI margins rows, extracted |
 | input overload recovery | 4x full-scale 100 kHz burst / 1 V differential step | 0.58 / 1.71 | | 0.91 / 2.82 | us | make overload, extracted, earlier design |
 | stepped tone against AC, 50 mVpp | tt / ss_cold | -0.39 | | -0.23 | % | make stepped-tone, extracted, earlier design |
