@@ -96,7 +96,7 @@ extremes of the runs named, not statistical limits.
 | the same, mismatch | 10 samples a corner | -2.05 | | +1.97 | % | CI f0_trimmed_mm, extracted |
 | | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
 | the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted |
-| | the other two crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
+| | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
 | -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +2.91 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
 | | 85 C, the same | -4.35 | | -0.65 | % | CI f0_hot, f0_hot_mm, extracted |
 | untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 839.8 | 995.6 | 1228.9 | kHz | CI function_tt; curve 2, extracted |

@@ -277,7 +277,33 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     two-diode clamp on rr then pushed the startup row at ss_cold to 21.5 us: back to one diode.
 67. **DRC failed on a 114 um row** (a 0.42/16 device with its dummies). Fix: drawn without dummies.
 
+69. **The 1 ms ramp case of the restart bench took 7.5 minutes a corner.** Cause: `tran 20n`
+    caps ngspice's step at 20 ns over the whole 1 ms, and the on-run repeated the length. Fix:
+    the longest step 200 ns under a ramp longer than 100 us, and the on-run runs run_t only
+    (48 s for the six cases at once).
+70. **`make dips` ran 90 cases instead of 30.** Cause: `signoff sim` of the restart bench runs
+    every row's conditions crossed with the command's `--at` values (en_start, the release and
+    ramp cases came along). Fix: the grid runs the same deck under its own bench name in
+    benches/extra.toml, which no row reads.
+71. **The model and trim commands stopped with "unknown subckt ... pin_tie".** Cause: a command
+    bench lists its cells (`cell = [...]`), and pin_tie was missing there. Fix: added to the
+    model, trim and stepped-tone benches.
+72. **Block benches stopped with "Too few parameters for subcircuit bias_core"** once en was a
+    port (ota.sp, caps.sp, bias_margins.sp, trim_array_codes.sp, trim_array_compliance.sp,
+    trim_array_mm.sp, and the same for mirror_tree). Fix: en tied to each bench's supply.
+73. **`make ac-coupled` refused its run folder** ("holds files that signoff did not write"):
+    the target wrote its log into the folder first. Fix: the log beside it, the folder cleared.
+
 ## Open
+
+74. **The 1.2 V, 20 us dip at tt and ss_cold settles in 24.1 / 23.2 us** (make dips; pending
+    dips_shallow). Cause: the core keeps running, the closed release switch lets the divider
+    pull vcm low with the rail, and the rail's 0.6 V (tt) or 0.42 V (ss_cold) return lifts the
+    rising-rail detector node rr to 0.43 / 0.32 V, under its trip level (0.41 / 0.45 V), so the
+    release is not re-armed. Tried on a scratch netlist at ss_cold: MRC 16/8 and 24/8 (rr 0.36 /
+    0.38 V), MRI1N 16/0.5 (0.36 V), the drain MRK off (rr starts the return at -0.37 V): none
+    trips. A re-arm forced at the return settles in about 10 us. Fix: open (a detector of vcm
+    leaving its window after the release, against an unfiltered copy of the target).
 
 68. **The stopband floor at 100 MHz rose by 2-7 dB** (make plots, ac_code at tt, extracted core:
     -59.2 / -57.0 / -54.2 dB at codes 0 / 12 / 31, against -58.7 / -61.0 / -60.8 dB in the
