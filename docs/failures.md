@@ -296,6 +296,12 @@ Schematic simulations unless marked; runs named as in docs/review.md.
 
 ## Open
 
+68. **The stopband floor at 100 MHz rose by 2-7 dB** (make plots, ac_code at tt, extracted core:
+    -59.2 / -57.0 / -54.2 dB at codes 0 / 12 / 31, against -58.7 / -61.0 / -60.8 dB in the
+    previous plots run). Between the two runs the CM sense was rewired (H1), pin_tie replaced the
+    tie, and bias_core and mirror_tree grew. Cause: not isolated (suspected: the input-side
+    gate capacitance against the neutralising MIMs, which were not re-balanced). No row binds
+    the floor; the datasheet states it.
 74. **The 1.2 V, 20 us dip at tt and ss_cold settles in 24.1 / 23.2 us** (make dips; pending
     dips_shallow). Cause: the core keeps running, the closed release switch lets the divider
     pull vcm low with the rail, and the rail's 0.6 V (tt) or 0.42 V (ss_cold) return lifts the
@@ -304,10 +310,3 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     0.38 V), MRI1N 16/0.5 (0.36 V), the drain MRK off (rr starts the return at -0.37 V): none
     trips. A re-arm forced at the return settles in about 10 us. Fix: open (a detector of vcm
     leaving its window after the release, against an unfiltered copy of the target).
-
-68. **The stopband floor at 100 MHz rose by 2-7 dB** (make plots, ac_code at tt, extracted core:
-    -59.2 / -57.0 / -54.2 dB at codes 0 / 12 / 31, against -58.7 / -61.0 / -60.8 dB in the
-    previous plots run). Between the two runs the CM sense was rewired (H1), pin_tie replaced the
-    tie, and bias_core and mirror_tree grew. Cause: not isolated (suspected: the input-side
-    gate capacitance against the neutralising MIMs, which were not re-balanced). No row binds
-    the floor; the datasheet states it.
