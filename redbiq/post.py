@@ -37,7 +37,7 @@ STARTUP_V = ["vcm", "cm1", "cm2"]  # vcm, CM of (n1p, n1n), CM of (outp, outn)
 
 
 def read_event(path):
-    """The event time (s) that a deck wrote alone on the first line of `path`."""
+    """The event time (s) that a deck wrote as the only line of `path`."""
     try:
         text = Path(path).read_text()
     except OSError as exc:

@@ -121,16 +121,15 @@ ratio slipped, 1 instead of 2) fails rows function_tt and model_f0; 3 (a trim un
 fails trim_array's lvs; 4 (en's re-arm of the vcm release cut, schematic and layout alike)
 fails row en_start (docs/review.md).
 
-Not rows, recorded elsewhere: 20-sample mismatch runs at tt and ss_cold (docs/mc.md: untrimmed
-f0 sigma 2.3% at tt; start-up up to 18.4 us at ss_cold; first revision), the crossings
-(docs/crossings.md), the supply-dip grid and an AC-coupled source (docs/power_down.md: 28 of 30
-dips within 20 us, two listed in pending),
-f0 against the source CM's offset (first revision, CMFBs referred to vcm: -2.4 / -2.5% at tt for -25 / +25 mV;
-revision 2 refers both CMFBs to the input CM: row cm_window, -0.17% at tt, schematic ota and cmfb with the
-extracted core, `signoff sim signoff/redbiq.toml cm_window --corner tt`; docs/cm_window.md),
-the stepped tone against the AC sweep (-0.23 / -0.39% at tt / ss_cold, docs/stepped_tone.md),
-input overload recovery (docs/overload.md) and the model at ss_cold and ff_hot (docs/review.md,
-R2).
+Not rows, recorded elsewhere, and run on this design (extracted core): the supply-dip grid
+and an AC-coupled source (`make dips`, `make ac-coupled`; docs/power_down.md: 28 of 30 dips
+within 20 us, two listed in pending), and the trim at two crossings, ss with R and C low and ff
+with R and C high, 10 samples each (`signoff sim benches/crossings.toml trim`: f0 after trim
+-1.95 to +2.37%, codes 2-5 and 23-28). Recorded on an earlier design and not rerun on this one:
+20-sample mismatch runs (docs/mc.md, `make mc`), the other crossings (docs/crossings.md), f0
+against the source CM's offset over +-50 mV (docs/cm_window.md), the stepped tone against the
+AC sweep (docs/stepped_tone.md), input overload recovery (docs/overload.md) and the model at
+ss_cold and ff_hot (docs/review.md, R2).
 
 Datasheet curves (make plots, extracted core; runs and figures in docs/curves.md):
 ![response](docs/img/ac_response.png) ![f0 against code](docs/img/f0_code.png)
