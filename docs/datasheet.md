@@ -5,7 +5,7 @@ it and what was simulated: **extracted** = the drawn core (bias_core, trim_array
 from its layout extraction with ota and cmfb as xschem schematics (kit devices, junction
 areas, estimated wire loads); **schematic** = all five leaf cells from xschem; **model** = the
 Python model (redbiq/model.py) fed by block benches. "CI" is `signoff run
-signoff/redbiq.toml` in `.ci/run` on a clean clone at 19b07cb (extracted; SIGNOFF PASS); ota,
+signoff/redbiq.toml` in `.ci/run` on a clean clone at 19b07cb and again at 5e13b37 with the same figures (extracted; SIGNOFF PASS); ota,
 cmfb and pin_tie are schematic in every "extracted" run. Rows marked "earlier design" come from
 runs of an earlier revision (make mc, make crossings, make overload, make stepped-tone) that were
 not repeated on this one. Nothing here is silicon.
