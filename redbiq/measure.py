@@ -122,6 +122,41 @@ def pole_fit(freq, h, f_ref, lo=0.3, hi=3.0, max_rms=0.05):
     return {"q": float(q), "f0_hz": w0 / (2 * math.pi), "fp_hz": fp, "rms": rms, "k": k}
 
 
+def gain_at(freq, h, f):
+    """|h| at f relative to the gain at the sweep's lowest frequency, interpolated linearly
+    in dB against log f between the two points around f (f inside the sweep)."""
+    freq = np.asarray(freq, float)
+    mag = np.abs(np.asarray(h))
+    if np.any(mag <= 0):
+        raise DataError("response has a zero magnitude point")
+    if not freq[0] < f <= freq[-1]:
+        raise DataError(f"{f:.6g} Hz lies outside the sweep {freq[0]:.4g}-{freq[-1]:.4g} Hz")
+    db = 20.0 * np.log10(mag / mag[0])
+    return float(10.0 ** (np.interp(math.log10(f), np.log10(freq), db) / 20.0))
+
+
+def time_mean(t, y, t_start):
+    """Mean of y(t) over t_start..t[-1], weighted by time (trapezoids), whatever the steps."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if not t[0] <= t_start < t[-1]:
+        raise DataError(f"window start {t_start:.4g} s lies outside the record "
+                        f"{t[0]:.4g}-{t[-1]:.4g} s")
+    k = int(np.searchsorted(t, t_start, side="right"))
+    y0 = np.interp(t_start, t, y)
+    tw = np.concatenate([[t_start], t[k:]])
+    yw = np.concatenate([[y0], y[k:]])
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def butterworth_f0(f, gain):
+    """f0 of a second-order Butterworth low-pass whose gain relative to DC at f is `gain`:
+    |H(f)|^2 = 1 / (1 + (f/f0)^4). The gain must lie strictly between 0 and 1."""
+    if not 0 < gain < 1:
+        raise DataError(f"gain {gain:.6g} at {f:.6g} Hz is not inside 0..1: no Butterworth f0")
+    return f / (1.0 / gain ** 2 - 1.0) ** 0.25
+
+
 # --- Harmonic distortion -------------------------------------------------------------
 
 def harmonics(t, v, freq, periods, nharm=3, per_period=256, min_per_period=16):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import DataError, measure, wrdata
+from . import DataError, measure, trim, wrdata
 
 
 def _out(name, value):
@@ -111,8 +111,42 @@ def post_cm_window(d, args):
             + [("cm_window_pct", worst)])
 
 
+RAIL_RUNS = ("rn_quiet.dat", "rn_noisy.dat")
+
+
+def post_rail_noise(d, args):
+    """f0 with noise on the rail (benches/rail_noise.sp, docs/rail_noise.md): the tone's gain
+    with the noise against the same run without it, through the Butterworth magnitude, on the
+    quiet run's -3 dB frequency from ac."""
+    if args.freq is None or args.periods is None:
+        raise DataError("rail_noise needs --freq and --periods")
+    ac = wrdata.read(d / "rn_ac.dat", ["frequency", "hre", "him"], min_rows=20)
+    h = ac["hre"] + 1j * ac["him"]
+    f3 = measure.f_3db(ac["frequency"], h)
+    g_quiet = measure.gain_at(ac["frequency"], h, args.freq)
+    amp, ib = {}, {}
+    for name in RAIL_RUNS:
+        cols = wrdata.read(d / name, ["time", "vod", "ib"], min_rows=20)
+        amp[name] = measure.harmonics(cols["time"], cols["vod"], args.freq, args.periods,
+                                      nharm=1, per_period=1024)[1]
+        ib[name] = measure.time_mean(cols["time"], cols["ib"],
+                                     cols["time"][-1] - args.periods / args.freq)
+    quiet, noisy = RAIL_RUNS
+    if ib[quiet] <= 0:
+        raise DataError(f"bias current {ib[quiet]:.4g} A in the quiet run: the core is off")
+    ratio = amp[noisy] / amp[quiet]
+    f0 = f3 * (measure.butterworth_f0(args.freq, g_quiet * ratio)
+               / measure.butterworth_f0(args.freq, g_quiet))
+    return [("f0_quiet_khz", f3 / 1e3), ("f0_khz", f0 / 1e3),
+            ("f0_shift_pct", 100.0 * (f0 / f3 - 1.0)),
+            ("f0_error_pct", 100.0 * (f0 / trim.TARGET_HZ - 1.0)),
+            ("gain_ratio_db", 20.0 * math.log10(ratio)),
+            ("ib_quiet_ua", ib[quiet] * 1e6),
+            ("ib_shift_pct", 100.0 * (ib[noisy] / ib[quiet] - 1.0))]
+
+
 KINDS = {"ac": post_ac, "cm_window": post_cm_window, "hd3": post_hd3, "startup": post_startup,
-         "cmfb": post_cmfb}
+         "cmfb": post_cmfb, "rail_noise": post_rail_noise}
 
 
 def main(argv=None):
@@ -120,8 +154,8 @@ def main(argv=None):
                                  description="Redbiq bench post-processing")
     ap.add_argument("kind", choices=sorted(KINDS))
     ap.add_argument("--dir", default=None, help="data folder (default $SIGNOFF_DIR, else .)")
-    ap.add_argument("--freq", type=float, help="hd3: tone frequency, Hz")
-    ap.add_argument("--periods", type=int, help="hd3: whole periods analysed at the end")
+    ap.add_argument("--freq", type=float, help="hd3, rail_noise: tone frequency, Hz")
+    ap.add_argument("--periods", type=int, help="hd3, rail_noise: whole periods analysed at the end")
     ap.add_argument("--ramp-end-us", type=float, default=10.0, help="startup: ramp end, us")
     ap.add_argument("--event-file", default=None,
                     help="startup: read the event time (s) from this file in the data folder "

@@ -383,7 +383,7 @@ def project_copy(tmp_path, name="root"):
     (root / "benches").mkdir()
     (root / "spice" / "redbiq_core.spice").write_text("* redbiq_core: not used by the stand-in\n")
     shutil.copy(CASES / "standin_redbiq.spice", root / "spice" / "redbiq.spice")
-    for f in ("stepped_tone.tmpl", "trim_ac.tmpl", "fixture.inc"):
+    for f in ("stepped_tone.tmpl", "trim_ac.tmpl", "fixture.inc", "fixture_io.inc"):
         shutil.copy(ROOT / "benches" / f, root / "benches" / f)
     work = tmp_path / "work"
     work.mkdir()

@@ -324,7 +324,8 @@ def project_copy(tmp_path, template=None, name="root"):
     shutil.copy(CASES / "standin_redbiq.spice", root / "spice" / "redbiq.spice")
     body = (ROOT / "benches" / "trim_ac.tmpl").read_text()
     (root / "benches" / "trim_ac.tmpl").write_text(template(body) if template else body)
-    shutil.copy(ROOT / "benches" / "fixture.inc", root / "benches" / "fixture.inc")
+    for f in ("fixture.inc", "fixture_io.inc"):
+        shutil.copy(ROOT / "benches" / f, root / "benches" / f)
     work = tmp_path / "work"
     work.mkdir()
     return root, work
@@ -404,7 +405,7 @@ def test_session_equals_single_runs(tmp_path):
 def test_pins_follow_the_code_in_a_session(tmp_path):
     # a fixture whose trim0 driver ignores the code: the pins read back give it away
     root, work = project_copy(tmp_path)
-    fx = root / "benches" / "fixture.inc"
+    fx = root / "benches" / "fixture_io.inc"
     fx.write_text(fx.read_text().replace("v(vsup)*({floor(code/1)-2*floor(code/2)})",
                                          "v(vsup)*(0)"))
     p = run_module("redbiq.trim", [], cwd=root, env=trim_env(work))

@@ -54,6 +54,16 @@ KINDs, files and columns:
   cmfb     cmfbK_v.dat: frequency drv_re drv_im ctl_re ctl_im
            cmfbK_i.dat: frequency ip_re ip_im;  --loop K (1 or 2)
            prints pmK_deg, ugfK_khz (loop gain by Tian's method)
+  rail_noise  rn_ac.dat: frequency hre him (the quiet part's ac response);
+           rn_quiet.dat and rn_noisy.dat: time vod ib (a tone through the filter with the
+           rail held still and with noise on it); --freq HZ --periods N (the tone)
+           prints f0_quiet_khz (the ac run's -3 dB point), f0_khz, f0_shift_pct and
+           f0_error_pct (against 1.00 MHz), gain_ratio_db, ib_quiet_ua, ib_shift_pct
+           (docs/rail_noise.md): the tone's amplitude over the last N periods of each run;
+           their ratio moves the ac run's gain at the tone, relative to its lowest
+           frequency, g -> g'; f0 = f0_quiet x f(g') / f(g), where
+           f(g) = f_tone / (1/g^2 - 1)^(1/4) inverts the Butterworth magnitude; ib is the
+           time-weighted mean of each run over the same window
 
 The cmfb deck breaks loop K at the port pair cmK_drv (drv, the CMFB output) / cmK_ctl
 (ctl, the OTA node it steers) of redbiq_core with this probe, and runs two AC sweeps over
