@@ -68,6 +68,17 @@ set FIRST {x ym xb}    ;# the start-up nets: first after the ports (tracks neare
 set RSPLIT  4
 set RSTRIPE [expr {219.6 / $RSPLIT}]
 
+# --- MIM capacitors (cap_mim_m3_1, xschem/bias_core.sch CPP and CNR): name W L c0 c1. The top
+# plate c0 on the net, the bottom plate c1 (metal3) on vdd, so the plate's own capacitance to the
+# substrate hangs on the rail. Both stand over the resistor column, one above the other; the
+# bottom plates run on metal3 to the vdd spine (the first), the top plates on metal4 to their
+# nets' spines. Drawn mirrored, so the generator's via3 strip of the bottom plate is on the left.
+set CAPS {
+    CPP 22 22 pp vdd
+    CNR 22 22 nr vdd
+}
+set CAPGAP 2.0    ;# metal3 plate to plate
+
 # --- rows, top to bottom. W=NET starts a well island on NET (W=- none), N an n-tap of the
 # current island, P a p-tap (vss), | a gap between islands or kinds, d:DEV a dummy of DEV's
 # finger size (tied to the island's net, or vss), rd a dummy stripe (both heads on vss),
@@ -216,6 +227,21 @@ tapcell ${CELL}_ntap nsubdiff nsubdiffcont
 tapcell ${CELL}_ptap psubdiff psubdiffcont
 set RCELL ${CELL}_rstripe
 rescell $RCELL 1.0 $RSTRIPE
+# one cell per capacitor size (kit generator); its metal3 plate measured
+proc capcell {name w l} {
+    global CAPM3
+    load $name -silent
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w ; dict set p l $l
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    set CAPM3($name) [bbum metal3]
+}
+foreach {n w l c0 c1} $CAPS {
+    if {$c1 ne "vdd"} { error "$n: the bottom plate goes to vdd" }
+    set cc [string map {. p} "${CELL}_mim_${w}_${l}"]
+    if {![info exists CAPM3($cc)]} { capcell $cc $w $l }
+    set CAPCELL($n) $cc
+}
 
 # ---------------------------------------------------------------------------------------
 # Rows of items: {dev CELL D G S WELL} {dum CELL NET WELL} {tap CELL NET WELL} {gap W}
@@ -512,6 +538,7 @@ foreach n $ORDER {
     }
     set spine($n) $xs
     set ys [lsort -real $ys]
+    set spany($n) [list [lindex $ys 0] [lindex $ys end]]
     rect metal3 [expr {$xs-0.2}] [expr {[lindex $ys 0]-0.4}] [expr {$xs+0.2}] [expr {[lindex $ys end]+0.4}]
     if {[string index $n 0] ne "_"} {
         box values [um [expr {$xs-0.2}]] [um [expr {[lindex $ys end]-0.2}]] \
@@ -520,6 +547,30 @@ foreach n $ORDER {
         if {$n in $PORTS} { port make }
     }
     set xs [expr {$xs + 0.8}]
+}
+# MIM capacitors over the resistor column (x 0 .. its right end; its own top and foot),
+# centred across it and stacked from its top
+set cx [expr {($xcol - $WGAP - $GAP) / 2.0}]
+set cy [expr {$rowy(c) + $ctop}]
+foreach {n w l c0 c1} $CAPS {
+    lassign $CAPM3($CAPCELL($n)) x0 y0 x1 y1
+    set cy [expr {$cy - $y1}]
+    if {$cy + $y0 < $rowy(c) - $cbot} { error "$n: the capacitors overrun the resistor column" }
+    box values [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $CAPCELL($n) child 0 0
+    sideways
+    select clear
+    foreach net [list $c0 $c1] {   ;# a spine that stops short runs on in its own column
+        lassign $spany($net) a b
+        if {$cy - 1.0 < $a - 0.4} { rect metal3 [expr {$spine($net)-0.2}] [expr {$cy - 1.0}] [expr {$spine($net)+0.2}] $a }
+        if {$cy + 1.0 > $b + 0.4} { rect metal3 [expr {$spine($net)-0.2}] $b [expr {$spine($net)+0.2}] [expr {$cy + 1.0}] }
+    }
+    # bottom plate: metal3 from the plate's right edge to the vdd spine
+    rect metal3 [expr {$cx + $x1 - 0.5}] [expr {$cy - 1.0}] [expr {$spine($c1) + 0.2}] [expr {$cy + 1.0}]
+    # top plate: metal4 from the plate's middle to the net's spine, via3 onto it
+    rect metal4 $cx [expr {$cy - 0.5}] [expr {$spine($c0) + 0.5}] [expr {$cy + 0.5}]
+    lappend vias [list via3 $spine($c0) $cy 0.16]
+    set cy [expr {$cy + $y0 - $CAPGAP}]
 }
 foreach v $vias { sq {*}$v }
 foreach n [concat $PORTS {pp nr ng pk ym x xb}] {

@@ -18,7 +18,9 @@ extraction ("extracted core"); ota, cmfb and the input pins' leaf pin_tie stay x
 schematics with kit devices, junction areas and estimated wire loads. The six leaf schematics
 are drawn in xschem with wires. The en pin powers the macro down (0.002 uA at tt) and it comes
 back within 20 us of en rising, of the review's worst supply dips and of a 1 ms ramp
-([docs/power_down.md](docs/power_down.md)). The
+([docs/power_down.md](docs/power_down.md)). With 200 mVpp of 48 MHz clock noise on the
+shared rail f0 moves by less than 1% and stays within +-4% after trim
+([docs/rail_noise.md](docs/rail_noise.md)). The
 Python model (redbiq/model.py) takes its parameters from block benches at the row's corner and
 reads the transistors' -3 dB frequency within 0.25% at every corner. The integrator's datasheet
 is [docs/datasheet.md](docs/datasheet.md). The repairs asked by the design reviews are
@@ -91,6 +93,8 @@ the *_mm rows are the worst of 10 fixed-seed mismatch samples.
 | 2 the same on 10 samples (f0_cold_mm) | +-12% | +8.13% | +8.69% | +7.94% | trim |
 | 2 f0 at 85 C, 27 C code kept (f0_hot), worst supply | +-12% | -3.74% | -2.46% | -2.90% | trim |
 | 2 the same on 10 samples (f0_hot_mm) | +-12% | -4.22% | -4.17% | -4.35% | trim |
+| 1 f0 with a 200 mVpp 48 MHz square on the rail, inside 1.62-1.98 V, 27 C, trimmed code (rail_noise_f0, _ss, _ff, project rows) | +-4% | -1.00% (code 12) | -1.98 / -0.01% (codes 21 / 22) | +0.07% (code 4) | rail_noise |
+| 2 the same at -40 C (ss_cold) and 85 C (ff_hot) (rail_noise_f0_cold, _hot) | +-12% | | +4.05 / +6.19% | -2.56% | rail_noise |
 | 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 80.3 dB | 74.6 dB | 82.7 dB | psrr |
 | 3 the same, source CM held still, 1-100 kHz (psrr_low_held, project row) | >= 40 dB | 83.9 dB | 77.2 dB | 87.0 dB | psrr |
 | 4 HD3, 200 mVpp diff, 100 kHz (hd3; project row hd3_linear <= -80 dBc) | <= -40 dBc | -92.8 dBc | -84.3 dBc (code 31: -103.7) | -102.3 dBc | hd3 |

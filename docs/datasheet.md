@@ -18,7 +18,9 @@ not repeated on this one. Nothing here is silicon.
   so the filter is linear (HD3 -84.3 dBc at 200 mVpp, -56.3 dBc at 1 Vpp, worst corner)
   without source degeneration.
 - Own constant-gm bias (beta multiplier on res_high_po, replica of the OTA input device), so
-  gm = k/R and f0 = k'/(RC) by ratios; one trim at 27 C takes out the R.C spread.
+  gm = k/R and f0 = k'/(RC) by ratios; one trim at 27 C takes out the R.C spread. Its gate line
+  and resistor end follow the rail at high frequency: with 200 mVpp of 48 MHz clock noise on
+  the rail f0 moves by less than 1% (+-4% after trim is held).
 - 5-bit current trim, pin-programmed (static CMOS code), -32% / +44% of f0 around the
   nominal code 12 (tt); production trim procedure and its tester back end (stepped tone) supplied.
 - Each integrator has its own continuous-time CM feedback against the source's own CM (sensed
@@ -81,6 +83,7 @@ the product:
 | source CM against vcm | -25 | 0 | +25 | mV |
 | ADC load per output | 0.8 | 1.0 | 1.2 | pF |
 | trim code | 0 | 12 | 31 | |
+| supply noise that f0 is shown with: a square, 1 ns edges, 12-100 MHz, inside 1.62-1.98 V (docs/rail_noise.md) | | | 200 | mVpp |
 
 ## Electrical characteristics
 
@@ -97,6 +100,10 @@ extremes of the runs named, not statistical limits.
 | | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
 | the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted |
 | | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
+| -3 dB frequency with supply noise, after trim | 200 mVpp 48 MHz square on the rail (and the trim and en drivers), 1 ns edges, inside 1.62-1.98 V; 27 C, each corner's trimmed code | -1.98 | -1.00 | +0.07 | % of 1.00 MHz | CI rail_noise_f0, _ss, _ff, extracted |
+| | the same, -40 / 85 C | -2.56 | | +6.19 | % of 1.00 MHz | CI rail_noise_f0_cold, _hot, extracted |
+| | its shift against a quiet rail, 48 MHz, every case above | -0.95 | | -0.49 | % | the same runs |
+| | the shift with the square at 12 / 24 / 100 MHz, 27 C, three corners | -1.19 | | -0.02 | % | rail_noise_sweep (docs/rail_noise.md), extracted |
 | -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +2.91 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
 | | 85 C, the same | -4.35 | | -0.65 | % | CI f0_hot, f0_hot_mm, extracted |
 | untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 839.8 | 995.6 | 1228.9 | kHz | CI function_tt; curve 2, extracted |

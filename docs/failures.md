@@ -294,6 +294,25 @@ Schematic simulations unless marked; runs named as in docs/review.md.
 73. **`make ac-coupled` refused its run folder** ("holds files that signoff did not write"):
     the target wrote its log into the folder first. Fix: the log beside it, the folder cleared.
 
+## Rail noise (bias_core: CPP, CNR)
+
+75. **f0 fell 5-7% with CPU-clock noise on the rail.** Symptom: with a 200 mVpp 48 MHz square
+    (1 ns edges) on the rail inside 1.62-1.98 V, the whole filter's f0 read -5.64% at tt (code
+    12), -7.15 / -5.26% at ss with R and C high, 27 C (codes 21 / 22), -3.72% at ff with R and C
+    low, 27 C (code 4), against 1.00 MHz; the trimmed bias current fell with it (-5.7% at tt).
+    No bench had shown it: every supply row is small-signal AC. Cause: in bias_core the gate
+    line pp and the resistor end nr were held toward vss at high frequency by their own
+    capacitance, so each rail edge appeared across P1's and PK's Vsg and across R, and the
+    beta multiplier's exponential devices rectified it into a lower I(P1); with the square on
+    the bias chain's supply alone ib fell as much, on the OTAs alone it held. Fix: CPP and CNR,
+    MIM 22 x 22 um (~1 pF) each from pp and nr to vdd, in the schematic and over the layout's
+    resistor column. Trial on a scratch block deck (bias_core, trim_array and mirror_tree
+    extracted, ideal capacitors added to the extraction; build/try/rnb): I(P1)'s shift at
+    tt / ss_cold / ff_hot -5.71 / -8.54 / -3.69% with none, +0.01 / -0.50 / -0.06% with 1 pF
+    on both, +0.02 / -0.44 / -0.03% with 2 pF; at ss_cold 0.5 pF on both -0.63%, 1 pF on pp
+    alone +2.86%, on nr alone -1.56%. After (benches/rail_noise.sp, drawn capacitors,
+    extracted core): docs/rail_noise.md.
+
 ## Open
 
 68. **The stopband floor at 100 MHz rose by 2-7 dB** (make plots, ac_code at tt, extracted core:

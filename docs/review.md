@@ -86,3 +86,9 @@ and mirror_tree extracted), before the closing CI run; the CI figures are in the
 | G1 supply dips | bias_core: PU (x pulled up, gated by ng) so the start-up leg acts from every state, PMS 1.68/2 with MNM 0.84/2; mirror_tree: the re-arm on a rising rail and on a collapse of the core's current (vbn gone: rr not drained) | rows dip_recovery_ss_cold (0 V, 20 us), dip_recovery_tt (0.3 V, 20 us), dip_recovery_ff_hot (1.2 V, 20 us); `make dips` for the grid (docs/power_down.md); bias_core's initial-state grid (benches/block/bias_core_restart.sp, 486 states a corner, docs/blocks/bias_core.md), which closes startup_slow_state | 16.62 / 9.39 / 6.74 us (limit 20); every one of the 486 states starts, slowest 3.78 / 6.46 / 3.62 us (block, extracted); the grid: docs/power_down.md |
 | V1 en rising leaves vcm on its slow path | mirror_tree: en low holds the timer node at vss (MRE), so the follower charges vcm again when en rises; planted fault 4 (tests/faults/release_rearm_cut.patch, MRE's gate on vss in schematic and layout) | row en_start (every corner), fault release_rearm_cut (fails = spec:en_start) | en_start 12.97 / 16.62 / 10.36 us (settled on the bias current's 1% step at the release; vcm itself at 7.9 / 11.5 / 5.8 us); with the fault 39.2 us at tt |
 | V2 power-down current through the vcm divider | mirror_tree: MXS (pfet 8/0.15) in series with the string, the lines to their off rails; bias_core: pp, pg, pc to vdd and ng, su_core to vss, the leg held off by a NAND of x and en; pin_tie's clamps | rows idd_pd (tt, ss_cold, <= 0.1 uA) and idd_pd_hot (ff_hot, <= 2 uA) on benches/power_down.sp, from a transient; block rows idd_pd (bias_core) and tree_pd_current (mirror_tree) | 0.0020 / 0.0009 / 0.18 uA (tt / ss_cold / ff_hot); 0.21 uA at ff_hot with the source CM at vss |
+
+## Rail noise
+
+| finding | change | test or run | result |
+|---|---|---|---|
+| f0 fell 5-7% with clock noise on the rail | bias_core: CPP, CNR (1 pF MIM) hold pp and nr to vdd | rows rail_noise_f0* (benches/rail_noise.sp) | 200 mVpp, 48 MHz: -1.98 to +0.07% at 27 C (was -7.15 to -3.72%) |

@@ -32,6 +32,18 @@ diode, MN1A-D the P1 sink) sets I(P1) = 4 I(PK); the density ratio P1 : PK is 32
 cut: K = 4, 1:2, ratio 8). Vsg(P1) - Vsg(PK) = I(PK) R, so gm(P1) = k/R with k = gm R = 12.9
 (R the whole string; tt).
 
+Rail noise: CPP and CNR (cap_mim_m3_1, 22 x 22 um, ~1 pF each) tie pp and nr to vdd. P1's and
+PK's sources sit on the rail (P1 directly, PK through R), so each Vsg, and the drop across R,
+holds only if pp and nr follow the rail too. Without the capacitors pp (among its load the
+MNPC drain's junction) and nr (the PK wells, the string's body on the substrate) are held
+toward vss at high frequency by their own capacitance, a fast rail edge appears across those Vsg and across R,
+and the exponential devices rectify it into a lower I(P1) (-5.7% at tt with a 200 mVpp 48 MHz
+square on the rail; docs/rail_noise.md). pp's node (1/gm(P1) ~ 22 kohm) with CPP settles in
+~22 ns, nr with CNR through R in ~0.29 us; neither moves the operating point. Both are needed:
+on the block trial at ss_cold (-8.5% with neither) CPP alone turns the shift to +2.9%, CNR
+alone leaves -1.6%, both -0.5%. The bottom plates (metal3) carry vdd, so the plates' own capacitance to
+the substrate hangs on the rail, not on pp or nr.
+
 Same-L copy (design review F6): MNT1-MNT2, two more MN units, carry I(P1)/2 (ratio 2:4 of
 like devices) through the cascode MNTC into the pg diode UD1-UD16, 16 separate copies of the
 trim unit, each at Iu = I(P1)/32. trim_array's 32 units at code 12 copy them 2:1. Every ratio
@@ -106,6 +118,7 @@ series with a ratio. en rising releases them and the leg starts the core as at p
 | PEN / NEN | pfet / nfet_01v8 | 0.42 / 0.5 | en's local inverter |
 | SPP, SPG, SPC | pfet_01v8 | 0.42 / 0.5 | en low: pp, pg, pc to vdd |
 | SNG, SNS | nfet_01v8 | 0.42 / 0.5 | en low: ng, su_core to vss |
+| CPP, CNR | cap_mim_m3_1 | 22 / 22 each (~1 pF) | pp and nr to vdd (rail noise); top plate on pp / nr, bottom plate on vdd; drawn over the resistor column. 1 pF leaves I(P1)'s shift under the 48 MHz square at +0.01 / -0.50 / -0.06% (tt / ss_cold / ff_hot, block trial with ideal capacitors on the extraction); 0.5 pF -0.19 / -0.63% (tt / ss_cold) |
 
 ## Operating point — `benches/block/bias_core_op.sp` (schematic)
 
@@ -214,6 +227,9 @@ The block running, en falls at 5 us; its own supply current 95 us later, from th
 | su_core, xb with en low | 0, vdd | 0, vdd | 3 uV, vdd |
 | leg current with en low (pA) | 1.9 | 1.7 | 2.8 |
 
+With CPP and CNR drawn (the same command, this layout): supply current with en low 0.33 / 0.19 /
+12.9 nA, the block's bias current row 3.123 / 2.480 / 3.964 uA (tt / ss_cold / ff_hot).
+
 Aims 0.02 uA at tt and 0.5 uA at ff_hot: met by 50x and 40x. What is left is leakage of devices
 off at Vgs = 0 (PE and the K branch through PKC at ff_hot).
 
@@ -249,6 +265,22 @@ with x held low and su_core stale (startup_slow_state). The first drawn revision
 0.3 V, 20 us dip 7.67 us at ss_cold (run build/try/rs_ext).
 
 ## Start-up and restart — whole filter (extracted core)
+
+With CPP and CNR (`signoff sim signoff/redbiq.toml startup --corner tt,ss_cold,ff_hot` and
+`... restart --corner tt,ss_cold`, runs build/rn/startup_fix and build/rn/restart_fix; the
+figures before them are the README's CI figures at 5e13b37), settle_us after the event:
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup (10 us ramp) | 12.22 (was 12.6) | 17.25 (17.7) | 8.54 (8.9) |
+| en_start | 12.52 (13.0) | 16.31 (16.6) | |
+| dip to 0 V, 20 us | 9.47 | 16.19 (16.6) | |
+| dip to 0.3 V, 20 us | 9.09 (9.4) | 14.72 | |
+| dip to 1.2 V, 20 us (pending dips_shallow) | 24.11 (24.1) | 23.16 (23.2) | |
+| dip to 1.2 V 5 us after en rises | 6.91 | 7.91 | |
+| 1 ms ramp | 0.79 (0.8) | 2.28 (2.3) | |
+
+The earlier runs below are the layouts before CPP and CNR.
 
 `signoff sim signoff/redbiq.toml startup --corner C` (runs build/try/f_startup_*): settle_us
 from t = 0 of the 10 us ramp, the bias current last at every corner.
@@ -312,4 +344,6 @@ Noise of the bias current, supply rejection in ac, mismatch beyond 20 seeds (non
 revision), the start-up crossings, the restart
 bench at the crossings, the whole dip grid on the whole filter (only the review's three worst
 cases), saturation margins on this revision (bias_margins.sp instantiates bias_core without
-en and was not run).
+en and was not run). With CPP and CNR: the block restart bench and its initial-state grid
+(the Restart section is the layout before them); the whole filter's start-up and restart rows
+were run (section "Start-up and restart — whole filter"; README for CI).
