@@ -87,7 +87,8 @@ the product:
 
 ## Electrical characteristics
 
-Over 1.62-1.98 V and -40..85 C after trim unless noted. Corners: tt (tt, 1.80 V, 27 C), ss_cold
+Over 1.62-1.98 V and -40..85 C unless noted: the f0 rows after trim, every other row at the
+nominal code 12 unless its conditions name another code. Corners: tt (tt, 1.80 V, 27 C), ss_cold
 (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low); crossings (docs/
 crossings.md): ss at 1.98 V, ff at 1.62 V, and passives against transistors; mismatch: 10
 fixed-seed samples in CI (*_mm rows, psrr), 20 in `make mc` (docs/mc.md). Min and max are the
@@ -118,10 +119,10 @@ extremes of the runs named, not statistical limits.
 | stopband at 10 MHz | tt, code 12 | | -41.8 | | dB | curve 1, extracted |
 | stopband floor, 30-100 MHz | tt, codes 0 / 12 / 31 (100 MHz) | | | -59.2 / -57.0 / -54.2 | dB | curve 1, extracted |
 | | above 30 MHz, tt / ss_cold / ff_hot, code 12 | | | -64 / -57 / -54 | dB | ac bench, schematic (F8), earlier design |
-| HD3, 200 mVpp differential, 100 kHz | tt / ss_cold / ff_hot | | -92.8 | -84.3 | dBc | CI hd3, hd3_linear, extracted |
-| HD3, 1 Vpp differential, 100 kHz | tt / ss_cold / ff_hot | | -64.4 | -56.3 | dBc | CI hd3_1vpp, extracted |
+| HD3, 200 mVpp differential, 100 kHz | code 12, tt / ss_cold / ff_hot | | -92.8 | -84.3 | dBc | CI hd3, hd3_linear, extracted |
+| HD3, 1 Vpp differential, 100 kHz | code 12, tt / ss_cold / ff_hot | | -64.4 | -56.3 | dBc | CI hd3_1vpp, extracted |
 | | mismatch, 200 mVpp, 20 samples | | | -82.8 | dBc | make mc, extracted, earlier design (before revision 2's sense) |
-| output noise, 10 kHz-2 MHz | tt / ss_cold / ff_hot | 102.1 | 119.4 | 131.4 | uVrms | CI noise, extracted |
+| output noise, 10 kHz-2 MHz | code 12, tt / ss_cold / ff_hot | 102.1 | 119.4 | 131.4 | uVrms | CI noise, extracted |
 | | model | 102.1 | 119.5 | 131.6 | uVrms | model bench, model |
 | dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | 74.1 | dB | curves 5, 6, extracted |
 | supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 74.6 | 80.3 | 82.7 | dB | CI psrr, extracted |
@@ -129,7 +130,7 @@ extremes of the runs named, not statistical limits.
 | | 1 kHz-100 MHz, 10 samples, either source CM | 62.9 | | | dB | curve 4 (the least near 1 MHz at ss_cold; first revision 37.1 dB at 1 kHz with the CM held), extracted |
 | | 10 MHz / 100 MHz, worst sample | 76.8 / 80.2 | | | dB | curve 4, extracted |
 | f0 against the source CM, vcm +- 25 mV | tt / ss_cold / ff_hot, the larger move | -0.28 | -0.17 | -0.10 | % | CI cm_window, extracted |
-| start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, tt / ss_cold / ff_hot | 8.9 | 12.6 | 17.7 | us | CI startup, extracted |
+| start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, code 12, tt / ss_cold / ff_hot | 8.9 | 12.6 | 17.7 | us | CI startup, extracted |
 | | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted, earlier design |
 | CMFB phase margin, codes 0 / 12 / 31 | loop 1 | 72.5 | | 78.4 | deg | CI cmfb, extracted |
 | | loop 2 | 60.0 | | 67.9 | deg | CI cmfb, extracted |
@@ -220,10 +221,10 @@ collapse of the core's current, and waits for vcm inside its window (docs/power_
 |---|---|---|---|---|---|---|
 | supply current, en low | source CM mid-rail | 0.0020 uA | 0.0009 uA | 0.18 uA | 0.1 / 0.1 / 2 uA | CI idd_pd, idd_pd_hot, extracted |
 | input pin current, en low | source at its own CM of vss, mid-rail, supply | 41 pA | 51 pA | 27 pA | 10 / 10 / 100 nA | CI iin_pd, iin_pd_hot, extracted |
-| en rising to settled | after 40 us low: bias current, vcm, both output CMs within 1% | 13.0 us | 16.6 us | 10.4 us | 20 us | CI en_start, extracted |
-| supply dip to settled | the review's worst cases: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us each; ff_hot 1.2 V inside the release window | 9.4 us | 16.6 us | 6.7 / 7.6 us | 20 us | CI dip_recovery_*, extracted |
-| | the grid: 1.2, 0.9, 0.6, 0.3, 0 V for 2 and 20 us | 8.5-10.4; 24.1 at 1.2 V, 20 us | 10.0-17.2; 23.2 at 1.2 V, 20 us | 6.5-7.4 | 20 us | make dips, extracted |
-| 1 ms supply ramp to settled | after the ramp's end | 0.8 us | 2.3 us | 0 us | 20 us | CI ramp_start, extracted |
+| en rising to settled | after 40 us low: bias current, vcm, both output CMs within 1%; code 12 | 13.0 us | 16.6 us | 10.4 us | 20 us | CI en_start, extracted |
+| supply dip to settled | the review's worst cases: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us each; ff_hot 1.2 V inside the release window; code 12 | 9.4 us | 16.6 us | 6.7 / 7.6 us | 20 us | CI dip_recovery_*, extracted |
+| | the grid: 1.2, 0.9, 0.6, 0.3, 0 V for 2 and 20 us; code 12 | 8.5-10.4; 24.1 at 1.2 V, 20 us | 10.0-17.2; 23.2 at 1.2 V, 20 us | 6.5-7.4 | 20 us | make dips, extracted |
+| 1 ms supply ramp to settled | after the ramp's end; code 12 | 0.8 us | 2.3 us | 0 us | 20 us | CI ramp_start, extracted |
 
 Two dips of the grid miss 20 us (1.2 V for 20 us at tt and ss_cold: the rail's return does not
 re-arm the release; pending dips_shallow). **AC-coupled inputs:** the macro has no precharge;
