@@ -128,10 +128,12 @@ fails trim_array's lvs; 4 (en's re-arm of the vcm release cut, schematic and lay
 fails row en_start (docs/review.md).
 
 Not rows, recorded elsewhere, and run on this design (extracted core): the supply-dip grid
-and an AC-coupled source (`make dips`, `make ac-coupled`; docs/power_down.md: 28 of 30 dips
-within 20 us, two listed in pending), and the trim at two crossings, ss with R and C low and ff
-with R and C high, 10 samples each (`signoff sim benches/crossings.toml trim`: f0 after trim
--1.95 to +2.37%, codes 2-5 and 23-28). Recorded on an earlier design and not rerun on this one:
+(`make dips`; docs/power_down.md: 28 of 30 dips within 20 us, two listed in pending) and the
+rail-noise sweep over the square's frequency (docs/rail_noise.md). Run on this design before
+bias_core's CPP and CNR: an AC-coupled source (`make ac-coupled`, docs/power_down.md) and the
+trim at two crossings, ss with R and C low and ff with R and C high, 10 samples each (`signoff
+sim benches/crossings.toml trim`: f0 after trim -1.95 to +2.37%, codes 2-5 and 23-28).
+Recorded on an earlier design and not rerun on this one:
 20-sample mismatch runs (docs/mc.md, `make mc`), the other crossings (docs/crossings.md), f0
 against the source CM's offset over +-50 mV (docs/cm_window.md), the stepped tone against the
 AC sweep (docs/stepped_tone.md), input overload recovery (docs/overload.md) and the model at

@@ -3,10 +3,10 @@
 Every PNG in docs/img/ is made by `make plots`: the curves by [docs/plots.py](plots.py) from
 runs that `make plots` makes itself, the layouts by docs/layout_png.py from the GDS it
 rebuilds. Every figure below is read off those runs as docs/plots.py prints them, from the run
-`make plots PLOTJ=8` (PLOTRUN defaults to build/plotrun), made on the design with power-down
-and the linear CM sense (revision 2.1). It remakes the netlists and layouts, runs `signoff sim
+`make plots PLOTJ=8` (PLOTRUN defaults to build/plotrun), made on the design with power-down,
+the linear CM sense (revision 2.1) and bias_core's CPP and CNR (docs/rail_noise.md). It remakes the netlists and layouts, runs `signoff sim
 benches/plots.toml BENCH --corner C -j $PLOTJ --out $PLOTRUN/BENCH` for each bench below (8
-ngspice processes at a time: 15 min 17 s on this machine; PLOTJ defaults to 2), then
+ngspice processes at a time: 16 min 31 s on this machine; PLOTJ defaults to 2), then
 docs/plots.py and docs/layout_png.py. Not in CI. In the runs below read build/ds/plots as
 build/plotrun and `-j 2` as `-j 8`.
 
@@ -101,14 +101,14 @@ dashed: the worst sample of the track case alone.
 
 | corner | held, 1 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | least (where) | track case alone, least |
 |---|---|---|---|---|---|---|---|
-| tt | 85.5 dB | 80.3 dB | 70.4 dB | 79.2 dB | 82.2 dB | 69.2 dB (1.26 MHz) | 70.3 dB at 1.58 MHz |
-| ss_cold | 77.8 dB | 74.6 dB | 62.9 dB | 76.8 dB | 80.2 dB | 62.9 dB (1.00 MHz) | 63.5 dB at 631 kHz |
-| ff_hot | 88.9 dB | 82.7 dB | 74.8 dB | 81.0 dB | 83.6 dB | 71.5 dB (1.58 MHz) | 72.6 dB at 1.58 MHz |
+| tt | 82.9 dB | 79.6 dB | 72.5 dB | 86.7 dB | 84.0 dB | 71.5 dB (631 kHz) | 71.5 dB at 631 kHz |
+| ss_cold | 75.6 dB | 74.7 dB | 67.5 dB | 83.1 dB | 81.6 dB | 64.9 dB (631 kHz) | 64.9 dB at 631 kHz |
+| ff_hot | 86.1 dB | 82.4 dB | 74.8 dB | 89.0 dB | 85.9 dB | 74.5 dB (794 kHz) | 74.5 dB at 794 kHz |
 
 With both CMFBs sensing the source's own CM, the held case no longer loses 20 dB/decade below
 100 kHz (the first revision read 37.1 dB at 1 kHz at ss_cold): vcm still carries 0.44 of the
 ripple at 1 kHz and 0.07-0.08 at 100 kHz, but the pairs are balanced against the source's CM,
-not vcm's. The least is now near f0, 62.9 dB at ss_cold. ota, cmfb and pin_tie are schematic
+not vcm's. The least is now below f0, 64.9 dB at ss_cold (631 kHz). ota, cmfb and pin_tie are schematic
 here, so layout coupling between the halves and the supply's package inductance are not in
 these figures.
 
@@ -161,8 +161,8 @@ bench and post). The dashed red line marks settle_us after the ramp's end.
 
 | corner | settle_us (row) | bias current | vcm | integrator 1 CM | integrator 2 CM |
 |---|---|---|---|---|---|
-| tt | 12.6 us | 12.6 | 6.2 | 6.5 | 6.3 us |
-| ss_cold | 17.7 us | 17.7 | 9.5 | 9.8 | 9.6 us |
+| tt | 12.2 us | 12.2 | 5.9 | 6.1 | 6.0 us |
+| ss_cold | 17.3 us | 17.3 | 9.1 | 9.4 | 9.2 us |
 
 Limit 20 us. The last signal to settle is the trimmed bias current at both corners: its ~1%
 step when the vcm follower is released (failures 65); vcm and the CMs settle several

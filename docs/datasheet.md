@@ -99,7 +99,7 @@ extremes of the runs named, not statistical limits.
 | -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.14 | -0.44 | +1.51 | % of 1.00 MHz | CI f0_trimmed, extracted |
 | the same, mismatch | 10 samples a corner | -2.05 | | +1.97 | % | CI f0_trimmed_mm, extracted |
 | | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
-| the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted |
+| the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted, before CPP and CNR |
 | | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
 | -3 dB frequency with supply noise, after trim | 200 mVpp 48 MHz square on the rail (and the trim and en drivers), 1 ns edges, inside 1.62-1.98 V; 27 C, each corner's trimmed code | -1.98 | -1.00 | +0.07 | % of 1.00 MHz | CI rail_noise_f0, _ss, _ff, extracted |
 | | the same, -40 / 85 C | -2.56 | | +6.19 | % of 1.00 MHz | CI rail_noise_f0_cold, _hot, extracted |
@@ -127,8 +127,8 @@ extremes of the runs named, not statistical limits.
 | dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | 74.1 | dB | curves 5, 6, extracted |
 | supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 74.6 | 80.3 | 82.7 | dB | CI psrr, extracted |
 | | 1-100 kHz, 10 samples, source CM held still | 77.2 | | | dB | CI psrr_low_held, extracted |
-| | 1 kHz-100 MHz, 10 samples, either source CM | 62.9 | | | dB | curve 4 (the least near 1 MHz at ss_cold; first revision 37.1 dB at 1 kHz with the CM held), extracted |
-| | 10 MHz / 100 MHz, worst sample | 76.8 / 80.2 | | | dB | curve 4, extracted |
+| | 1 kHz-100 MHz, 10 samples, either source CM | 64.9 | | | dB | curve 4 (the least at 631 kHz at ss_cold; first revision 37.1 dB at 1 kHz with the CM held), extracted |
+| | 10 MHz / 100 MHz, worst sample | 83.1 / 81.6 | | | dB | curve 4, extracted |
 | f0 against the source CM, vcm +- 25 mV | tt / ss_cold / ff_hot, the larger move | -0.28 | -0.17 | -0.10 | % | CI cm_window, extracted |
 | start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, code 12, tt / ss_cold / ff_hot | 8.9 | 12.6 | 17.7 | us | CI startup, extracted |
 | | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted, earlier design |
@@ -223,7 +223,7 @@ collapse of the core's current, and waits for vcm inside its window (docs/power_
 | input pin current, en low | source at its own CM of vss, mid-rail, supply | 41 pA | 51 pA | 27 pA | 10 / 10 / 100 nA | CI iin_pd, iin_pd_hot, extracted |
 | en rising to settled | after 40 us low: bias current, vcm, both output CMs within 1%; code 12 | 13.0 us | 16.6 us | 10.4 us | 20 us | CI en_start, extracted |
 | supply dip to settled | the review's worst cases: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us each; ff_hot 1.2 V inside the release window; code 12 | 9.4 us | 16.6 us | 6.7 / 7.6 us | 20 us | CI dip_recovery_*, extracted |
-| | the grid: 1.2, 0.9, 0.6, 0.3, 0 V for 2 and 20 us; code 12 | 8.5-10.4; 24.1 at 1.2 V, 20 us | 10.0-17.2; 23.2 at 1.2 V, 20 us | 6.5-7.4 | 20 us | make dips, extracted |
+| | the grid: 1.2, 0.9, 0.6, 0.3, 0 V for 2 and 20 us; code 12 | 8.5-10.3; 24.1 at 1.2 V, 20 us | 10.0-16.9; 23.2 at 1.2 V, 20 us | 6.5-7.3 | 20 us | make dips, extracted |
 | 1 ms supply ramp to settled | after the ramp's end; code 12 | 0.8 us | 2.3 us | 0 us | 20 us | CI ramp_start, extracted |
 
 Two dips of the grid miss 20 us (1.2 V for 20 us at tt and ss_cold: the rail's return does not
@@ -253,8 +253,8 @@ PLOTJ=8, not in CI); each run, its command and the figures read off it are in
    -3.74..-1.26% at 85 C.
    ![f0 after trim against temperature](img/trim_temp.png)
 4. Supply rejection, 1 kHz-100 MHz, 10 fixed-seed mismatch samples at each corner, the source's
-   CM on vcm and held still (dotted): never below 62.9 dB (near 1 MHz at ss_cold); 74.6 dB at
-   100 kHz and 77.8 dB at 1 kHz with the source CM held at ss_cold. The first revision read
+   CM on vcm and held still (dotted): never below 64.9 dB (631 kHz at ss_cold); 74.7 dB at
+   100 kHz and 75.6 dB at 1 kHz with the source CM held at ss_cold. The first revision read
    37.1 dB at 1 kHz at ss_cold with the source CM held.
    ![PSRR](img/psrr.png)
 5. HD3 against input level, three corners, 100 kHz, beside revision 2's split-reference CM
@@ -265,13 +265,13 @@ PLOTJ=8, not in CI); each run, its command and the figures read off it are in
    ![HD3 against level](img/hd3_level.png)
 6. Output noise density, three corners: 119.4 / 102.1 / 131.4 uVrms over 10 kHz-2 MHz.
    ![noise density](img/noise_density.png)
-7. Start-up after a 10 us supply ramp (tt, ss_cold): settled 12.6 / 17.7 us after the ramp
-   (the bias current's step at the vcm release is the last; vcm 6.2 / 9.5 us).
+7. Start-up after a 10 us supply ramp (tt, ss_cold): settled 12.2 / 17.3 us after the ramp
+   (the bias current's step at the vcm release is the last; vcm 5.9 / 9.1 us).
    ![start-up](img/startup.png) ![start-up at ss_cold](img/startup_ss_cold.png)
 8. The drawn core (Magic, DRC clean, LVS matched): bias_core 108.6 x 149.9 um, trim_array
    134.3 x 90.8 um, mirror_tree 95.3 x 280.9 um.
    ![bias_core](img/layout_bias_core.png) ![trim_array](img/layout_trim_array.png)
    ![mirror_tree](img/layout_mirror_tree.png)
 9. An AC-coupled source (10 pF a side, no bias resistors), the inputs' and outputs' CM after
-   power-up (make ac-coupled; docs/power_down.md).
+   power-up (make ac-coupled, before bias_core's CPP and CNR; docs/power_down.md).
    ![AC-coupled source](img/ac_coupled.png)

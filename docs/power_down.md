@@ -63,15 +63,16 @@ answers.
 ## make dips: the whole grid
 
 `make dips` (benches/extra.toml bench dips, the restart deck; the rail from the corner's supply
-down to the level with 1 us edges, from 10 us): settle_us after the rail is back, in us.
+down to the level with 1 us edges, from 10 us; 5 min 41 s, run with bias_core's CPP and CNR):
+settle_us after the rail is back, in us.
 
 | level | tt, 2 us | tt, 20 us | ss_cold, 2 us | ss_cold, 20 us | ff_hot, 2 us | ff_hot, 20 us |
 |---|---|---|---|---|---|---|
-| 1.2 V | 10.35 | **24.11** | 10.04 | **23.17** | 6.45 | 6.74 |
-| 0.9 V | 8.50 | 8.51 | 10.51 | 11.10 | 6.89 | 6.76 |
-| 0.6 V | 9.10 | 9.55 | 12.29 | 13.25 | 7.28 | 7.41 |
-| 0.3 V | 9.04 | 9.39 | 14.44 | 15.56 | 6.88 | 7.31 |
-| 0 V | 9.51 | 9.81 | 17.16 | 16.62 | 6.99 | 7.42 |
+| 1.2 V | 10.33 | **24.11** | 10.00 | **23.16** | 6.45 | 6.73 |
+| 0.9 V | 8.49 | 8.50 | 10.46 | 11.05 | 6.88 | 6.74 |
+| 0.6 V | 8.97 | 9.38 | 12.11 | 13.01 | 7.18 | 7.28 |
+| 0.3 V | 8.83 | 9.09 | 14.62 | 14.72 | 6.76 | 7.12 |
+| 0 V | 9.17 | 9.47 | 16.90 | 16.19 | 6.86 | 7.23 |
 
 28 of 30 within 20 us (the review found 12 of 30 over 1%). The two misses, listed in
 signoff/pending (dips_shallow): 1.2 V for 20 us at tt and ss_cold. The core keeps running
@@ -91,7 +92,8 @@ The macro has no precharge (review R1-R3: it would conduct through power-down, b
 the vcm follower, and leave a differential step when it opened). With the source AC-coupled
 through 10 pF a side and nothing else, only pin_tie's tie sets the inputs' DC, and the outputs
 follow the inputs' CM (the CMFBs sense it). `make ac-coupled` (benches/ac_coupled.sp: source at
-0 V, the capacitors discharged at the start, the supply ramped from 0 V in 10 us, 5 ms):
+0 V, the capacitors discharged at the start, the supply ramped from 0 V in 10 us, 5 ms; run on
+bias_core before CPP and CNR, not repeated with them):
 
 | corner | inputs' CM minus vcm, 20 us / 100 us / 1 ms / 5 ms (mV) | outputs' CM minus vcm (mV) |
 |---|---|---|
