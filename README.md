@@ -79,8 +79,7 @@ clone with an empty HOME, and is on the **extracted core**: bias_core, trim_arra
 mirror_tree are simulated from the extraction of their layouts (layout/*.tcl, DRC clean, LVS
 matched), ota, cmfb and pin_tie from their xschem schematics (kit devices, junction areas,
 estimated wire loads); the model rows compare the model with them. SIGNOFF PASS on all four
-configurations, 318 tests passed (CI at 19b07cb, 19 min 21 s wall time on 8 cores; again at
-5e13b37, after record-only changes, with the same figures, 23 min 9 s). The trim
+configurations, 333 tests passed (CI at d30168c, 26 min 45 s wall time on 8 cores). The trim
 procedure searches at 27 C and 1.80 V (the tester's supply) and the trim rows read that code at
 the row's own supply; the worst of the three supplies is shown for f0_cold and f0_hot. Every
 other row runs at the nominal code 12 unless it names another code. psrr and the *_mm rows are
@@ -89,19 +88,19 @@ the worst of 10 fixed-seed mismatch samples.
 | row | limit | tt | ss_cold (ss, 1.62 V, -40 C, R C high) | ff_hot (ff, 1.98 V, 85 C, R C low) | bench |
 |---|---|---|---|---|---|
 | 1 f0 after trim (f0_trimmed), at 1.62 / 1.80 / 1.98 V | +-4% | -1.14 / -0.44 / +0.12% (code 12) | +0.15 / +0.93 / +1.51% (code 22) | -0.27 / +0.35 / +0.85% (code 4) | trim |
-| 1 the same on 10 mismatch samples (f0_trimmed_mm, project row) | +-4% | -1.68 to +1.54% | -1.65 to +1.39% | -2.05 to +1.97% | trim |
+| 1 the same on 10 mismatch samples (f0_trimmed_mm, project row) | +-4% | -1.16 to +1.71% | -1.71 to +1.52% | -2.01 to +2.06% | trim |
 | 2 f0 at -40 C, 27 C code kept (f0_cold), worst supply | +-12% | +6.75% | +8.87% | +6.69% | trim |
-| 2 the same on 10 samples (f0_cold_mm) | +-12% | +8.13% | +8.69% | +7.94% | trim |
+| 2 the same on 10 samples (f0_cold_mm) | +-12% | +8.82% | +8.61% | +8.18% | trim |
 | 2 f0 at 85 C, 27 C code kept (f0_hot), worst supply | +-12% | -3.74% | -2.46% | -2.90% | trim |
-| 2 the same on 10 samples (f0_hot_mm) | +-12% | -4.22% | -4.17% | -4.35% | trim |
+| 2 the same on 10 samples (f0_hot_mm) | +-12% | -3.74% | -4.14% | -3.94% | trim |
 | 1 f0 with a 200 mVpp 48 MHz square on the rail, inside 1.62-1.98 V, 27 C, trimmed code (rail_noise_f0, _ss, _ff, project rows) | +-4% | -1.00% (code 12) | -1.98 / -0.01% (codes 21 / 22) | +0.07% (code 4) | rail_noise |
 | 2 the same at -40 C (ss_cold) and 85 C (ff_hot) (rail_noise_f0_cold, _hot) | +-12% | | +4.05 / +6.19% | -2.56% | rail_noise |
-| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 80.3 dB | 74.6 dB | 82.7 dB | psrr |
-| 3 the same, source CM held still, 1-100 kHz (psrr_low_held, project row) | >= 40 dB | 83.9 dB | 77.2 dB | 87.0 dB | psrr |
+| 3 supply rejection at 100 kHz (psrr), worst of 10 samples | >= 40 dB | 79.6 dB | 74.7 dB | 82.4 dB | psrr |
+| 3 the same, source CM held still, 1-100 kHz (psrr_low_held, project row) | >= 40 dB | 81.5 dB | 75.2 dB | 83.6 dB | psrr |
 | 4 HD3, 200 mVpp diff, 100 kHz, code 12 (hd3; project row hd3_linear <= -80 dBc) | <= -40 dBc | -92.8 dBc | -84.3 dBc (code 31: -103.7) | -102.3 dBc | hd3 |
 | 4 HD3, 1 Vpp diff, 100 kHz, code 12 (hd3_1vpp, project row) | <= -50 dBc | -64.4 dBc | -56.3 dBc | -74.2 dBc | hd3 |
 | 5 output noise 10 kHz-2 MHz, code 12 (noise) | <= 200 uVrms | 119.4 | 102.1 | 131.4 | noise |
-| 6 settled after a 10 us ramp: bias current, vcm, both output CMs, code 12 (startup) | <= 20 us | 12.6 us | 17.7 us | 8.9 us | startup |
+| 6 settled after a 10 us ramp: bias current, vcm, both output CMs, code 12 (startup) | <= 20 us | 12.2 us | 17.3 us | 8.5 us | startup |
 | 6 CMFB loop 1 phase margin, codes 12 / 0 / 31 | >= 45 deg | 76.1 / 76.9 / 74.8 | 77.6 / 78.4 / 76.5 | 74.0 / 75.0 / 72.5 | cmfb |
 | 6 CMFB loop 2 phase margin, codes 12 / 0 / 31 | >= 45 deg | 64.6 / 66.0 / 62.8 | 66.6 / 67.9 / 65.0 | 62.1 / 63.6 / 60.0 | cmfb |
 | 7 supply current (idd) | <= 100 uA | 63.6 uA | | | idd |
@@ -112,8 +111,8 @@ the worst of 10 fixed-seed mismatch samples.
 | saturation margins, top code (margins_r5 at ss_cold -40 / 85 C; margins_fast_hot_lv at ff_hot, 1.62 V) | >= 60 mV | | 127.1 / 121.4 mV | 142.9 mV | margins |
 | supply current, en low (idd_pd; idd_pd_hot at ff_hot; project rows) | 0.1 / 0.1 / 2 uA | 0.0020 uA | 0.0009 uA | 0.18 uA | power_down |
 | each input pin, en low, source at vss / mid-rail / supply (iin_pd, iin_pd_hot) | 10 / 10 / 100 nA | 41 pA | 51 pA | 27 pA | power_down |
-| settled after en rises from 40 us low, code 12 (en_start) | <= 20 us | 13.0 us | 16.6 us | 10.4 us | restart |
-| settled after a supply dip, the review's worst, code 12 (dip_recovery_*: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us; ff_hot 1.2 V 5 us after en rises) | <= 20 us | 9.4 us | 16.6 us | 6.7 / 7.6 us | restart |
+| settled after en rises from 40 us low, code 12 (en_start) | <= 20 us | 12.5 us | 16.3 us | 9.9 us | restart |
+| settled after a supply dip, the review's worst, code 12 (dip_recovery_*: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us; ff_hot 1.2 V 5 us after en rises) | <= 20 us | 9.1 us | 16.2 us | 6.7 / 7.6 us | restart |
 | settled after a 1 ms supply ramp, code 12 (ramp_start) | <= 20 us | 0.8 us | 2.3 us | 0 us | restart |
 | model_f0, the model's -3 dB frequency against the transistors' (model, code 12) | +-2% | +0.19% (model 997.5 kHz, transistors 995.6 kHz; Q 0.706 / 0.705; noise 119.5 / 119.4 uVrms) | | | model |
 | S f0 after the stepped-tone trim on the model, 100 seeded spread samples (stretch) | +-2% | -1.28% | | | model |
@@ -181,10 +180,10 @@ with numpy, scipy, pytest and matplotlib.
 | xschem/ | the six leaf cells: ota, cmfb, bias_core, trim_array, mirror_tree, pin_tie, drawn in xschem with wires in signal flow, the reasons for the sizes beside the devices (the source: no script writes them) |
 | spice/ | hand-written levels above them: redbiq_core (with probe port pairs), redbiq (product top) |
 | layout/ | one Magic Tcl script a drawn block (bias_core, trim_array, mirror_tree) with the kit's device generators; README (how, matching, traps) |
-| benches/ | one plain ngspice deck a bench (fixture.inc: supply, source, trim drive, ADC load) |
+| benches/ | one plain ngspice deck a bench (fixture.inc: the supply, then fixture_io.inc: source, trim drive, ADC load; rail_noise.sp drives the rail itself) |
 | benches/block/ | block benches, plain decks with no corner of their own: ota.sp and caps.sp (the model's; benches of signoff/redbiq.toml), the drawn blocks' rows (CELL_block.sp) and those of benches/blocks.toml (`signoff sim benches/blocks.toml BENCH --corner C --schematic`) |
 | redbiq/ | Python package: bench post-processing (`redbiq.post`; docs/python.md), the trim procedure (`redbiq.trim`) and its stepped-tone back end (`redbiq.stepped`; docs/trim.md), the model (`redbiq.model`; docs/model.md), the ngspice runner (`redbiq.runner`: batch decks and the trim's sessions) |
 | tests/ | pytest tests; tests/cases/ inputs the project wrote; tests/faults/ planted faults |
 | signoff/ | redbiq.toml (the whole filter, kind models), bias_core.toml, trim_array.toml, mirror_tree.toml (the drawn blocks, kind analog), CELL.limits.toml (locked), pending (open items) |
-| docs/ | datasheet.md (the integrator's datasheet), blocks/ (one page a leaf), trim.md (the trim procedure, its back ends and its run time), model.md, python.md (the package's modules), review.md, failures.md, crossings.md, mc.md, stepped_tone.md, overload.md, power_down.md, cm_window.md, curves.md, img/ (plots and layouts), plots.py (their generator), layout_png.py |
+| docs/ | datasheet.md (the integrator's datasheet), blocks/ (one page a leaf), trim.md (the trim procedure, its back ends and its run time), model.md, python.md (the package's modules), review.md, failures.md, crossings.md, mc.md, stepped_tone.md, overload.md, power_down.md, rail_noise.md, cm_window.md, curves.md, img/ (plots and layouts), plots.py (their generator), layout_png.py |
 | doc/design_review.rst | cases from the second review of the plan |

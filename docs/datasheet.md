@@ -5,7 +5,7 @@ it and what was simulated: **extracted** = the drawn core (bias_core, trim_array
 from its layout extraction with ota and cmfb as xschem schematics (kit devices, junction
 areas, estimated wire loads); **schematic** = all five leaf cells from xschem; **model** = the
 Python model (redbiq/model.py) fed by block benches. "CI" is `signoff run
-signoff/redbiq.toml` in `.ci/run` on a clean clone at 19b07cb and again at 5e13b37 with the same figures (extracted; SIGNOFF PASS); ota,
+signoff/redbiq.toml` in `.ci/run` on a clean clone at d30168c (extracted; SIGNOFF PASS); ota,
 cmfb and pin_tie are schematic in every "extracted" run. Rows marked "earlier design" come from
 runs of an earlier revision (make mc, make crossings, make overload, make stepped-tone) that were
 not repeated on this one. Nothing here is silicon.
@@ -97,7 +97,7 @@ extremes of the runs named, not statistical limits.
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.14 | -0.44 | +1.51 | % of 1.00 MHz | CI f0_trimmed, extracted |
-| the same, mismatch | 10 samples a corner | -2.05 | | +1.97 | % | CI f0_trimmed_mm, extracted |
+| the same, mismatch | 10 samples a corner | -2.01 | | +2.06 | % | CI f0_trimmed_mm, extracted |
 | | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
 | the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted, before CPP and CNR |
 | | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
@@ -105,8 +105,8 @@ extremes of the runs named, not statistical limits.
 | | the same, -40 / 85 C | -2.56 | | +6.19 | % of 1.00 MHz | CI rail_noise_f0_cold, _hot, extracted |
 | | its shift against a quiet rail, 48 MHz, every case above | -0.95 | | -0.49 | % | the same runs |
 | | the shift with the square at 12 / 24 / 100 MHz, 27 C, three corners | -1.19 | | -0.02 | % | rail_noise_sweep (docs/rail_noise.md), extracted |
-| -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +2.91 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
-| | 85 C, the same | -4.35 | | -0.65 | % | CI f0_hot, f0_hot_mm, extracted |
+| -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +1.57 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
+| | 85 C, the same | -4.14 | | -0.64 | % | CI f0_hot, f0_hot_mm, extracted |
 | untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 839.8 | 995.6 | 1228.9 | kHz | CI function_tt; curve 2, extracted |
 | | crossings | 756.6 | | 1382.2 | kHz | make crossings, extracted, earlier design |
 | | mismatch, tt (sigma 2.3%) | 963 | 996 | 1060 | kHz | make mc, extracted, earlier design |
@@ -125,12 +125,12 @@ extremes of the runs named, not statistical limits.
 | output noise, 10 kHz-2 MHz | code 12, tt / ss_cold / ff_hot | 102.1 | 119.4 | 131.4 | uVrms | CI noise, extracted |
 | | model | 102.1 | 119.5 | 131.6 | uVrms | model bench, model |
 | dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | 74.1 | dB | curves 5, 6, extracted |
-| supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 74.6 | 80.3 | 82.7 | dB | CI psrr, extracted |
-| | 1-100 kHz, 10 samples, source CM held still | 77.2 | | | dB | CI psrr_low_held, extracted |
+| supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 74.7 | 79.6 | 82.4 | dB | CI psrr, extracted |
+| | 1-100 kHz, 10 samples, source CM held still | 75.2 | | | dB | CI psrr_low_held, extracted |
 | | 1 kHz-100 MHz, 10 samples, either source CM | 64.9 | | | dB | curve 4 (the least at 631 kHz at ss_cold; first revision 37.1 dB at 1 kHz with the CM held), extracted |
 | | 10 MHz / 100 MHz, worst sample | 83.1 / 81.6 | | | dB | curve 4, extracted |
 | f0 against the source CM, vcm +- 25 mV | tt / ss_cold / ff_hot, the larger move | -0.28 | -0.17 | -0.10 | % | CI cm_window, extracted |
-| start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, code 12, tt / ss_cold / ff_hot | 8.9 | 12.6 | 17.7 | us | CI startup, extracted |
+| start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, code 12, tt / ss_cold / ff_hot | 8.5 | 12.2 | 17.3 | us | CI startup, extracted |
 | | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted, earlier design |
 | CMFB phase margin, codes 0 / 12 / 31 | loop 1 | 72.5 | | 78.4 | deg | CI cmfb, extracted |
 | | loop 2 | 60.0 | | 67.9 | deg | CI cmfb, extracted |
@@ -221,8 +221,8 @@ collapse of the core's current, and waits for vcm inside its window (docs/power_
 |---|---|---|---|---|---|---|
 | supply current, en low | source CM mid-rail | 0.0020 uA | 0.0009 uA | 0.18 uA | 0.1 / 0.1 / 2 uA | CI idd_pd, idd_pd_hot, extracted |
 | input pin current, en low | source at its own CM of vss, mid-rail, supply | 41 pA | 51 pA | 27 pA | 10 / 10 / 100 nA | CI iin_pd, iin_pd_hot, extracted |
-| en rising to settled | after 40 us low: bias current, vcm, both output CMs within 1%; code 12 | 13.0 us | 16.6 us | 10.4 us | 20 us | CI en_start, extracted |
-| supply dip to settled | the review's worst cases: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us each; ff_hot 1.2 V inside the release window; code 12 | 9.4 us | 16.6 us | 6.7 / 7.6 us | 20 us | CI dip_recovery_*, extracted |
+| en rising to settled | after 40 us low: bias current, vcm, both output CMs within 1%; code 12 | 12.5 us | 16.3 us | 9.9 us | 20 us | CI en_start, extracted |
+| supply dip to settled | the review's worst cases: ss_cold 0 V, tt 0.3 V, ff_hot 1.2 V, 20 us each; ff_hot 1.2 V inside the release window; code 12 | 9.1 us | 16.2 us | 6.7 / 7.6 us | 20 us | CI dip_recovery_*, extracted |
 | | the grid: 1.2, 0.9, 0.6, 0.3, 0 V for 2 and 20 us; code 12 | 8.5-10.3; 24.1 at 1.2 V, 20 us | 10.0-16.9; 23.2 at 1.2 V, 20 us | 6.5-7.3 | 20 us | make dips, extracted |
 | 1 ms supply ramp to settled | after the ramp's end; code 12 | 0.8 us | 2.3 us | 0 us | 20 us | CI ramp_start, extracted |
 

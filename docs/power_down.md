@@ -38,19 +38,19 @@ core's current (vbn gone, so rr is not drained and the reset holds until the bia
 |---|---|---|---|---|---|---|
 | idd_pd / idd_pd_hot | power_down | supply current, en low 50-60 us, source CM mid-rail | 0.0020 uA | 0.0009 uA | 0.18 uA | 0.1 (tt, ss_cold), 2 uA (ff_hot) |
 | iin_pd / iin_pd_hot | power_down | each input pin, en low, source at its own CM of vss / mid-rail / supply | 41 pA | 51 pA | 27 pA | 10 nA (tt, ss_cold), 100 nA (ff_hot) |
-| en_start | restart | after en rises from a 40 us power-down | 12.97 us | 16.62 us | 10.36 us | 20 us |
-| dip_recovery_ss_cold | restart | 0 V for 20 us | | 16.62 us | | 20 us |
-| dip_recovery_tt | restart | 0.3 V for 20 us | 9.39 us | | | 20 us |
-| dip_recovery_ff_hot | restart | 1.2 V for 20 us | | | 6.74 us | 20 us |
+| en_start | restart | after en rises from a 40 us power-down | 12.52 us | 16.31 us | 9.88 us | 20 us |
+| dip_recovery_ss_cold | restart | 0 V for 20 us | | 16.19 us | | 20 us |
+| dip_recovery_tt | restart | 0.3 V for 20 us | 9.09 us | | | 20 us |
+| dip_recovery_ff_hot | restart | 1.2 V for 20 us | | | 6.73 us | 20 us |
 | dip_recovery_release | restart | 1.2 V for 20 us from 5 us after en rises | | | 7.58 us | 20 us |
 | ramp_start | restart | after a 1 ms supply ramp from 0 V ends | 0.78 us | 2.28 us | 0 us | 20 us |
 
-Runs: `signoff sim signoff/redbiq.toml restart power_down --corner tt,ss_cold,ff_hot` at the
-merge of bias_core's and mirror_tree's en (extracted core). Settled = the trimmed bias current,
+Runs: the CI run at d30168c (`signoff run signoff/redbiq.toml`, extracted core, with bias_core's
+CPP and CNR). Settled = the trimmed bias current,
 vcm and both integrators' output CM each within 1% of its running value (redbiq.post startup,
 as the startup row). In every restart run the last to settle is the bias current: the release
 edge steps it by about 1% for about 20 ns through the extracted wiring (failures 65); vcm
-itself settles at 7.9 / 11.5 / 5.8 us after en rises. Planted fault 4 (the re-arm by en cut,
+itself settles at 7.5 / 11.2 / 5.3 us after en rises. Planted fault 4 (the re-arm by en cut,
 tests/faults/release_rearm_cut.patch) reads en_start 39.2 us at tt.
 
 The benches: benches/power_down.sp (the product top from its operating point, en falls at 2 us;

@@ -45,7 +45,8 @@ Each corner at the code that the trim row finds there at 27 C and 1.80 V: tt 12,
 `signoff sim signoff/redbiq.toml rail_noise --corner tt`, `--corner ss_cold --at code=21,22
 --at temp=27,-40`, `--corner ff_hot --at code=4 --at temp=27,85` (runs build/rn/tt_fix,
 ss_fix, ff_fix). f0 against 1.00 MHz with the square; the quiet run's -3 dB frequency and the
-shift against it beside.
+shift against it beside. The CI run at d30168c read the same f0 figures in every printed digit
+(rows rail_noise_f0*, SIGNOFF PASS).
 
 | case | quiet f0 (kHz) | with the square (kHz) | shift | f0 against 1.00 MHz | ib shift |
 |---|---|---|---|---|---|

@@ -268,7 +268,8 @@ with x held low and su_core stale (startup_slow_state). The first drawn revision
 
 With CPP and CNR (`signoff sim signoff/redbiq.toml startup --corner tt,ss_cold,ff_hot` and
 `... restart --corner tt,ss_cold`, runs build/rn/startup_fix and build/rn/restart_fix; the
-figures before them are the README's CI figures at 5e13b37), settle_us after the event:
+figures before them, in brackets, are the CI run at 5e13b37; the CI run at d30168c read these
+figures for the rows it runs), settle_us after the event:
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
