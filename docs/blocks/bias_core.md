@@ -267,19 +267,18 @@ with x held low and su_core stale (startup_slow_state). The first drawn revision
 ## Start-up and restart — whole filter (extracted core)
 
 With CPP and CNR (`signoff sim signoff/redbiq.toml startup --corner tt,ss_cold,ff_hot` and
-`... restart --corner tt,ss_cold`, runs build/rn/startup_fix and build/rn/restart_fix; the
-figures before them, in brackets, are the CI run at 5e13b37; the CI run at d30168c read these
-figures for the rows it runs), settle_us after the event:
+`... restart --corner tt,ss_cold`, runs build/rn/startup_fix and build/rn/restart_fix; the CI
+run at d30168c read the same for the rows it runs), settle_us after the event:
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup (10 us ramp) | 12.22 (was 12.6) | 17.25 (17.7) | 8.54 (8.9) |
-| en_start | 12.52 (13.0) | 16.31 (16.6) | |
-| dip to 0 V, 20 us | 9.47 | 16.19 (16.6) | |
-| dip to 0.3 V, 20 us | 9.09 (9.4) | 14.72 | |
-| dip to 1.2 V, 20 us (pending dips_shallow) | 24.11 (24.1) | 23.16 (23.2) | |
+| startup (10 us ramp) | 12.22 | 17.25 | 8.54 |
+| en_start | 12.52 | 16.31 | |
+| dip to 0 V, 20 us | 9.47 | 16.19 | |
+| dip to 0.3 V, 20 us | 9.09 | 14.72 | |
+| dip to 1.2 V, 20 us (pending dips_shallow) | 24.11 | 23.16 | |
 | dip to 1.2 V 5 us after en rises | 6.91 | 7.91 | |
-| 1 ms ramp | 0.79 (0.8) | 2.28 (2.3) | |
+| 1 ms ramp | 0.79 | 2.28 | |
 
 The earlier runs below are the layouts before CPP and CNR.
 
