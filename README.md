@@ -22,7 +22,8 @@ back within 20 us of en rising, of the review's worst supply dips and of a 1 ms 
 shared rail f0 moves by less than 1% and stays within +-4% after trim
 ([docs/rail_noise.md](docs/rail_noise.md)). The
 Python model (redbiq/model.py) takes its parameters from block benches at the row's corner and
-reads the transistors' -3 dB frequency within 0.25% at every corner. The integrator's datasheet
+reads the transistors' -3 dB frequency within 0.43% at every corner (+0.19 / -0.00 / +0.43% at
+tt / ss_cold / ff_hot). The integrator's datasheet
 is [docs/datasheet.md](docs/datasheet.md). The repairs asked by the design reviews are
 answered in [docs/review.md](docs/review.md). Open items are in
 [signoff/pending](signoff/pending).
@@ -126,17 +127,19 @@ ratio slipped, 1 instead of 2) fails rows function_tt and model_f0; 3 (a trim un
 fails trim_array's lvs; 4 (en's re-arm of the vcm release cut, schematic and layout alike)
 fails row en_start (docs/review.md).
 
-Not rows, recorded elsewhere, and run on this design (extracted core): the supply-dip grid
-(`make dips`; docs/power_down.md: 28 of 30 dips within 20 us, two listed in pending) and the
-rail-noise sweep over the square's frequency (docs/rail_noise.md). Run on this design before
-bias_core's CPP and CNR: an AC-coupled source (`make ac-coupled`, docs/power_down.md) and the
-trim at two crossings, ss with R and C low and ff with R and C high, 10 samples each (`signoff
-sim benches/crossings.toml trim`: f0 after trim -1.95 to +2.37%, codes 2-5 and 23-28).
-Recorded on an earlier design and not rerun on this one:
-20-sample mismatch runs (docs/mc.md, `make mc`), the other crossings (docs/crossings.md), f0
-against the source CM's offset over +-50 mV (docs/cm_window.md), the stepped tone against the
-AC sweep (docs/stepped_tone.md), input overload recovery (docs/overload.md) and the model at
-ss_cold and ff_hot (docs/review.md, R2).
+Not rows, recorded elsewhere, all run on this design (extracted core; make targets, not in
+CI): the supply-dip grid (`make dips`; docs/power_down.md: 28 of 30 dips within 20 us, two
+listed in pending), an AC-coupled source (`make ac-coupled`, docs/power_down.md), the
+rail-noise sweep over the square's frequency (docs/rail_noise.md), the four crossings (`make
+crossings`, docs/crossings.md: every row met; f0 after trim -2.72 to +2.36% with 10 samples
+each), 20-sample mismatch runs at tt and ss_cold (`make mc`, docs/mc.md: two start-up samples at ss_cold
+miss 20 us, pending startup_mismatch), f0 against the
+source CM's offset over +-50 mV (`make cm-curve`, docs/cm_window.md), the stepped tone against
+the AC sweep (`make stepped-tone`, docs/stepped_tone.md: -0.22 / -0.38%), input overload
+recovery (`make overload`, docs/overload.md; at ss_cold the 1 V step walks integrator 1's CM,
+failures 76) and the model at ss_cold and ff_hot (`signoff sim signoff/redbiq.toml model`:
+-0.00 / +0.43%). Older analyses inside those documents that were not repeated are marked
+"earlier design" where they stand.
 
 Datasheet curves (make plots, extracted core; runs and figures in docs/curves.md):
 ![response](docs/img/ac_response.png) ![f0 against code](docs/img/f0_code.png)

@@ -6,9 +6,9 @@ from its layout extraction with ota and cmfb as xschem schematics (kit devices, 
 areas, estimated wire loads); **schematic** = all five leaf cells from xschem; **model** = the
 Python model (redbiq/model.py) fed by block benches. "CI" is `signoff run
 signoff/redbiq.toml` in `.ci/run` on a clean clone at d30168c (extracted; SIGNOFF PASS); ota,
-cmfb and pin_tie are schematic in every "extracted" run. Rows marked "earlier design" come from
-runs of an earlier revision (make mc, make crossings, make overload, make stepped-tone) that were
-not repeated on this one. Nothing here is silicon.
+cmfb and pin_tie are schematic in every "extracted" run. Every table row is from a run of this
+design (bias_core with CPP and CNR); the few figures in the text marked "earlier design" come
+from runs of an earlier revision that were not repeated. Nothing here is silicon.
 
 ## Features
 
@@ -98,9 +98,8 @@ extremes of the runs named, not statistical limits.
 |---|---|---|---|---|---|---|
 | -3 dB frequency, after trim | trimmed at 27 C, 1.80 V; read at 27 C and each supply, 3 corners | -1.14 | -0.44 | +1.51 | % of 1.00 MHz | CI f0_trimmed, extracted |
 | the same, mismatch | 10 samples a corner | -2.01 | | +2.06 | % | CI f0_trimmed_mm, extracted |
-| | 20 at tt, ss_cold | -2.07 | | +1.84 | % | make mc, extracted, earlier design |
-| the same, crossings | ss, R and C low; ff, R and C high; 10 samples each | -1.95 | | +2.37 | % | signoff sim benches/crossings.toml trim, extracted, before CPP and CNR |
-| | 4 crossings, 10 samples each | -2.88 | | +1.96 | % | make crossings, extracted, earlier design |
+| | 20 at tt, ss_cold | -1.98 | | +1.72 | % | make mc, extracted |
+| the same, crossings | 4 crossings, nominal and 10 samples each | -2.72 | | +2.36 | % | make crossings, extracted |
 | -3 dB frequency with supply noise, after trim | 200 mVpp 48 MHz square on the rail (and the trim and en drivers), 1 ns edges, inside 1.62-1.98 V; 27 C, each corner's trimmed code | -1.98 | -1.00 | +0.07 | % of 1.00 MHz | CI rail_noise_f0, _ss, _ff, extracted |
 | | the same, -40 / 85 C | -2.56 | | +6.19 | % of 1.00 MHz | CI rail_noise_f0_cold, _hot, extracted |
 | | its shift against a quiet rail, 48 MHz, every case above | -0.95 | | -0.49 | % | the same runs |
@@ -108,8 +107,8 @@ extremes of the runs named, not statistical limits.
 | -3 dB frequency drift, 27 C code kept | -40 C, 1.62-1.98 V, 3 corners and 10 samples each | +1.57 | | +8.87 | % | CI f0_cold, f0_cold_mm, extracted |
 | | 85 C, the same | -4.14 | | -0.64 | % | CI f0_hot, f0_hot_mm, extracted |
 | untrimmed -3 dB frequency, code 12 | tt / ss_cold / ff_hot | 839.8 | 995.6 | 1228.9 | kHz | CI function_tt; curve 2, extracted |
-| | crossings | 756.6 | | 1382.2 | kHz | make crossings, extracted, earlier design |
-| | mismatch, tt (sigma 2.3%) | 963 | 996 | 1060 | kHz | make mc, extracted, earlier design |
+| | crossings | 755.5 | | 1380.6 | kHz | make crossings, extracted |
+| | mismatch, tt (sigma 2.1%) | 937 | 994 | 1027 | kHz | make mc, extracted |
 | trim range at tt | code 0 / 31 against code 12 | -32.3 | | +44.2 | % | curve 2, extracted |
 | trim step in f0 | any code, tt / ss_cold / ff_hot | 1.42 | | 4.53 | % | curve 2, extracted |
 | trim step | any code | 2.0 | | 5.0 | % of ib | CI trim_step_max; trim_array_codes, extracted / schematic |
@@ -118,12 +117,12 @@ extremes of the runs named, not statistical limits.
 | passband gain | 1 kHz, tt / ss_cold / ff_hot | -0.006 | -0.005 | -0.005 | dB | curve 2 run (dc_gain_db), extracted |
 | stopband at 10 MHz | tt, code 12 | | -41.8 | | dB | curve 1, extracted |
 | stopband floor, 30-100 MHz | tt, codes 0 / 12 / 31 (100 MHz) | | | -59.2 / -57.0 / -54.2 | dB | curve 1, extracted |
-| | above 30 MHz, tt / ss_cold / ff_hot, code 12 | | | -64 / -57 / -54 | dB | ac bench, schematic (F8), earlier design |
+| | above 30 MHz, tt / ss_cold / ff_hot, code 12 (the largest, at 67 / 100 / 63 MHz) | | | -56.5 / -57.9 / -50.0 | dB | curve 2 run (make plots, ac_code), extracted |
 | HD3, 200 mVpp differential, 100 kHz | code 12, tt / ss_cold / ff_hot | | -92.8 | -84.3 | dBc | CI hd3, hd3_linear, extracted |
 | HD3, 1 Vpp differential, 100 kHz | code 12, tt / ss_cold / ff_hot | | -64.4 | -56.3 | dBc | CI hd3_1vpp, extracted |
-| | mismatch, 200 mVpp, 20 samples | | | -82.8 | dBc | make mc, extracted, earlier design (before revision 2's sense) |
+| | mismatch, 200 mVpp, 20 samples | | | -81.7 | dBc | make mc, extracted |
 | output noise, 10 kHz-2 MHz | code 12, tt / ss_cold / ff_hot | 102.1 | 119.4 | 131.4 | uVrms | CI noise, extracted |
-| | model | 102.1 | 119.5 | 131.6 | uVrms | model bench, model |
+| | model | 102.2 | 119.5 | 131.6 | uVrms | model bench (CI at tt; signoff sim model at ss_cold, ff_hot), model |
 | dynamic range | output at HD3 = -40 dBc (or at 1.6 Vpp input where it stays below) over the output noise, tt / ss_cold / ff_hot | 72.7 | 73.5 | 74.1 | dB | curves 5, 6, extracted |
 | supply rejection, 100 kHz, to the differential output | worst of 10 samples, tt / ss_cold / ff_hot | 74.7 | 79.6 | 82.4 | dB | CI psrr, extracted |
 | | 1-100 kHz, 10 samples, source CM held still | 75.2 | | | dB | CI psrr_low_held, extracted |
@@ -131,20 +130,22 @@ extremes of the runs named, not statistical limits.
 | | 10 MHz / 100 MHz, worst sample | 83.1 / 81.6 | | | dB | curve 4, extracted |
 | f0 against the source CM, vcm +- 25 mV | tt / ss_cold / ff_hot, the larger move | -0.28 | -0.17 | -0.10 | % | CI cm_window, extracted |
 | start-up, bias, vcm and output CMs within 1% | after a 10 us supply ramp, code 12, tt / ss_cold / ff_hot | 8.5 | 12.2 | 17.3 | us | CI startup, extracted |
-| | mismatch, 20 samples | 8.9 | | 18.4 | us | make mc, extracted, earlier design |
+| | mismatch, 20 samples at tt, ss_cold (two ss_cold samples miss 20 us: pending startup_mismatch) | 10.7 | | 21.8 | us | make mc, extracted |
 | CMFB phase margin, codes 0 / 12 / 31 | loop 1 | 72.5 | | 78.4 | deg | CI cmfb, extracted |
 | | loop 2 | 60.0 | | 67.9 | deg | CI cmfb, extracted |
-| output CM against vcm | mismatch, 20 samples | -14.6 | | +9.9 | mV | make mc, extracted, earlier design |
-| differential output offset | mismatch, 20 samples | -7.0 | | +11.1 | mV | make mc, extracted, earlier design |
+| output CM against vcm | mismatch, 20 samples | -10.4 | | +16.6 | mV | make mc, extracted |
+| differential output offset | mismatch, 20 samples | -8.8 | | +7.6 | mV | make mc, extracted |
 | supply current | tt, code 12 | | 63.6 | | uA | CI idd, extracted |
 | | code 12, ss_cold / ff_hot | 48.8 | | 81.9 | uA | curve 2 run (idd_op_ua), extracted |
 | | code 31, ff_hot (1.98 V) | | | 125.5 | uA | curve 2 run, extracted |
-| | code 31, fast and hot at 1.62 V | | | 123.5 | uA | make crossings, extracted, earlier design |
+| | code 31, fast and hot at 1.62 V | | | 123.8 | uA | make crossings, extracted |
 | saturation margins, top code | ss_cold -40 / 85 C; ff_hot at 1.62 V | 121.4 | | | mV | CI margins rows, extracted |
-| input overload recovery | 4x full-scale 100 kHz burst / 1 V differential step | 0.58 / 1.71 | | 0.91 / 2.82 | us | make overload, extracted, earlier design |
-| stepped tone against AC, 50 mVpp | tt / ss_cold | -0.39 | | -0.23 | % | make stepped-tone, extracted, earlier design |
+| input overload recovery | 4x full-scale 100 kHz burst / 1 V differential step | 0.57 / 1.69 | | 0.91 / 3.82 | us | make overload, extracted |
+| stepped tone against AC, 50 mVpp | tt / ss_cold | -0.38 | | -0.22 | % | make stepped-tone, extracted |
 | model against transistors, -3 dB | tt | | +0.19 | | % | CI model_f0, model vs extracted |
+| | ss_cold / ff_hot | -0.00 | | +0.43 | % | signoff sim signoff/redbiq.toml model --corner ss_cold,ff_hot (build/rerun/model), model vs extracted |
 | f0 after the stepped-tone trim on the model | 100 seeded R, C, mismatch samples, tt | -1.28 | | | % | CI model_trim_stretch, model |
+| | the same, ss_cold / ff_hot, the worst sample | | | +1.18 / +1.76 | % | the same model runs, model |
 | area, drawn core | bias_core / trim_array / mirror_tree | | 16,271 / 12,203 / 26,773 | | um2 | CI, layout |
 
 ## Trim procedure and its tester back end
@@ -162,8 +163,9 @@ model and at the tester (redbiq/stepped.py):
   below the reference / sqrt(2), the bracket halved in log f to 0.1%, then interpolated; at
   most 24 tones (13-16 near 1 MHz). The tone is at most 50 mVpp differential (a larger level
   is refused: at 1 MHz each OTA1 pair sees 1.22 times the input, and a full-scale tone
-  compresses gm1 and reads f0 low). On transistors, one transient per tone reads -0.23% (tt)
-  and -0.39% (ss_cold) from the AC sweep's -3 dB frequency at 50 mVpp (-0.10% at 25 mVpp):
+  compresses gm1 and reads f0 low). On transistors, one transient per tone reads -0.22% (tt)
+  and -0.38% (ss_cold) from the AC sweep's -3 dB frequency at 50 mVpp (-0.10% at 25 mVpp on
+  the earlier design):
   a tester at 50 mVpp leaves the part 0.2-0.4% high, a tenth of a trim step
   (docs/stepped_tone.md, `make stepped-tone`, extracted).
 - **Tester interface.** The tester implements two calls and gets measure(code) -> f0:
@@ -195,18 +197,18 @@ inp, the other on against inn), so every error-fed pair stays balanced whatever 
 and the sense adds no distortion with level; a long-channel MOS tie to vcm (pin_tie) sets the CM
 with no source. f0's move at -25 / +25 mV, the larger (row cm_window):
 -0.17 / -0.28 / -0.10% at tt / ss_cold / ff_hot (CI); at +-50 mV at most -0.33 / -0.57 /
--0.20% (signoff sim of ac with --at cm_err, earlier design with the split sense;
-docs/cm_window.md). The first revision, with the CMFBs on vcm, moved -2.4 / -4.2 / -1.6% at
+-0.20% (make cm-curve, extracted; docs/cm_window.md). The first revision, with the CMFBs on vcm, moved -2.4 / -4.2 / -1.6% at
 +-25 mV and up to -15.7% at +-50 mV. ADC load 0.8-1.2 pF: Q
 0.679-0.735 over the three corners (CI, row q_adc_load).
 
 ## Stopband floor (design review F8)
 
-With the two 20 fF neutralising MIMs the response above 30 MHz stays below -64 dB (tt), -57 dB
-(ss_cold), -54 dB (ff_hot) on the schematic (ac bench, build/me/f8_*); without them it
-flattened near -47 dB. On the extracted core at tt it has a notch at 18-28 MHz and climbs back
-to -59.2 / -57.0 / -54.2 dB at 100 MHz (codes 0 / 12 / 31; curve 1; before the linear CM sense
-and the pin leaf -58.7 / -61.0 / -60.8 dB; cause not isolated, failures 68). An ideal second-order low-pass would reach -80 dB at 100 MHz. The floor is OTA1's
+With the two 20 fF neutralising MIMs the response above 30 MHz stays below -56.5 dB (tt),
+-57.9 dB (ss_cold), -50.0 dB (ff_hot) at code 12 on the extracted core (make plots, ac_code;
+on the earlier design's schematics -64 / -57 / -54 dB, build/me/f8_*); without them it
+flattened near -47 dB (schematic, earlier design). At tt it has a notch at 18-28 MHz and climbs
+back to -59.2 / -57.0 / -54.2 dB at 100 MHz (codes 0 / 12 / 31; curve 1; before the linear CM
+sense and the pin leaf -58.7 / -61.0 / -60.8 dB; cause not isolated, failures 68). An ideal second-order low-pass would reach -80 dB at 100 MHz. The floor is OTA1's
 feedthrough from the input, through the output devices' Cgs, which the neutralisers cancel to
 within the mismatch of ~20 fF capacitances. See the response curve.
 
@@ -273,5 +275,5 @@ PLOTJ=8, not in CI); each run, its command and the figures read off it are in
    ![bias_core](img/layout_bias_core.png) ![trim_array](img/layout_trim_array.png)
    ![mirror_tree](img/layout_mirror_tree.png)
 9. An AC-coupled source (10 pF a side, no bias resistors), the inputs' and outputs' CM after
-   power-up (make ac-coupled, before bias_core's CPP and CNR; docs/power_down.md).
+   power-up (make ac-coupled; docs/power_down.md).
    ![AC-coupled source](img/ac_coupled.png)

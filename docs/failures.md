@@ -329,3 +329,21 @@ Schematic simulations unless marked; runs named as in docs/review.md.
     0.38 V), MRI1N 16/0.5 (0.36 V), the drain MRK off (rr starts the return at -0.37 V): none
     trips. A re-arm forced at the return settles in about 10 us. Fix: open (a detector of vcm
     leaving its window after the release, against an unfiltered copy of the target).
+76. **The 1 V differential step overloads integrator 1's CM at ss_cold** (make overload, a
+    record, no row; docs/overload.md): integrator 1's output CM climbs 283 mV during the step
+    (133 mV on the earlier design at 9b737c7), recovery after the release takes 3.82 us (2.82
+    us), with a -117 mV undershoot and one +4.3 mV overshoot lobe; tt and ff_hot recover in
+    2.11 / 1.69 us. The same run before bias_core's CPP and CNR (1fa8c1b) reads the same, so
+    it came with the H1 sense, en or pin_tie. Cause: not traced (a suspect, unchecked: CMFB 1
+    senses inp, near 1.03 V on a 1.62 V rail during the step, and may run out of headroom).
+    Fix: open. Full scale is a fifth of this step.
+77. **Start-up misses 20 us on 2 of 20 mismatch samples at ss_cold** (make mc, extracted core;
+    pending startup_mismatch): 21.4 us (sample 5, the bias current's step at the vcm release is
+    the last excursion) and 21.8 us (sample 16, vcm 8 mV off until the release, then back
+    through the divider); tt 10.7-14.8 us, the nominal ss_cold part 17.3 us. The row startup
+    judges the nominal part only, so CI did not show it. The same run on the design before
+    bias_core's CPP and CNR (1fa8c1b, its own draws) read 5 of 20 over, up to 24.6 us. The
+    earlier 20-sample run (18.4 us at most) predates revision 2's release (the hold and the
+    window added in mirror_tree), which moved the nominal ss_cold start-up from 12.8 to 17.7
+    us; the misses most likely came with it (not isolated). Cause: the release comes 20-21.5 us after the ramp's end at ss_cold and each
+    sample's vcm offset or ib step lands after it. Fix: open.

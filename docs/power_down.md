@@ -92,14 +92,14 @@ The macro has no precharge (review R1-R3: it would conduct through power-down, b
 the vcm follower, and leave a differential step when it opened). With the source AC-coupled
 through 10 pF a side and nothing else, only pin_tie's tie sets the inputs' DC, and the outputs
 follow the inputs' CM (the CMFBs sense it). `make ac-coupled` (benches/ac_coupled.sp: source at
-0 V, the capacitors discharged at the start, the supply ramped from 0 V in 10 us, 5 ms; run on
-bias_core before CPP and CNR, not repeated with them):
+0 V, the capacitors discharged at the start, the supply ramped from 0 V in 10 us, 5 ms; run with
+bias_core's CPP and CNR):
 
 | corner | inputs' CM minus vcm, 20 us / 100 us / 1 ms / 5 ms (mV) | outputs' CM minus vcm (mV) |
 |---|---|---|
 | tt | -711 / -680 / -353 / -0.1 | -561 / -556 / -353 / -0.7 |
-| ss_cold | -521 / -523 / -522 / -517 | -435 / -436 / -436 / -436 |
-| ff_hot | -872 / -723 / -5.0 / -0.0 | -668 / -639 / -5.2 / -0.2 |
+| ss_cold | -523 / -523 / -522 / -517 | -436 / -436 / -436 / -436 |
+| ff_hot | -872 / -722 / -5.0 / -0.0 | -667 / -639 / -5.2 / -0.2 |
 
 ![AC-coupled source](img/ac_coupled.png)
 

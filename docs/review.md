@@ -8,9 +8,9 @@ Cases from the second review of the plan: doc/design_review.rst.
 | finding | test or run | result |
 |---|---|---|
 | R1 start-up bench blind to a dead or stuck bias | benches/startup.sp: ammeters between redbiq_core's ib_out/ib_in and su_out/su_in (a fourth probe pair, for the leg's current), a second run started on, the whole run length on a dead core, a leg still on or a final current off by > 1% (redbiq/post.py startup; tests/test_post_startup.py). Planted fault 1, tests/faults/startup_leg_cut.patch (`fails = "spec:startup"`). Forced zero state at full supply and a 1 ms ramp: `make startup-long` (whole filter) and benches/block/bias_core_zerostart.sp, bias_core_startup.sp (bias_core with trim_array) | CI: startup 0.26 / 2.99 / 0 us after the ramp (tt / ss_cold / ff_hot), leg current at the end 0.5 pA at tt; fault startup_leg_cut caught (faults check passed: the row fails with it). Block level (bias_core and trim_array only): forced zero at full supply settles in 3.1 / 9.3 / 2.2 us, a 1 ms ramp settles during the ramp (821 / 930 / 798 us from its start). Whole filter (make startup-long: benches/startup_long.sp, startup_zero.sp, signoff sim, schematic): a 1 ms ramp is settled by the ramp's end at all three corners (settle_us 0, leg 0.2-1.2 pA after); a forced zero state at full supply settles in 2.7 / 6.6 / 2.0 us (tt / ss_cold / ff_hot) |
-| R2 model f0 and transistor f0 are different quantities | redbiq/model.py computes its own H(s) from gm (benches/block/ota.sp: the OTA at the chain's own bias, gm at codes 0/12/31, fp, A0, input noise) and C (benches/block/caps.sp: each node's MIM plus its own capacitance, the kit's MIM model at the corner), applies Qa = Q/(1-2Q f0/fp) and Qa/(1+2Q/A0), and reads H's own -3 dB point (closed form, checked against a dense sweep of H). tests/test_model.py: Q = 0.707 from equal gm and C2 = C1/2 puts the -3 dB point at f0; a raised Q (Qa = 1 from a finite fp) moves it to 1.2720 f0, a lowered one (Qa = 0.5 from A0) to 0.6436 f0; Qa 0.7225-0.7275 gives +2.13 to +2.80% (R2's 2.1-2.8%); garbled or missing block figures fail. Row model_f0 (tt) in CI | model bench (`signoff sim signoff/redbiq.toml model --corner C`, build/me/model_C; bias_core, trim_array, mirror_tree extracted, ota and cmfb schematic): model -3 dB 997.5 / 839.7 / 1234.1 kHz against the transistors' 997.1 / 840.6 / 1231.2 kHz (tt / ss_cold / ff_hot): +0.04 / -0.10 / +0.24%; pole frequency 999.0 / 851.8 / 1217.4 kHz (Qa 0.706 / 0.697 / 0.717); Q 0.706 against the fit's 0.702 (+0.5 / +0.9 / +0.2%); noise 119.5 / 102.1 / 131.6 uVrms against 119.4 / 102.1 / 131.4. Stretch row: the stepped-tone trim on 100 seeded samples of R, C and mismatch spread leaves f0 within -1.28% at tt (-1.17% ss_cold, +1.76% ff_hot). CI at 25208b5: model_f0 +0.04% at tt (SIGNOFF PASS), stretch row -1.28%; the other CI figures are in the README |
+| R2 model f0 and transistor f0 are different quantities | redbiq/model.py computes its own H(s) from gm (benches/block/ota.sp: the OTA at the chain's own bias, gm at codes 0/12/31, fp, A0, input noise) and C (benches/block/caps.sp: each node's MIM plus its own capacitance, the kit's MIM model at the corner), applies Qa = Q/(1-2Q f0/fp) and Qa/(1+2Q/A0), and reads H's own -3 dB point (closed form, checked against a dense sweep of H). tests/test_model.py: Q = 0.707 from equal gm and C2 = C1/2 puts the -3 dB point at f0; a raised Q (Qa = 1 from a finite fp) moves it to 1.2720 f0, a lowered one (Qa = 0.5 from A0) to 0.6436 f0; Qa 0.7225-0.7275 gives +2.13 to +2.80% (R2's 2.1-2.8%); garbled or missing block figures fail. Row model_f0 (tt) in CI | model bench on the design at d57e131 (CI at d30168c for tt; `signoff sim signoff/redbiq.toml model --corner ss_cold,ff_hot`, build/rerun/model; bias_core, trim_array, mirror_tree extracted, ota, cmfb and pin_tie schematic): model -3 dB 997.5 / 839.75 / 1234.1 kHz against the transistors' 995.6 / 839.76 / 1228.9 kHz (tt / ss_cold / ff_hot): +0.19 / -0.00 / +0.43%; pole frequency 999.1 / 851.8 / 1217.4 kHz; model Q 0.706 / 0.697 / 0.717 against the fit's 0.705 / 0.693 / 0.719; noise 119.5 / 102.2 / 131.6 uVrms against 119.4 / 102.1 / 131.4. Stretch row: the stepped-tone trim on 100 seeded samples of R, C and mismatch spread leaves f0 within -1.28% at tt (+1.18% ss_cold, +1.76% ff_hot). CI: model_f0 +0.19% at tt, stretch row -1.28% |
 | R3 the CMFB loops could not be broken | redbiq_core's port pairs cm1_drv/cm1_ctl, cm2_drv/cm2_ctl, joined in redbiq; benches/cmfb.sp puts Tian's probe in each (redbiq/post.py cmfb; tests/test_post_cmfb.py); rows cmfb1_pm, cmfb2_pm at every corner, project rows cmfb1_pm_code_ends, cmfb2_pm_code_ends at codes 0 and 31 | CI: loop 1 72.2-78.5 deg, loop 2 59.8-68.2 deg over the three corners and codes 0, 12, 31 |
-| R4 HD3 at ss_cold about -37 dBc | error-fed input pairs in ota; row hd3 at every corner; project row hd3_top_code (ss_cold, code 31); the curve of f0 against source CM error | CI: -93.0 / -80.2 / -105.9 dBc (tt / ss_cold / ff_hot); ss_cold code 31: -95.4 dBc; `make cm-curve` (ac bench swept over the source CM's offset from vcm): after centring the CMFB (docs/failures.md 27) f0 changes by -2.4% (tt), -4.1% (ss_cold), -1.4% (ff_hot) at +-25 mV, symmetric (first cut, schematic); rerun on this design (extracted core, build/me/cm_curve.txt): -2.4 / -2.5% (tt, -25 / +25 mV), -3.8 / -4.2% (ss_cold), -1.6 / -1.6% (ff_hot), -9.6 / -15.7 / -6.4% at worst at +-50 mV; the architecture budgeted ~1.2% (listed in pending: cm_window_f0, with its cause and next step) |
+| R4 HD3 at ss_cold about -37 dBc | error-fed input pairs in ota; row hd3 at every corner; project row hd3_top_code (ss_cold, code 31); the curve of f0 against source CM error | CI: -93.0 / -80.2 / -105.9 dBc (tt / ss_cold / ff_hot); ss_cold code 31: -95.4 dBc; `make cm-curve` (ac bench swept over the source CM's offset from vcm): after centring the CMFB (docs/failures.md 27) f0 changes by -2.4% (tt), -4.1% (ss_cold), -1.4% (ff_hot) at +-25 mV, symmetric (first cut, schematic); rerun on the first drawn core (extracted core, build/me/cm_curve.txt; the current figures are in docs/cm_window.md): -2.4 / -2.5% (tt, -25 / +25 mV), -3.8 / -4.2% (ss_cold), -1.6 / -1.6% (ff_hot), -9.6 / -15.7 / -6.4% at worst at +-50 mV; the architecture budgeted ~1.2% (listed in pending: cm_window_f0, with its cause and next step) |
 | R5 CM window closes at ss, cold, 1.62 V, top code | wells tied to sources, lvt PMOS, vcm the midpoint of ceiling and floor replicas fed from the trimmed tree; saturation margins at the top code, 1.62 V, ss, -40 and 85 C printed by benches/block/mirror_tree_margins_ss.sp and _ff_lowvdd.sp | block benches: least margin 127 mV (ss, -40 C) against 60 mV. As project rows: not built yet (pending: margins) |
 | R6 trim steps and search end miss +-4% at the fast end | tests/test_trim.py: synthetic monotone plants, target on either side of a step, nearer code c and c+1 in both orders, code 0 and 31 ends; the search ends by measuring c and c+1; row f0_trimmed | pytest passes; CI: f0_trimmed -1.04 to +1.67% over three corners and three supplies (codes 2-24). trim_array base 20 units, Iu = I(P1)/32: every step <= 4.28% of f0 (benches/block/trim_array_codes.sp); one mismatch seed in eight has a 4.57% first step |
 | R7 noise budget left out flicker | NMOS sinks at L = 8 um; row noise at every corner; docs/img/noise_density.png (make plots) | CI: 119.6 / 104.8 / 127.4 uVrms; the density plot shows the flicker rise below ~100 kHz (tt) |
@@ -19,7 +19,7 @@ Cases from the second review of the plan: doc/design_review.rst.
 | L2 function_q at ff_hot | fp of the OTA at ff_hot (benches/block/ota_ff_hot.sp: 89.7 MHz at code 12, 51.1 MHz at code 0); row function_q at ff_hot | CI: 0.722 at ff_hot (limit 0.76) |
 | L3 PSRR: vcm following vdd 1:1 | vcm = midpoint of replicas (DC supply gain 0.44), plus a 4000 um2 gate capacitor on vcm so that at 100 kHz it carries ~0.09 of the ripple; benches/psrr.sp prints vcm_gain; row psrr with 10 fixed-seed mismatch samples, with the source CM on vcm and held still | CI: worst sample 51.0 dB (ss_cold); vcm_gain 0.088 at 100 kHz; the held case is the worse one (second review of the plan, case 2) |
 | L4 1 pF ADC load is 20% of C2 | project row q_adc_load: q at 0.8 and 1.2 pF per side, every corner | CI: 0.684-0.739 over corners and both loads |
-| L5 input overload and source CM away from vcm | `make cm-curve` for f0 against CM error (see R4); `make overload` (benches/overload.sp through the fixture, nominal code, a 50 mVpp 100 kHz tone throughout): a 100 kHz burst at 4x full scale (800 mVpp) and a 1 V differential step, each run against the same circuit without the overload and with it at a tenth; recovery = last time an output's differential or CM course is off by more than 1% of full scale (docs/overload.md) | f0 curve recorded (R4; first cut, pending cm_window_f0). Overload (signoff sim benches/extra.toml overload, extracted core, tt / ss_cold / ff_hot): after the burst 0.74 / 0.91 / 0.58 us (the linear tenth the same: the burst stays linear, CM error <= 3.5 mV); after the 1 V step is released 2.15 / 2.82 / 1.71 us (linear 1.18 / 1.40 / 1.15 us: the pairs steer fully and the outputs slew at 0.46-0.93 V/us; at ss_cold the output clips at 820-862 mV differential), output CM error up to 56 / 133 / 30 mV during the step, vcm within 1.3 mV; nothing sticks, one undershoot lobe, 5 uV left at the end. 1 MHz burst at ss_cold: 1.04 us |
+| L5 input overload and source CM away from vcm | `make cm-curve` for f0 against CM error (see R4); `make overload` (benches/overload.sp through the fixture, nominal code, a 50 mVpp 100 kHz tone throughout): a 100 kHz burst at 4x full scale (800 mVpp) and a 1 V differential step, each run against the same circuit without the overload and with it at a tenth; recovery = last time an output's differential or CM course is off by more than 1% of full scale (docs/overload.md) | f0 curve recorded (R4; first cut, pending cm_window_f0). Overload (make overload, extracted core, design at d57e131, tt / ss_cold / ff_hot): after the burst 0.74 / 0.91 / 0.57 us (the linear tenth the same: the burst stays linear, CM error <= 0.6 mV); after the 1 V step is released 2.11 / 3.82 / 1.69 us (linear 1.18 / 1.40 / 1.17 us: the pairs steer fully and the outputs slew at 0.48-0.93 V/us; at ss_cold the output holds at 903-917 mV differential), CM error up to 26 / 283 / 17 mV during the step (integrator 1's CM walks at ss_cold: failures 76, open), vcm within 1.9 mV; nothing sticks (12-48 uV of CM left, still falling), one undershoot lobe (two at ss_cold). 1 MHz burst at ss_cold: 1.04 us on the earlier design, not rerun |
 | L6 one cmfb cell on 10 pF and 5 pF | both loops measured apart (pm1_deg, pm2_deg) at every corner and codes 0, 12, 31; one cell meets both | CI: as R3; loop 2 (the 5 pF one) has the lower margin, 59.8 deg at worst (ff_hot, code 31), above the 45 deg limit and the architecture's 55 deg budget |
 
 
@@ -33,7 +33,7 @@ figures are in the README's results table.
 
 | finding | change | test or run | result |
 |---|---|---|---|
-| F1 start-up row blind to vcm | settle_us is the latest of the trimmed bias current, vcm and both integrators' output CM (each within 1% of the on-run's value; the whole run length if any ends off, is dead, or the leg conducts); mirror_tree: the divider midpoint is split from vcm, a follower drives vcm and its 25-33 pF filter until a local detector (started by the bias current, ~2 pF at ~0.1 uA) closes the midpoint onto vcm and turns the follower off; the 100 kHz filtering stays | tests/test_post_startup.py (known first-order answers, the latest of unequal times in both orders, dead core, leg on, missing or garbled columns); startup bench at three corners; fault 1 | schematic, before: settle_us 30 (whole run) / 25.6 / 29.2 us (tt / ss_cold / ff_hot; vcm the last); after: 3.87 / 5.29 / 2.95 us; psrr worst of 10 samples at ss_cold 48.3 dB (then 56.1 after F2). Extracted core, CI: 10.0 / 12.8 / 8.0 us (make mc: up to 18.4 us at ss_cold over 20 samples), set by the bias current's step when the vcm follower lets go (~20 us from the ramp's start), within +-1% after it. Fault 1 (schematic and layout slipped alike, build remakes the layouts) caught in CI: 30 / 29.8 / 30 us |
+| F1 start-up row blind to vcm | settle_us is the latest of the trimmed bias current, vcm and both integrators' output CM (each within 1% of the on-run's value; the whole run length if any ends off, is dead, or the leg conducts); mirror_tree: the divider midpoint is split from vcm, a follower drives vcm and its 25-33 pF filter until a local detector (started by the bias current, ~2 pF at ~0.1 uA) closes the midpoint onto vcm and turns the follower off; the 100 kHz filtering stays | tests/test_post_startup.py (known first-order answers, the latest of unequal times in both orders, dead core, leg on, missing or garbled columns); startup bench at three corners; fault 1 | schematic, before: settle_us 30 (whole run) / 25.6 / 29.2 us (tt / ss_cold / ff_hot; vcm the last); after: 3.87 / 5.29 / 2.95 us; psrr worst of 10 samples at ss_cold 48.3 dB (then 56.1 after F2). Extracted core, CI: 10.0 / 12.8 / 8.0 us (make mc on the current design: up to 21.8 us at ss_cold over 20 samples, two samples over 20 us: pending startup_mismatch, failures 77), set by the bias current's step when the vcm follower lets go (~20 us from the ramp's start), within +-1% after it. Fault 1 (schematic and layout slipped alike, build remakes the layouts) caught in CI: 30 / 29.8 / 30 us |
 | F2 f0_trimmed re-trimmed at every supply | redbiq/trim.py: the search runs at 27 C and 1.80 V whatever the row's supply; f0_error_pct, cold_error_pct, hot_error_pct read that code at the row's supply (search_error_pct is the 1.80 V figure); the supply read back from ngspice's log. Supply sensitivity: cause found (docs/failures.md 35: the uncascoded L = 2 um tails and the tree's vbp pull MS2, not the bias core); every vbp-gated PMOS at L = 4 um, MS2 under an ib-gated cascode matched to one over the input diode | tests/test_trim.py: test_search_at_1v80_whatever_the_row_supply (1.62 and 1.98 V: the seven search calls at 1.80 V, the three reads at the row's), test_ac_backend_row_at_1v62_keeps_the_1v80_code (ngspice, stand-in whose f0 moves with vdd), test_log_supply_checked; ac bench swept over 1.62 / 1.80 / 1.98 V at code 12 | f0 against 1.80 V at code 12 (schematic, build/supply/): tt -1.51 / +1.31% before, -0.71 / +0.58% after; ss_cold -3.08 / +2.09 -> -1.91 / +0.94%; ff_hot -1.24 / +1.11 -> -0.61 / +0.51%. The +-0.5% aim is not reached at tt and ss_cold: at ss_cold the trim array's output loses 0.8% against I(P1) at 1.62 V (headroom). Trim rows: CI |
 | F3 bias mismatch uses up the trim range | dominant pairs found by regression over 20 fixed-seed samples (benches/block/bias_ratio.sp): P1 against the trim units (the L = 1 to L = 5 ratio) 39% of the variance, P1 against PK 20%, the NMOS mirror 10%, the vbp diode against the tails 9%. Fix: same-L copy to the trim units (F6), K = 8 with a 1:4 mirror of larger nfet 8/16 units. Project rows f0_trimmed_mm, f0_cold_mm, f0_hot_mm (10 samples, every corner) | ac bench, 20 samples at tt (schematic, build/bias/ac_mm_*); make mc (docs/mc.md, extracted core); make crossings (docs/crossings.md) | sigma of f0 at code 12, tt: 6.8% (864-1140 kHz, schematic) before; 2.7% (schematic) and 2.3% (963-1060 kHz, extracted core, make mc) after; the OTA input current's spread 8.0% -> 3.1%; P1 against PK is now 84% of what is left, the vbp diode against the tails 45%. Codes found over the samples: 10-14 (tt), 18-23 (ss_cold), 2-5 (fast and hot), 1-4 (ss with R and C low, the crossing that needs the lowest codes), 21-26 (ff with R and C high). The two-code aim at each end is met by every sample run except one at ss with R and C low (code 1), and not at +-3 sigma (pending: trim_range_margin) |
 | F4 PKC in triode at ff, 85 C, R C low, 1.62 V | PKC's gate line pk from two lvt diodes fed ~I(PK)/4, the lower at PKC's current density, so it tracks PKC; pc from a replica so the trim units sit at Vsd = Vsg. Margin rows: margins_r5 (ss_cold, code 31, -40 and 85 C) and margins_fast_hot_lv (ff_hot at 1.62 V, code 31) on benches/margins.sp (OTAs and CMFBs, four states: quiescent, full-scale input, source CM +-25 mV); bias_core's own margins on benches/block/bias_margins.sp (schematic) | bias_margins.sp at ff, 85 C, 1.62 V and at ss_cold; rows margins_* in CI | bias_core worst (schematic): PKC 0.510 V at the crossing (first cut -48 mV), PK 0.136 V, trim units 0.193 V; at ss_cold PKC 0.162 V. OTA/CMFB least margin, CI on the extracted core: 141.0 / 146.7 mV at ss_cold -40 / 85 C (margins_r5), 168.9 mV at the crossing (margins_fast_hot_lv); limit 60 |

@@ -44,28 +44,32 @@ step at most a period / 200; the amplitude is a single-bin DFT of v(outp) - v(ou
 periods. Then trim's AC back end measures the same netlist, code and conditions
 (benches/trim_ac.tmpl, measure.f_3db). About 15 s a tone, 4 minutes a corner.
 
-Figures: schematic ota and cmfb, extracted core (bias_core, trim_array, mirror_tree from
-their layouts), project at commit 9b737c7 with the ota and cmfb schematics being redrawn (the
-netlists used are equal to the committed ones line for line, in another order).
+Figures: extracted core (bias_core, trim_array, mirror_tree from their layouts; ota, cmfb and
+pin_tie schematic). The two `make stepped-tone` runs are on the design at d57e131 (bias_core
+with CPP and CNR); the three runs below them are the earlier design at 9b737c7 and were not
+repeated.
 
 | run | corner, conditions | stepped f0 | AC f0 | stepped - AC | tones |
 |---|---|---|---|---|---|
-| make stepped-tone (build/tone/stepped_tt) | tt, 27 C, 1.80 V | 994.81 kHz | 997.09 kHz | -0.228% | 14 |
-| make stepped-tone (build/tone/stepped_ss_cold) | ss_cold, -40 C, 1.62 V, R C high | 837.30 kHz | 840.58 kHz | -0.389% | 13 |
-| `--corner ss_cold --at temp=27 --at vdd=1.8` (build/tone/stepped_ss_cold_27c) | ss, R C high, 27 C, 1.80 V (tester's conditions) | 807.33 kHz | 808.93 kHz | -0.198% | 13 |
-| `--corner ss_cold --at level=0.025` (build/tone/stepped_ss_cold_25mv) | ss_cold, 25 mVpp tone | 839.75 kHz | 840.58 kHz | -0.099% | 13 |
-| `--corner ff_hot --at temp=27 --at vdd=1.8` (build/tone/stepped_ff_hot_27c) | ff, R C low, 27 C, 1.80 V | 1262.0 kHz | 1264.4 kHz | -0.190% | 16 |
+| make stepped-tone (build/tone/stepped_tt) | tt, 27 C, 1.80 V | 993.45 kHz | 995.65 kHz | -0.220% | 14 |
+| make stepped-tone (build/tone/stepped_ss_cold) | ss_cold, -40 C, 1.62 V, R C high | 836.54 kHz | 839.76 kHz | -0.384% | 13 |
+| earlier design: `--corner ss_cold --at temp=27 --at vdd=1.8` (build/tone/stepped_ss_cold_27c) | ss, R C high, 27 C, 1.80 V (tester's conditions) | 807.33 kHz | 808.93 kHz | -0.198% | 13 |
+| earlier design: `--corner ss_cold --at level=0.025` (build/tone/stepped_ss_cold_25mv) | ss_cold, 25 mVpp tone | 839.75 kHz | 840.58 kHz | -0.099% | 13 |
+| earlier design: `--corner ff_hot --at temp=27 --at vdd=1.8` (build/tone/stepped_ff_hot_27c) | ff, R C low, 27 C, 1.80 V | 1262.0 kHz | 1264.4 kHz | -0.190% | 16 |
 
 The rule holds: within 0.5% at both corners of `make stepped-tone` (row stepped_tone_ac met),
-with 0.11% left at ss_cold, -40 C, and in the three other runs.
+with 0.12% left at ss_cold, -40 C, and in the three other runs (earlier design).
 
 ## Why the tone reads low
+
+The runs below were made on the earlier design (9b737c7) and not repeated; the two `make
+stepped-tone` figures have moved by under 0.01% since.
 
 The stepped tone reads f0 low by 0.2-0.4%, and the cause is the one case 1 names, OTA1's gm
 compressed by the tone, at a quarter of the level it names:
 
-- Level: at ss_cold, a 25 mVpp tone reads -0.099% against -0.389% at 50 mVpp, a factor 3.9
-  for half the level (the square law of pair compression gives 4).
+- Level (earlier design): at ss_cold, a 25 mVpp tone read -0.099% against -0.389% at 50 mVpp,
+  a factor 3.9 for half the level (the square law of pair compression gives 4).
 - Against the AC sweep tone by tone, the 50 mVpp amplitude ratio falls smoothly from 1.0000 at
   10 kHz to 0.9976 (tt) and 0.9962 (ss_cold) near f0, where the pairs' error, |1 - H| times the
   input, is largest. A tone next to f0 at 5 mVpp reads the AC amplitude within 0.011% (the

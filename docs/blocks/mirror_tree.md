@@ -221,7 +221,9 @@ smallest, `mirror_tree_margins_ff_lowvdd.sp` (ff at 1.62 V) 131 mV and 153 mV; s
 
 ## Not run
 
-Start-up under mismatch samples, and the timer with wiring capacitance added on tn; start-up of
+Start-up under mismatch samples at block level (the whole filter's, `make mc`, docs/mc.md: two
+of 20 samples at ss_cold settle after 20 us, set by the release; pending startup_mismatch),
+and the timer with wiring capacitance added on tn; start-up of
 the tree alone (the whole filter's startup bench runs it from a supply ramp); the tree fed by
 the real trim array at block level; mismatch of the DC figures; noise of vcm alone (it reaches
 the filter only as CM); extracted layout.
