@@ -80,7 +80,8 @@ clone with an empty HOME, and is on the **extracted core**: bias_core, trim_arra
 mirror_tree are simulated from the extraction of their layouts (layout/*.tcl, DRC clean, LVS
 matched), ota, cmfb and pin_tie from their xschem schematics (kit devices, junction areas,
 estimated wire loads); the model rows compare the model with them. SIGNOFF PASS on all four
-configurations, 333 tests passed (CI at d30168c, 26 min 45 s wall time on 8 cores). The trim
+configurations, 333 tests passed (CI at d30168c, 26 min 45 s wall time on 8 cores; again at
+ce5d5ee, after record-only changes, with the same figures, 22 min 35 s). The trim
 procedure searches at 27 C and 1.80 V (the tester's supply) and the trim rows read that code at
 the row's own supply; the worst of the three supplies is shown for f0_cold and f0_hot. Every
 other row runs at the nominal code 12 unless it names another code. psrr and the *_mm rows are

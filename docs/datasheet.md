@@ -5,7 +5,8 @@ it and what was simulated: **extracted** = the drawn core (bias_core, trim_array
 from its layout extraction with ota and cmfb as xschem schematics (kit devices, junction
 areas, estimated wire loads); **schematic** = all five leaf cells from xschem; **model** = the
 Python model (redbiq/model.py) fed by block benches. "CI" is `signoff run
-signoff/redbiq.toml` in `.ci/run` on a clean clone at d30168c (extracted; SIGNOFF PASS); ota,
+signoff/redbiq.toml` in `.ci/run` on a clean clone at d30168c and again at ce5d5ee with the same
+figures (extracted; SIGNOFF PASS); ota,
 cmfb and pin_tie are schematic in every "extracted" run. Every table row is from a run of this
 design (bias_core with CPP and CNR); the few figures in the text marked "earlier design" come
 from runs of an earlier revision that were not repeated. Nothing here is silicon.
